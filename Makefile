@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= typical
+BENCH ?= load
+
+.PHONY: all netlist sim test cellsim clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a user folder, and parallel starts need the in-memory undo
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
+
+sim: netlist
+	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER)
+
+cellsim: netlist
+	scripts/cellsim $(BENCH) $(CORNER)
+
+test: netlist
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)$$'; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+cenboost with a 50 nA load
+
+.include ../cells/cenboost.spice
+.param vdd=1.8
+
+* supply, clock and enable
+vsup vdd 0 pwl(0 0 10u {vdd})
+vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
+rclk clk_source clk 1k
+ren vdd en 10k
+
+xdut vdd 0 clk en rail cenboost
+
+* 50 nA sink that fades out below 0.1 V
+vsense rail load 0
+bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
+
+.save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
+.save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) v(xdut.xcore.n5) v(xdut.xcore.vpump)
+.save v(xdut.xcore.xd3.well) v(xdut.xcore.xd4.well) v(xdut.xcore.xout.well)
+.save v(xdut.xcore.xclamp.k1) v(xdut.xcore.xclamp.k2) v(xdut.xcore.xclamp.k3) v(xdut.xcore.xclamp.k4)
+.save v(xdut.xcore.xclamp.k5) v(xdut.xcore.xclamp.g) v(xdut.phi1) v(xdut.phi2)
+.save @m.xdut.xcore.xclamp.xm8.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xclamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+.control
+tran 2n 1.2m 0 20n
+
+* settled over the last 20 cycles
+meas tran vout avg v(rail) from=1.12m to=1.2m
+meas tran vout_pp pp v(rail) from=1.12m to=1.2m
+let ripple_mv = 1000*vout_pp
+print ripple_mv
+
+let p_in = -v(vdd)*i(vsup) - v(clk_source)*i(vclk)
+let p_load = v(rail)*i(vsense)
+meas tran pin avg p_in from=1.12m to=1.2m
+meas tran pload avg p_load from=1.12m to=1.2m
+let pin_uw = 1e6*pin
+let eff_pct = 100*pload/pin
+print pin_uw eff_pct
+
+let target = 0.9*vout
+meas tran t90 when v(rail)=$&target cross=1
+let t90_us = 1e6*t90
+print t90_us
+
+* shunt and stack together
+let iclamp = @m.xdut.xcore.xclamp.xm8.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xclamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+meas tran iclamp_avg avg iclamp from=1.12m to=1.2m
+let iclamp_na = 1e9*iclamp_avg
+print iclamp_na
+
+* phase dead time, both edges of the last cycle
+meas tran vsupply avg v(vdd) from=1.12m to=1.2m
+let half = vsupply/2
+meas tran phi1_fall when v(xdut.phi1)=$&half fall=1 td=1.192m
+meas tran phi2_rise when v(xdut.phi2)=$&half rise=1 td=$&phi1_fall
+meas tran phi2_fall when v(xdut.phi2)=$&half fall=1 td=$&phi2_rise
+meas tran phi1_rise when v(xdut.phi1)=$&half rise=1 td=$&phi2_fall
+let dead12 = phi2_rise - phi1_fall
+let dead21 = phi1_rise - phi2_fall
+let dead_ns = 1e9*((dead12 lt dead21)*dead12 + (dead12 ge dead21)*dead21)
+
+
+print dead_ns
+
+write devices.raw
+.endc

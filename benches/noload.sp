@@ -1,0 +1,27 @@
+cenboost without load
+
+.include ../cells/cenboost.spice
+.param vdd=1.98
+
+* supply, clock and enable
+vsup vdd 0 pwl(0 0 10u {vdd})
+vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
+rclk clk_source clk 1k
+ren vdd en 10k
+
+xdut vdd 0 clk en rail cenboost
+
+* every node: the stress check reads each device terminal
+.save all
+
+.control
+tran 2n 1.2m 0 20n
+meas tran vout avg v(rail) from=1.12m to=1.2m
+
+* an oscillating clamp loop shows as ripple without load
+meas tran vout_pp pp v(rail) from=1.12m to=1.2m
+let ripple_mv = 1000*vout_pp
+print ripple_mv
+
+write devices.raw
+.endc

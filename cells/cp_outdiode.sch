@@ -1,0 +1,114 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {output diode Dout, as the 5 V PMOS stage, well switched to the higher of in and vpump} 120 -210 0 0 0.3 0.3 {}
+T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -180 0 0 0.25 0.25 {}
+T {well switches: W=10 L=0.5, as wide as the diode} 320 -150 0 0 0.25 0.25 {}
+T {Cp: three units from vpump to vdd, so no plate pair sees more than 3.9 V} 660 -150 0 0 0.25 0.25 {}
+T {estimated wire loads, removed once the cell is drawn} 860 -150 0 0 0.25 0.25 {layer=8}
+T {vpump} 860 -120 0 0 0.2 0.2 {layer=8}
+T {vout} 1000 -120 0 0 0.2 0.2 {layer=8}
+T {well to substrate} 1140 -120 0 0 0.2 0.2 {layer=8}
+T {Rf: 4 Mohm of high_po poly, 0.2 V at 50 nA, filters the burst current of the clamp} 120 120 0 0 0.25 0.25 {}
+T {Chold: four units from vout to vdd. Cp and Chold split seven units evenly, which halves the ripple at fast for the same settling at slow} 1000 120 0 0 0.25 0.25 {}
+C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
+C {iopin.sym} -100 -90 0 0 {name=p2 lab=vpump}
+C {iopin.sym} -100 -60 0 0 {name=p3 lab=out}
+C {iopin.sym} -100 -30 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -100 0 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=in}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=vpump}
+C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vpump}
+C {lab_pin.sym} 220 0 0 1 {name=l4 lab=well}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M2
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=in}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vpump}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=well}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=well}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 0 0 0 {name=M3
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=vpump}
+C {lab_pin.sym} 520 0 0 0 {name=l10 lab=in}
+C {lab_pin.sym} 560 30 0 1 {name=l11 lab=well}
+C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
+C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}
+C {capa.sym} 900 0 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 900 -30 0 1 {name=l15 lab=vpump}
+C {lab_pin.sym} 900 30 0 1 {name=l16 lab=vss}
+C {capa.sym} 1040 0 0 0 {name=Cwire2 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=out}
+C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
+C {capa.sym} 1180 0 0 0 {name=Cwire3 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1180 -30 0 1 {name=l19 lab=well}
+C {lab_pin.sym} 1180 30 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1
+W=0.35
+L=4000
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 200 170 0 1 {name=l30 lab=vpump}
+C {lab_pin.sym} 200 230 0 1 {name=l31 lab=out}
+C {lab_pin.sym} 180 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C2 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 1 {name=l42 lab=out}
+C {lab_pin.sym} 1000 230 0 1 {name=l43 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 0 0 {name=C3 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 170 0 1 {name=l44 lab=out}
+C {lab_pin.sym} 1080 230 0 1 {name=l45 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=C4 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1160 170 0 1 {name=l46 lab=out}
+C {lab_pin.sym} 1160 230 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C5 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 170 0 1 {name=l48 lab=out}
+C {lab_pin.sym} 1240 230 0 1 {name=l49 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C14 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 1 {name=l94 lab=vpump}
+C {lab_pin.sym} 780 30 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C15 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 1 {name=l95 lab=vpump}
+C {lab_pin.sym} 840 30 0 1 {name=l105 lab=vdd}
