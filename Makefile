@@ -1,4 +1,7 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -20,15 +23,18 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
 
 sim: netlist
-	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0
 
 cellsim: netlist
 	scripts/cellsim $(BENCH) $(CORNER)
 
 test: netlist
-	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)$$'; \
+	python3 -m pytest -q tests
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
 	done
 
 clean:

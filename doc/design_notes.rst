@@ -1,0 +1,82 @@
+Design notes
+============
+
+Each note records a design failure met while building cenboost, with its cause and the fix.
+Figures are from the schematic unless a note says otherwise.
+
+Four stages too weak at slow once D2 became a PMOS
+--------------------------------------------------
+
+With four stages, natives D0 to D2 and 2 pF a stage, the slow corner gave 4.33 V at 50 nA,
+but n3 reached 5.59 V at typical and 5.73 V at slow without load at 1.98 V. That puts the
+source of the native D2 beyond its 5.5 V body rating. Making D2 a PMOS dropped the slow
+output to 4.0 V, because the 5 V PMOS drops 0.9 to 1.0 V at slow where the native drops
+0.7 V. The chain now has five stages with natives up to n3, where n3 stays at 5.3 V at slow
+and 1.98 V, and PMOS for D3, D4 and Dout.
+
+Efficiency under 20 % with 0.86 pF a stage
+------------------------------------------
+
+The first five-stage chain, with one 0.86 pF unit a stage, gave 19.1 % at typical. The
+pump then reached about 6 V unclamped at typical, and the clamp took 39 nA, which costs
+0.42 uW at the supply. The unit was reduced to 0.68 pF (W = L = 18.2 um), which raises the
+pump's output resistance to about 30 Mohm, keeps the slow corner inside 4.3 to 4.5 V
+(4.36 V in the sweep) and brought the clamp current at typical to about 23 nA.
+
+Ripple of 26 mV at fast
+-----------------------
+
+With Cp of one unit and Chold of six, vpump moved by 0.2 V a cycle at fast with 1.98 V and
+the clamp sinking 77 nA, and Rf of 2 Mohm with Chold left 26.5 mV at vout. Ripple at vout
+falls with the product of Cp and Chold, while settling at slow depends on their sum. The
+seven units were split into three for Cp and four for Chold, and Rf was raised to 4 Mohm.
+Ripple at fast fell to about 12 mV.
+
+Clamp oscillation at slow
+-------------------------
+
+The first clamp had six PMOS diodes and a native leaker of W = 1, L = 12, which passes only
+tens of pA at slow. Without load at slow and 1.98 V the rail oscillated with a period of
+about 200 us and 0.4 V peak to peak, and a pump capacitor went 0.15 V past its 5.0 V rating
+on the overshoot. The node g between stack and shunt had a time constant of about 20 us,
+close to that of vpump with Cp, and the loop gain of the shunt was near 90. A capacitor from
+vpump to g (a lead zero) made it worse: it coupled the start-up ramp onto g, and the shunt
+held the rail near 2 V. The leaker was widened to W = 2, L = 1 (a few nA at slow), which
+makes g fast enough, and the stack was cut to five devices to bring the knee back down. The
+project's row ``clamp_settled`` now holds the unloaded ripple at every corner.
+
+Well junctions of the PMOS transfer devices
+-------------------------------------------
+
+This one is still open, and the ``junction_forward`` row stands in ``signoff/pending``.
+With well switches of W = 1 the source junction of Dout was forward-biased by 470 to
+680 mV in the settled cycles. The switch that ties Dout's well to its anode is gated by
+vpump, so it turns on only when the anode is a threshold above vpump, which is when Dout
+itself conducts. Widening the switches to W = 10 brought D3 and D4 to 90 to 180 mV and Dout
+to 300 to 390 mV. Gating Dout's anode switch from n4 made it strong, but in the dead time n4
+falls before n5 rises, so the switch pulled the well down to the low n5 and forward-biased
+the drain junction instead (about 400 mV). A well that holds the peak of n5 (switch gated
+from n4, a diode from vpump, and a unit capacitor from the well to vpump) stayed at the
+settled level of n5, but n5 overshoots that level by 0.2 to 0.3 V on each phi1 edge.
+Overlapping the high phases helps Dout and harms D4 by the same mechanism.
+
+Power of the clock generator read wrong at the default tolerance
+----------------------------------------------------------------
+
+The overhead of the clock generator is a few percent of the power that the phases deliver
+to the pump capacitors. At ngspice's default ``reltol`` of 1e-3 the overhead was wrong by
+up to 0.08 uW. Its testbench sets ``reltol=1e-4``, where tighter settings agree within
+0.1 nW.
+
+Starved delay shorter with a longer limiter
+-------------------------------------------
+
+In the first dead-time stage the limiter sat on the supply side of the switch. The channel
+charge stored between them dumped into the starved node when the switch opened, so a longer
+limiter gave less delay. The limiter now sits between the switch and the starved node.
+
+Comparisons read as redirection in ngspice control lines
+--------------------------------------------------------
+
+A ``let`` line with ``<`` in a ``.control`` block was taken as a redirection to a file, and
+the dead time vanished from the output. The testbench uses ``lt`` and ``ge`` instead.

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and read
+only the specification and the plan. They worked concrete cases by hand and simulated
+nothing. The table keeps each finding with the fix taken and the test or run that covers
+it. A second reading of the plan added finding 11. Runs named here are ``signoff run
+signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run with
+``scripts/cellsim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The output equation counted the output diode twice, so a model built on it reads
+       5 to 15 % low (4 stages, 0.5 V drops, no load: 6.5 V, not 6.0 V).
+     - blocks model_agreement
+     - N+1 drops, each at its own bias, and the load term I/(f C) without the paper's 2 pi.
+     - Not built yet: the model's known-answer test and the ``model_agreement`` row come
+       with the model.
+   * - 2
+     - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
+       typical (efficiency 12 to 16 %).
+     - blocks efficiency, input_power
+     - The chain is sized at slow, 1.62 V, 0 C for 4.3 to 4.5 V. Slow sweeps of C set one
+       0.68 pF unit a stage (Rout about 30 Mohm).
+     - ``efficiency``, ``input_power`` and ``vout_loaded`` rows. The sweep of N and C is
+       recorded in the design notes.
+   * - 3
+     - A passive diode stack cannot hold 5.45 V at slow without load and stay off at
+       typical with 50 nA, because five devices spread by about 0.9 V.
+     - blocks vout_unloaded or efficiency
+     - The stack sets the knee and drives a shunt NMOS. A native leaker that tracks the
+       stack over process and temperature narrows the spread of the knee.
+     - ``vout_unloaded`` and ``efficiency`` rows. The clamp's own I-V testbench is not built
+       yet. The loop's settling is held by the project's ``clamp_settled`` row.
+   * - 4
+     - Clamp current through Chold set the ripple at fast to 42 to 100 mV.
+     - blocks ripple
+     - The clamp sits on vpump with Cp, and Rf with Chold filters vout. Cp and Chold share
+       seven units evenly, and Rf is 4 Mohm.
+     - ``ripple`` row at every corner, ``startup`` row.
+   * - 5
+     - The top of the chain and Chold exceed their ratings at 1.98 V without load.
+     - blocks device_stress
+     - Five stages, natives only up to n3, PMOS in switched wells for D3, D4 and Dout. Cp
+       and Chold are returned to vdd. Capacitors are checked too.
+     - ``device_stress`` row at every corner, with the ratings in ``doc/ratings.rst``.
+   * - 6
+     - 1.8 V devices see 1.98 V against their 1.95 V range.
+     - blocks device_stress
+     - cp_clkgen uses 5 V devices only. The standard cells of cp_ctrl are written down as
+       an exception.
+     - ``device_stress`` row, ``doc/ratings.rst``.
+   * - 7
+     - n4 is pulled below ground on the first phi2 edges, forward-biasing D3's junctions.
+     - risks junction_forward
+     - Cp and Chold are returned to vdd, so vout follows the supply ramp.
+     - ``junction_forward`` row (still open) and the printed start-up figure
+       ``junction_fwd_startup_mv``.
+   * - 8
+     - The native threshold under body bias was understated by up to 0.25 V a stage.
+     - risks budgets, model_agreement
+     - Drops taken from DC sweeps of each device at its own source bias and corner.
+     - The chain's slow sizing runs. The model's block simulations are not built yet.
+   * - 9
+     - A 10 ns dead-time floor built from inverter chains costs more than the clock
+       generator's power budget.
+     - risks input_power
+     - A current-starved stage whose limiting device has its gate on a rail sets the dead
+       time.
+     - ``input_power`` row, ``dead_ns`` printed by the ``load`` testbench and by the
+       clock generator's own testbench at three corners.
+   * - 10
+     - cp_ctrl as transistors would make every whole-circuit run about ten times longer.
+     - risks CI time
+     - cp_ctrl acts through d_cosim with Icarus in the whole-circuit testbenches.
+     - The CI wall time printed by ``.ci/run``. cp_ctrl is not built yet.
+   * - 11
+     - After a re-enable from a discharged rail there is no supply ramp, so at slow, 0 C and
+       50 nA the rail reaches only about 3.9 V after 256 cycles, yet rdy rises.
+     - blocks the use of rdy
+     - rdy must wait until the rail is above 4.0 V at slow: a longer count (512 cycles) or
+       a check of the rail, shown by a slow run that re-enables from a discharged rail.
+     - Not built yet: listed as ``cp_ctrl_rdy_reenable`` in ``signoff/pending``.
