@@ -1,8 +1,4 @@
-"""Junction forward bias and voltage stress of every kit device in a testbench run.
-
-Reads the deck that signoff assembled (run.sp and the cells.spice it includes) and the
-waveforms that the deck wrote (devices.raw), both in the run folder.
-"""
+"""Junction forward bias and voltage stress of every kit device in a testbench run."""
 
 import argparse
 import csv

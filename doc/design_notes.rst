@@ -58,7 +58,11 @@ falls before n5 rises, so the switch pulled the well down to the low n5 and forw
 the drain junction instead (about 400 mV). A well that holds the peak of n5 (switch gated
 from n4, a diode from vpump, and a unit capacitor from the well to vpump) stayed at the
 settled level of n5, but n5 overshoots that level by 0.2 to 0.3 V on each phi1 edge.
-Overlapping the high phases helps Dout and harms D4 by the same mechanism.
+Overlapping the high phases helps Dout and harms D4 by the same mechanism. Coupling Dout's
+well to its anode with a 7 um MIM, with only the switch to vpump left (W = 40), brought Dout
+to 131 mV at typical, 170 mV at slow and 253 mV at fast. The well then floats between
+junctions, and its level settles where the drain junction conducts for a few ns at each
+phi1 fall. It also cost 60 mV of output at slow, so it was not taken over.
 
 Power of the clock generator read wrong at the default tolerance
 ----------------------------------------------------------------

@@ -38,8 +38,8 @@ signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run
      - blocks vout_unloaded or efficiency
      - The stack sets the knee and drives a shunt NMOS. A native leaker that tracks the
        stack over process and temperature narrows the spread of the knee.
-     - ``vout_unloaded`` and ``efficiency`` rows. The clamp's own I-V testbench is not built
-       yet. The loop's settling is held by the project's ``clamp_settled`` row.
+     - ``vout_unloaded`` and ``efficiency`` rows, the clamp's I-V at three corners
+       (``benches/cells/clamp.sp``), and the project's ``clamp_settled`` row for the loop.
    * - 4
      - Clamp current through Chold set the ripple at fast to 42 to 100 mV.
      - blocks ripple
@@ -68,7 +68,8 @@ signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run
      - The native threshold under body bias was understated by up to 0.25 V a stage.
      - risks budgets, model_agreement
      - Drops taken from DC sweeps of each device at its own source bias and corner.
-     - The chain's slow sizing runs. The model's block simulations are not built yet.
+     - DC sweeps of the stage cells at their source bias (``benches/cells/drops.sp``). The
+       model's block simulations are not built yet.
    * - 9
      - A 10 ns dead-time floor built from inverter chains costs more than the clock
        generator's power budget.
