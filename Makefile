@@ -9,7 +9,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= typical
 BENCH ?= load
 
-.PHONY: all netlist sim test cellsim clean
+TABLES := $(wildcard cells/tables/*.json)
+
+.PHONY: all netlist schematics sim test cellsim clean
 
 all: netlist
 
@@ -21,6 +23,10 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
+
+# retype the schematics that come from device tables
+schematics:
+	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
 
 sim: netlist
 	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0

@@ -2,12 +2,16 @@ Design notes
 ============
 
 Each note records a design failure met while building cenboost, with its cause and the fix.
-Figures are from the schematic unless a note says otherwise.
+The figures come from exploratory runs on the schematic that were not kept: the ``load`` and
+``noload`` testbenches under ``signoff sim`` on copies of the cells under trial, or the same
+decks run by hand in ngspice with one cell edited. A note says so where ideal phase sources
+stood in for cp_clkgen. The figures of the current design are in the README.
 
 Four stages too weak at slow once D2 became a PMOS
 --------------------------------------------------
 
-With four stages, natives D0 to D2 and 2 pF a stage, the slow corner gave 4.33 V at 50 nA,
+In a scratch deck of the chain driven by ideal phase sources, with four stages, natives D0
+to D2 and 2 pF a stage, the slow corner gave 4.33 V at 50 nA,
 but n3 reached 5.59 V at typical and 5.73 V at slow without load at 1.98 V. That puts the
 source of the native D2 beyond its 5.5 V body rating. Making D2 a PMOS dropped the slow
 output to 4.0 V, because the 5 V PMOS drops 0.9 to 1.0 V at slow where the native drops
@@ -38,8 +42,8 @@ Clamp oscillation at slow
 The first clamp had six PMOS diodes and a native leaker of W = 1, L = 12, which passes only
 tens of pA at slow. Without load at slow and 1.98 V the rail oscillated with a period of
 about 200 us and 0.4 V peak to peak, and a pump capacitor went 0.15 V past its 5.0 V rating
-on the overshoot. The node g between stack and shunt had a time constant of about 20 us,
-close to that of vpump with Cp, and the loop gain of the shunt was near 90. A capacitor from
+on the overshoot. By estimate, the node g between stack and shunt had a time constant of about 20 us, close
+to that of vpump with Cp, and the loop gain through the shunt was near 90. A capacitor from
 vpump to g (a lead zero) made it worse: it coupled the start-up ramp onto g, and the shunt
 held the rail near 2 V. The leaker was widened to W = 2, L = 1 (a few nA at slow), which
 makes g fast enough, and the stack was cut to five devices to bring the knee back down. The
@@ -58,7 +62,8 @@ falls before n5 rises, so the switch pulled the well down to the low n5 and forw
 the drain junction instead (about 400 mV). A well that holds the peak of n5 (switch gated
 from n4, a diode from vpump, and a unit capacitor from the well to vpump) stayed at the
 settled level of n5, but n5 overshoots that level by 0.2 to 0.3 V on each phi1 edge.
-Overlapping the high phases helps Dout and harms D4 by the same mechanism. Coupling Dout's
+With ideal phase sources, overlapping the high phases helped Dout and harmed D4 by the same
+mechanism. Coupling Dout's
 well to its anode with a 7 um MIM, with only the switch to vpump left (W = 40), brought Dout
 to 131 mV at typical, 170 mV at slow and 253 mV at fast. The well then floats between
 junctions, and its level settles where the drain junction conducts for a few ns at each
