@@ -50,8 +50,9 @@ The same run prints figures that no row holds. At typical the clamp takes 19 nA 
 phases are 9 ns apart at the core's inputs. At fast with 1.98 V the clamp takes 76 nA. The
 largest forward bias over the whole run, start-up included, is 471 mV at slow.
 
-`junction_forward` is not met yet. The well switches of the PMOS transfer devices are gated
-by the devices' own terminals and lag the phase edges, most at Dout. It stands in
+`junction_forward` is not met yet. Every junction over 100 mV is at Dout, whose well switch
+is gated by Dout's own terminals and lags its anode at each phi1 edge. D3 and D4 stay at 53
+to 96 mV in the same run. It stands in
 `signoff/pending` with the reason and the attempts made, beside every part of the
 specification that is not built yet.
 
