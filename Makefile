@@ -11,9 +11,9 @@ BENCH ?= load
 
 TABLES := $(wildcard cells/tables/*.json)
 
-.PHONY: all netlist schematics sim test cellsim clean
+.PHONY: all netlist layout schematics sim test cellsim clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -24,17 +24,25 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
 
+layout: build/layout/cp_core.gds
+
+build/layout/cp_core.gds: layout/cp_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath $<) >magic.log 2>&1 </dev/null
+	@! grep -q 'problems\? occurred' $(@D)/magic.log || { echo "magic reported problems (see $(@D)/magic.log)"; rm -f $@; exit 1; }
+
 # retype the schematics that come from device tables
 schematics:
 	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0
 
-cellsim: netlist
+cellsim: netlist layout
 	scripts/cellsim $(BENCH) $(CORNER)
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \

@@ -142,22 +142,3 @@ C {lab_pin.sym} 380 100 0 0 {name=l26 lab=g}
 C {lab_pin.sym} 420 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l28 lab=vss}
 T {sinks the whole 150 nA surplus within 50 mV of the knee} 340 145 0 0 0.2 0.2 {}
-T {estimated wire loads, removed once the cell is drawn} 40 380 0 0 0.3 0.3 {}
-C {capa.sym} 100 500 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 100 470 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 100 530 0 1 {name=l30 lab=vss}
-C {capa.sym} 250 500 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 250 470 0 1 {name=l31 lab=k1}
-C {lab_pin.sym} 250 530 0 1 {name=l32 lab=vss}
-C {capa.sym} 400 500 0 0 {name=Cwire3 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 400 470 0 1 {name=l33 lab=k2}
-C {lab_pin.sym} 400 530 0 1 {name=l34 lab=vss}
-C {capa.sym} 550 500 0 0 {name=Cwire4 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 550 470 0 1 {name=l35 lab=k3}
-C {lab_pin.sym} 550 530 0 1 {name=l36 lab=vss}
-C {capa.sym} 700 500 0 0 {name=Cwire5 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 700 470 0 1 {name=l37 lab=k4}
-C {lab_pin.sym} 700 530 0 1 {name=l38 lab=vss}
-C {capa.sym} 850 500 0 0 {name=Cwire6 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 850 470 0 1 {name=l39 lab=g}
-C {lab_pin.sym} 850 530 0 1 {name=l40 lab=vss}

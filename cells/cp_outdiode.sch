@@ -8,10 +8,6 @@ T {output diode Dout, as the 5 V PMOS stage, well switched to the higher of in a
 T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -180 0 0 0.25 0.25 {}
 T {well switches: W=10 L=0.5, as wide as the diode} 320 -150 0 0 0.25 0.25 {}
 T {Cp: three units from vpump to vdd, so no plate pair sees more than 3.9 V} 660 -150 0 0 0.25 0.25 {}
-T {estimated wire loads, removed once the cell is drawn} 860 -150 0 0 0.25 0.25 {layer=8}
-T {vpump} 860 -120 0 0 0.2 0.2 {layer=8}
-T {vout} 1000 -120 0 0 0.2 0.2 {layer=8}
-T {well to substrate} 1140 -120 0 0 0.2 0.2 {layer=8}
 T {Rf: 4 Mohm of high_po poly, 0.2 V at 50 nA, filters the burst current of the clamp} 120 120 0 0 0.25 0.25 {}
 T {Chold: four units from vout to vdd. Cp and Chold split seven units evenly, which halves the ripple at fast for the same settling at slow} 1000 120 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
@@ -76,15 +72,6 @@ C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}
-C {capa.sym} 900 0 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 900 -30 0 1 {name=l15 lab=vpump}
-C {lab_pin.sym} 900 30 0 1 {name=l16 lab=vss}
-C {capa.sym} 1040 0 0 0 {name=Cwire2 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
-C {capa.sym} 1180 0 0 0 {name=Cwire3 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1180 -30 0 1 {name=l19 lab=well}
-C {lab_pin.sym} 1180 30 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1
 W=0.35
 L=4000

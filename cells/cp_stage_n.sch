@@ -7,9 +7,6 @@ E {}
 T {native transfer diode, gate on the anode, body on the substrate} 120 -120 0 0 0.3 0.3 {}
 T {W=10 L=1: 0.3 to 0.7 V at 100 nA from n1 to n3 (dc sweep at ss, 0 C)} 120 -90 0 0 0.25 0.25 {}
 T {one 0.68 pF unit: Rout = 5/(f C) of 30 Mohm, 4.3 to 4.5 V at slow and no stronger} 420 -90 0 0 0.25 0.25 {}
-T {estimated wire loads, removed once the cell is drawn} 620 -120 0 0 0.25 0.25 {layer=8}
-T {pump node} 620 -90 0 0 0.2 0.2 {layer=8}
-T {bottom plate} 760 -90 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=phi}
@@ -35,9 +32,3 @@ C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 460 30 0 1 {name=l6 lab=phi}
-C {capa.sym} 660 0 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 660 -30 0 1 {name=l7 lab=out}
-C {lab_pin.sym} 660 30 0 1 {name=l8 lab=vss}
-C {capa.sym} 800 0 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=phi}
-C {lab_pin.sym} 800 30 0 1 {name=l10 lab=vss}

@@ -9,10 +9,6 @@ T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -120 0 0 0.25 0.25 {
 T {well switches: tie the well to whichever of in and out is higher} 320 -150 0 0 0.25 0.25 {}
 T {W=10 L=0.5: as wide as the diode, so the well keeps up with the phase edges} 320 -120 0 0 0.25 0.25 {}
 T {one 0.68 pF unit, as in cp_stage_n} 660 -120 0 0 0.25 0.25 {}
-T {estimated wire loads, removed once the cell is drawn} 860 -150 0 0 0.25 0.25 {layer=8}
-T {pump node} 860 -120 0 0 0.2 0.2 {layer=8}
-T {bottom plate} 1000 -120 0 0 0.2 0.2 {layer=8}
-T {well to substrate} 1140 -120 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=phi}
@@ -74,12 +70,3 @@ C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=phi}
-C {capa.sym} 900 0 0 0 {name=Cwire1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 900 -30 0 1 {name=l15 lab=out}
-C {lab_pin.sym} 900 30 0 1 {name=l16 lab=vss}
-C {capa.sym} 1040 0 0 0 {name=Cwire2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=phi}
-C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
-C {capa.sym} 1180 0 0 0 {name=Cwire3 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1180 -30 0 1 {name=l19 lab=well}
-C {lab_pin.sym} 1180 30 0 1 {name=l20 lab=vss}

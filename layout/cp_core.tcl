@@ -1,0 +1,341 @@
+# cp_core drawn from the kit's device generators; writes cp_core.gds into the working folder
+drc off
+snap internal
+cellname create cp_core
+load cp_core
+
+proc grid {value} { expr {round($value * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    set x [grid $x]
+    set y [grid $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# one cut with its two metals, centred on x y
+proc via {kind x y} {
+    switch $kind {
+        mcon { square m1 $x $y 0.145; square mcon $x $y 0.085 }
+        via1 { square m1 $x $y 0.18;  square m2 $x $y 0.18;  square via1 $x $y 0.13 }
+        via2 { square m2 $x $y 0.2;   square m3 $x $y 0.25;   square via2 $x $y 0.14 }
+        via3 { square m3 $x $y 0.25;  square m4 $x $y 0.2;   square via3 $x $y 0.16 }
+        via4 { square m4 $x $y 0.8;   square m5 $x $y 0.8;   square via4 $x $y 0.6 }
+    }
+}
+
+proc stack {x y from to} {
+    set kinds {mcon via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        via [lindex $kinds $level] $x $y
+    }
+}
+
+# a generated device, centred on x y
+proc device {type name x y args} {
+    # generated away from the drawing, so that a copy never lands on another
+    box values -2000um -2000um -2000um -2000um
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [magic::i2u [expr {$x2 - $x1}]]
+    set height [magic::i2u [expr {$y2 - $y1}]]
+    move to [grid [expr {$x - $width / 2.0}]]um [grid [expr {$y - $height / 2.0}]]um
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# mim array: 6 x 5 units of 18.2 um, one orientation, a ring of dummies
+set pitch_x 24.0
+set pitch_y 23.0
+proc unit_x {i} { expr {10.03 + $::pitch_x * $i} }
+proc unit_y {j} { expr {9.3 + $::pitch_y * $j} }
+
+array set plates {
+    1,3 {n1 phi1}   2,3 {n2 phi2}    3,3 {n3 phi1}    4,3 {n4 phi2}
+    1,2 {n5 phi1}   2,2 {vpump vdd}  3,2 {vpump vdd}  4,2 {vpump vdd}
+    1,1 {vout vdd}  2,1 {vout vdd}   3,1 {vout vdd}   4,1 {vout vdd}
+}
+
+for {set i 0} {$i < 6} {incr i} {
+    for {set j 0} {$j < 5} {incr j} {
+        set x [unit_x $i]
+        set y [unit_y $j]
+        device cap_mim_m3_1 c_${i}_$j $x $y w 18.2 l 18.2
+        if {![info exists plates($i,$j)]} {
+            # dummy: top plate onto its bottom-plate contact
+            rect m4 [expr {$x + 8.0}] [expr {$y - 1.0}] [expr {$x + 9.7}] [expr {$y + 1.0}]
+        }
+    }
+}
+
+# bottom plates joined on met3 across a gap
+proc join_x {i j} {
+    set y [unit_y $j]
+    rect m3 [expr {[unit_x $i] + 9.9}] [expr {$y - 2.0}] [expr {[unit_x [expr {$i + 1}]] - 9.9}] [expr {$y + 2.0}]
+}
+proc join_y {i j} {
+    set x [unit_x $i]
+    rect m3 [expr {$x - 2.0}] [expr {[unit_y $j] + 9.2}] [expr {$x + 2.0}] [expr {[unit_y [expr {$j + 1}]] - 9.2}]
+}
+
+# dummy ring on vss
+for {set i 0} {$i < 5} {incr i} { join_x $i 0; join_x $i 4 }
+for {set j 0} {$j < 4} {incr j} { join_y 0 $j; join_y 5 $j }
+
+# cp and chold bottom plates on vdd, c5 with c1 on phi1
+foreach i {1 2 3} { join_x $i 1 }
+foreach i {2 3} { join_x $i 2 }
+foreach i {2 3 4} { join_y $i 1 }
+join_y 1 2
+
+# phases west along the gap above row 3: phi2 low, phi1 high
+set gap3 [expr {[unit_y 3] + 9.3}]
+set phi2_y [expr {$gap3 + 0.9}]
+set phi1_y [expr {$gap3 + 2.8}]
+rect m4 -6.0 [expr {$phi2_y - 0.6}] [expr {[unit_x 4] + 10.01}] [expr {$phi2_y + 0.6}]
+rect m4 -6.0 [expr {$phi1_y - 0.6}] [expr {[unit_x 3] + 6.0}] [expr {$phi1_y + 0.6}]
+foreach i {2 4} {
+    set x [unit_x $i]
+    rect m4 [expr {$x + 9.53}] [expr {[unit_y 3] + 9.0}] [expr {$x + 10.01}] [expr {$phi2_y + 0.6}]
+}
+foreach i {1 3} {
+    set x [expr {[unit_x $i] + 5.0}]
+    rect m3 [expr {$x - 1.0}] [expr {$gap3 - 0.3}] [expr {$x + 1.0}] [expr {$phi1_y + 0.25}]
+    via via3 $x $phi1_y
+}
+pin phi1 m4 -6.0 [expr {$phi1_y - 0.6}] -5.0 [expr {$phi1_y + 0.6}] 2
+pin phi2 m4 -6.0 [expr {$phi2_y - 0.6}] -5.0 [expr {$phi2_y + 0.6}] 3
+
+# vdd west along the gap under row 1, then up the west side on met5
+set gap0 [expr {[unit_y 0] + 9.3}]
+set vdd_y [expr {$gap0 + 2.4}]
+rect m4 -6.0 [expr {$vdd_y - 1.6}] [expr {[unit_x 1] + 6.0}] [expr {$vdd_y + 1.6}]
+rect m3 [expr {[unit_x 1] + 4.0}] [expr {$vdd_y - 0.25}] [expr {[unit_x 1] + 6.0}] [expr {[unit_y 1] - 9.1}]
+via via3 [expr {[unit_x 1] + 5.0}] $vdd_y
+via via4 -4.5 $vdd_y
+
+# transistor row above the array, tracks on met3 between
+set row_y 137.0
+set track_net {vpump n5 n4 n3 n2 n1 vdd}
+proc track_y {net} { expr {113.5 + 2.0 * [lsearch $::track_net $net]} }
+array set reach {}
+proc drop {net x y} {
+    # met2 from a device terminal down to its track
+    set yt [track_y $net]
+    rect m2 [expr {$x - 0.15}] $yt [expr {$x + 0.15}] $y
+    via via2 $x $yt
+    lappend ::reach($net) $x
+}
+proc riser {net x y} {
+    # met5 from a top plate up to its track
+    set yt [track_y $net]
+    via via4 $x $y
+    rect m5 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $yt
+    via via4 $x $yt
+    via via3 $x $yt
+    lappend ::reach($net) $x
+}
+
+# pump nodes up from the top plates
+riser n1 [expr {[unit_x 1] - 4.0}] [unit_y 3]
+riser n2 [expr {[unit_x 2] - 4.0}] [unit_y 3]
+riser n3 [expr {[unit_x 3] - 4.0}] [unit_y 3]
+riser n4 [expr {[unit_x 4] - 4.0}] [unit_y 3]
+riser n5 [expr {[unit_x 1] + 4.0}] [unit_y 2]
+foreach i {2 3 4} { via via4 [unit_x $i] [unit_y 2] }
+rect m5 [expr {[unit_x 2] - 1.0}] [expr {[unit_y 2] - 1.0}] [expr {[unit_x 4] + 1.0}] [expr {[unit_y 2] + 1.0}]
+riser vpump [expr {[unit_x 2] + 3.0}] [unit_y 2]
+rect m5 -6.0 $vdd_y -3.0 [track_y vdd]
+via via4 -4.5 [track_y vdd]
+via via3 -4.5 [track_y vdd]
+lappend reach(vdd) -4.5
+pin vdd m5 -6.0 60.0 -3.0 62.0 1
+
+# terminal of a source or drain column, with a via to met2 set outward
+proc column {x y side} {
+    set vx [expr {$x + 0.065 * $side}]
+    via via1 $vx $y
+    return $vx
+}
+
+# gate pad below a device, jogged west to a free met2 track
+proc gate_down {x y pad_low gx net} {
+    set jog [expr {$y - 7.0}]
+    rect m1 [expr {$x - 0.2}] [expr {$jog - 0.2}] [expr {$x + 0.2}] [expr {$pad_low + 0.05}]
+    rect m1 [expr {$gx - 0.18}] [expr {$jog - 0.2}] [expr {$x + 0.2}] [expr {$jog + 0.2}]
+    via via1 $gx $jog
+    drop $net $gx $jog
+}
+
+# substrate tap ring on a centreline box, its top and bottom widened beside the contacts for the hvi width
+proc tap_ring {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    sky130::mvsubconn_guard_draw
+    foreach side {-1 1} {
+        foreach y [list $y1 $y2] {
+            rect mvpsd [expr {$x1 - 0.085}] [expr {$y + 0.085 * $side}] [expr {$x2 + 0.085}] [expr {$y + 0.215 * $side}]
+        }
+    }
+}
+
+# vss line along the top of the row
+set vss_y 148.0
+proc to_vss {x y half} {
+    set x [grid $x]
+    set y [grid $y]
+    rect mcon [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - $half - 0.06}] [expr {$y - 0.145}] [expr {$x + $half + 0.06}] [expr {$y + 0.145}]
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.145}] [expr {$x + 0.3}] [expr {$::vss_y + 0.5}]
+}
+
+# natives d0 to d2: drain and gate on the input, each in its own tap ring
+set chain {vdd n1 n2 n3}
+foreach k {0 1 2} {
+    set x [expr {4.0 + 6.0 * $k}]
+    set in [lindex $chain $k]
+    set out [lindex $chain [expr {$k + 1}]]
+    device nfet_05v0_nvt d$k $x $row_y w 10 l 1 nf 1 guard 1
+    drop $in [column [expr {$x - 0.645}] $row_y -1] $row_y
+    drop $out [column [expr {$x + 0.645}] $row_y 1] $row_y
+    gate_down $x $row_y [expr {$row_y - 5.39}] [expr {$x - 2.0}] $in
+    to_vss $x [expr {$row_y + 5.965}] 0.8
+}
+
+# pmos stages d3, d4 and dout: transfer device and its two well switches share one n-well
+proc pmos_stage {name x0 in out} {
+    set y $::row_y
+    foreach k {0 1 2} {
+        device pfet_g5v0d10v5 ${name}_m$k [expr {$x0 + 2.13 * $k}] $y w 10 l 0.5 nf 1 guard 1
+    }
+    set well ${name}_well
+
+    # m1 transfer, m2 ties the well to the input, m3 to the output
+    drop $in [column [expr {$x0 - 0.395}] $y -1] $y
+    drop $out [column [expr {$x0 + 0.395}] $y 1] $y
+    gate_down $x0 $y [expr {$y - 5.435}] [expr {$x0 - 1.065}] $out
+    drop $in [column [expr {$x0 + 1.735}] $y -1] $y
+    gate_down [expr {$x0 + 2.13}] $y [expr {$y - 5.435}] [expr {$x0 + 1.065}] $out
+    drop $out [column [expr {$x0 + 4.655}] $y 1] $y
+    gate_down [expr {$x0 + 4.26}] $y [expr {$y - 5.435}] [expr {$x0 + 3.195}] $in
+
+    # well strap on the n-tap ring
+    set strap [expr {$y + 6.01}]
+    rect mcon [expr {$x0 - 0.8}] [expr {$strap - 0.085}] [expr {$x0 + 5.06}] [expr {$strap + 0.085}]
+    rect m1 [expr {$x0 - 0.86}] [expr {$strap - 0.145}] [expr {$x0 + 5.12}] [expr {$strap + 0.145}]
+    foreach {column side} {2.525 1 3.865 -1} {
+        set vx [column [expr {$x0 + $column}] $y $side]
+        rect m2 [expr {$vx - 0.15}] $y [expr {$vx + 0.15}] $strap
+        via via1 $vx $strap
+    }
+
+    # substrate tap ring around the well
+    tap_ring [expr {$x0 - 2.94}] [expr {$y - 7.885}] [expr {$x0 + 7.2}] [expr {$y + 7.885}]
+    to_vss [expr {$x0 + 2.13}] [expr {$y + 7.885}] 0.6
+}
+pmos_stage d3 26.0 n3 n4
+pmos_stage d4 40.0 n4 n5
+pmos_stage dout 54.0 n5 vpump
+
+# room beside dout's well from x 63 to 89 is kept free for its well drive
+
+# clamp: five pmos diodes, each in its own well tied to its source
+set clamp_x {95.0 105.0 115.0 125.0 135.0}
+set chain_lo [expr {$row_y - 0.2}]
+set chain_hi [expr {$row_y + 0.2}]
+foreach x $clamp_x k {1 2 3 4 5} {
+    device pfet_g5v0d10v5 clamp_p$k $x $row_y w 1 l 4 nf 1 guard 1
+    rect m1 [expr {$x + 1.7}] [expr {$row_y + 0.3}] [expr {$x + 2.26}] [expr {$row_y + 0.935}]
+    rect mcon [expr {$x - 2.9}] [expr {$row_y - 0.15}] [expr {$x - 2.73}] [expr {$row_y + 0.15}]
+    rect m1 [expr {$x - 2.96}] $chain_lo [expr {$x - 2.03}] $chain_hi
+    if {$k < 5} {
+        rect m1 [expr {$x + 2.03}] $chain_lo [expr {$x + 10.0 - 2.03}] $chain_hi
+    }
+    tap_ring [expr {$x - 4.69}] [expr {$row_y - 3.385}] [expr {$x + 4.69}] [expr {$row_y + 3.385}]
+    to_vss $x [expr {$row_y + 3.385}] 0.8
+}
+drop vpump [column [expr {95.0 - 2.145}] $row_y -1] $row_y
+
+# native leaker from g to vss, gate on vss
+set x 143.0
+device nfet_05v0_nvt clamp_leak $x $row_y w 2 l 1 nf 1 guard 1
+rect m1 [expr {135.0 + 2.03}] $chain_lo [expr {$x - 0.53}] $chain_hi
+set g_x [column [expr {$x - 0.645}] $row_y -1]
+rect m1 [expr {$x + 0.53}] [expr {$row_y - 0.4}] [expr {$x + 1.46}] [expr {$row_y + 0.4}]
+rect mcon [expr {$x + 1.23}] [expr {$row_y - 0.3}] [expr {$x + 1.4}] [expr {$row_y + 0.3}]
+rect m1 [expr {$x - 0.4}] [expr {$row_y + 1.16}] [expr {$x + 0.4}] [expr {$row_y + 2.11}]
+to_vss $x [expr {$row_y + 1.965}] 0.4
+
+# shunt from vpump to vss, gate on g
+set x 149.0
+device nfet_g5v0d10v5 clamp_shunt $x $row_y w 1 l 0.5 nf 1 guard 1
+drop vpump [column [expr {$x - 0.395}] $row_y -1] $row_y
+rect m1 [expr {$x + 0.28}] [expr {$row_y - 0.3}] [expr {$x + 1.21}] [expr {$row_y + 0.3}]
+rect mcon [expr {$x + 0.98}] [expr {$row_y - 0.2}] [expr {$x + 1.15}] [expr {$row_y + 0.2}]
+rect m1 [expr {$x + 0.9}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$row_y + 0.145}]
+rect m1 [expr {$x + 1.2}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$vss_y + 0.5}]
+set gate_y [expr {$row_y + 2.6}]
+rect m1 [expr {$x - 0.23}] [expr {$row_y + 0.66}] [expr {$x + 0.23}] [expr {$gate_y + 0.18}]
+via via1 $x $gate_y
+rect m2 [expr {$g_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.15}]
+rect m2 [expr {$g_x - 0.15}] $row_y [expr {$g_x + 0.15}] [expr {$gate_y + 0.15}]
+
+# filter resistor rf: 39 high_po bars in series east of the array
+set rf_x 162.0
+set rf_y 55.3
+set bar_l 102.57
+device res_high_po_0p35 rf $rf_x $rf_y w 0.35 l $bar_l nx 39 guard 1
+set bar_top [expr {$rf_y + $bar_l / 2.0}]
+set bar_bottom [expr {$rf_y - $bar_l / 2.0}]
+for {set k 0} {$k < 38} {incr k} {
+    set xa [expr {$rf_x + ($k - 19) * 0.83 - 0.125}]
+    set xb [expr {$xa + 0.83 + 0.25}]
+    if {$k % 2 == 0} {
+        rect m1 $xa [expr {$bar_top + 0.5}] $xb [expr {$bar_top + 1.5}]
+    } else {
+        rect m1 $xa [expr {$bar_bottom - 1.5}] $xb [expr {$bar_bottom - 0.5}]
+    }
+}
+
+# rf ends: vout at the bottom of bar 0, vpump at the top of bar 38
+set first [expr {$rf_x - 19 * 0.83}]
+set last [expr {$rf_x + 19 * 0.83}]
+rect m1 142.8 [expr {$bar_bottom - 1.3}] [expr {$first + 0.125}] [expr {$bar_bottom - 0.7}]
+stack 143.0 [expr {$bar_bottom - 1.0}] 1 5
+foreach i {1 2 3 4} { via via4 [unit_x $i] [unit_y 1] }
+rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 1] - 1.0}] 144.0 [expr {[unit_y 1] + 1.0}]
+rect m5 142.0 [expr {$bar_bottom - 1.8}] 144.0 [expr {[unit_y 1] + 1.0}]
+pin vout m5 142.0 10.0 144.0 12.0 4
+rect m1 [expr {$last - 0.17}] [expr {$bar_top + 1.0}] [expr {$last + 0.17}] [expr {$bar_top + 4.3}]
+via via1 $last [expr {$bar_top + 4.1}]
+drop vpump $last [expr {$bar_top + 4.1}]
+
+# vss: line along the row, met4 down to the dummy ring, and the rf tap ring
+set vss_east 181.0
+rect m1 -1.0 [expr {$vss_y - 0.5}] $vss_east [expr {$vss_y + 0.5}]
+pin vss m1 -1.0 [expr {$vss_y - 0.5}] 0.0 [expr {$vss_y + 0.5}] 5
+rect m4 2.0 [expr {[unit_y 4] + 6.0}] 4.0 $vss_y
+stack 3.0 $vss_y 1 4
+to_vss 146.5 [expr {$bar_top + 2.645}] 0.5
+
+# tracks, each as long as its connections
+foreach net $track_net {
+    set xs [lsort -real $reach($net)]
+    set y [track_y $net]
+    rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - 0.5}] [expr {[lindex $xs end] + 0.5}] [expr {$y + 0.5}]
+}
+
+select top cell
+gds write cp_core.gds
+quit -noprompt
