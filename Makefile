@@ -11,7 +11,7 @@ BENCH ?= load
 
 TABLES := $(wildcard cells/tables/*.json)
 
-.PHONY: all netlist layout schematics sim test cellsim clean
+.PHONY: all netlist layout plot schematics sim test cellsim crossings clean
 
 all: netlist layout
 
@@ -32,6 +32,11 @@ build/layout/cp_core.gds: layout/cp_core.tcl
 	  $(abspath $<) >magic.log 2>&1 </dev/null
 	@! grep -q 'problems\? occurred' $(@D)/magic.log || { echo "magic reported problems (see $(@D)/magic.log)"; rm -f $@; exit 1; }
 
+# the committed plot of the drawn core, with the kit's layer colours; KLayout's module is in $(PYTHON_EXE)
+PYTHON_EXE ?= python3
+plot: build/layout/cp_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/cp_core_layout.png
+
 # retype the schematics that come from device tables
 schematics:
 	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
@@ -41,6 +46,10 @@ sim: netlist layout
 
 cellsim: netlist layout
 	scripts/cellsim $(BENCH) $(CORNER)
+
+# outside CI: every leaf testbench and the whole circuit at the crossings of the ranges
+crossings: netlist layout
+	scripts/crossings.py run
 
 test: netlist layout
 	python3 -m pytest -q tests

@@ -17,10 +17,15 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 
 .save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
 .save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) v(xdut.xcore.n5) v(xdut.xcore.vpump)
+* wells and clamp nets under both names: the schematic's (xd3.well) and the flat extracted core's (xd3_well);
+* ngspice drops the names that the view does not have, and devices.py fails on any device net left unsaved
 .save v(xdut.xcore.xd3.well) v(xdut.xcore.xd4.well) v(xdut.xcore.xout.well)
 .save v(xdut.xcore.xclamp.k1) v(xdut.xcore.xclamp.k2) v(xdut.xcore.xclamp.k3) v(xdut.xcore.xclamp.k4)
-.save v(xdut.xcore.xclamp.k5) v(xdut.xcore.xclamp.g) v(xdut.phi1) v(xdut.phi2)
-.save @m.xdut.xcore.xclamp.xm8.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xclamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(xdut.xcore.xclamp.k5) v(xdut.xcore.xclamp.g)
+.save v(xdut.xcore.xd3_well) v(xdut.xcore.xd4_well) v(xdut.xcore.xout_well)
+.save v(xdut.xcore.xclamp_k1) v(xdut.xcore.xclamp_k2) v(xdut.xcore.xclamp_k3) v(xdut.xcore.xclamp_k4)
+.save v(xdut.xcore.xclamp_k5) v(xdut.xcore.xclamp_g)
+.save v(xdut.phi1) v(xdut.phi2)
 
 .control
 tran 2n 1.2m 0 20n
@@ -43,12 +48,6 @@ let target = 0.9*vout
 meas tran t90 when v(rail)=$&target cross=1
 let t90_us = 1e6*t90
 print t90_us
-
-* shunt and stack together
-let iclamp = @m.xdut.xcore.xclamp.xm8.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xcore.xclamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran iclamp_avg avg iclamp from=1.12m to=1.2m
-let iclamp_na = 1e9*iclamp_avg
-print iclamp_na
 
 * phase dead time, both edges of the last cycle
 meas tran vsupply avg v(vdd) from=1.12m to=1.2m

@@ -4,7 +4,9 @@ Design notes
 Each note records a design failure met while building cenboost, with its cause and the fix.
 The figures come from exploratory runs on the schematic that were not kept: the ``load`` and
 ``noload`` testbenches under ``signoff sim`` on copies of the cells under trial, or the same
-decks run by hand in ngspice with one cell edited. A note says so where ideal phase sources
+decks run by hand in ngspice with one cell edited. The notes on the layout come from
+``make layout`` and ``signoff run signoff/cp_core.toml`` (DRC in Magic and in the kit's
+KLayout deck, LVS), run on drafts of ``layout/cp_core.tcl``. A note says so where ideal phase sources
 stood in for cp_clkgen. The figures of the current design are in the README.
 
 Four stages too weak at slow once D2 became a PMOS
@@ -69,6 +71,17 @@ to 131 mV at typical, 170 mV at slow and 253 mV at fast. The well then floats be
 junctions, and its level settles where the drain junction conducts for a few ns at each
 phi1 fall. It also cost 60 mV of output at slow, so it was not taken over.
 
+The settled waveform at typical shows the mechanism. At the phi1 rise near 1192.014 us, n5
+goes from 4.58 V to 6.07 V in about 1.5 ns while Dout's well waits near 5.41 V, and the
+source junction is forward-biased by 0.33 V for about 3 ns until the switch gated by vpump
+catches up. That switch sees exactly Dout's own gate-source voltage, so it is weakest when
+it must be strongest. A gate on n4 is already low in the dead time before phi1 rises. A
+slower phi1 edge cannot help either, because the switch stays off until n5 is a threshold
+above vpump while the well sits near vpump. The fix needs a gate drive beyond Dout's own
+terminals, for example a switch whose gate is bootstrapped on the well rail from a pulse
+that cp_clkgen makes strictly inside phi1's high phase. The layout of cp_core keeps room
+beside Dout's well for a few devices and one unit capacitor.
+
 Power of the clock generator read wrong at the default tolerance
 ----------------------------------------------------------------
 
@@ -89,3 +102,47 @@ Comparisons read as redirection in ngspice control lines
 
 A ``let`` line with ``<`` in a ``.control`` block was taken as a redirection to a file, and
 the dead time vanished from the output. The testbench uses ``lt`` and ``ge`` instead.
+
+Layout: a met3 riser too close to a MIM it did not belong to
+------------------------------------------------------------
+
+The first risers from the pump nodes to their tracks ran on met3 past the neighbouring
+units, and Magic flagged capm.11 (met3 too close to an unrelated capm). The risers now go up
+on met5 from a via4 on their own top plate, and met3 stays under the tracks above the array.
+
+Layout: thin hvi on top of a tap ring
+-------------------------------------
+
+The substrate tap ring that the kit's guard generator draws around a 5 V device left hvi
+narrower than its minimum width along the ring's top and bottom (hvi.1). The ring's
+diffusion is widened there by the script, beside the contacts.
+
+Layout: widened ring sides between the clamp devices
+----------------------------------------------------
+
+Widening all four sides of each clamp device's ring brought neighbouring rings at the 10 um
+clamp pitch under the diffusion spacing (difftap.3). Only the top and bottom are widened now,
+which is all that the hvi width needs.
+
+Layout: via boxes off the manufacturing grid left nets open
+-----------------------------------------------------------
+
+Vias placed at centres such as a device's edge plus 0.065 um landed off the 5 nm grid, and
+Magic rounded their boxes so that the top end of Rf and one tap ring were not joined. LVS
+reported vpump in two pieces. Every box is now snapped to 0.005 um before it is painted.
+
+Layout: a generated device copied onto another
+----------------------------------------------
+
+The kit's generator places a new cell at the box, which sat at the origin, and a later
+device landed on the array's corner unit before it was moved. Each device is now generated
+at a point far from the drawing and then moved to its place.
+
+Extracted core: inner nets saved under the schematic's names only
+-----------------------------------------------------------------
+
+The first run of the ``load`` testbench on the extracted core stopped in its junction check
+with no voltage of ``xdut.xcore.xd3_well``. The deck saved the wells and clamp nets under the
+schematic's hierarchical names (``xd3.well``), which the flat extracted netlist does not
+have, and ngspice dropped those names without a word. The deck now saves each of those nets
+under both names, and the check still fails on any device net left unsaved.

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -92,6 +91,29 @@ def test_parses_hierarchy_and_expressions(tmp_path):
     assert found[1][2]["b"] == "0"
 
 
+EXTRACTED = """* cp_core, extracted by Magic
+.subckt core vdd n5 vout vss
+X0 xout_well vdd n5 xout_well sky130_fd_pr__pfet_g5v0d10v5 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.5
+X1 vout net_1_2 vss sky130_fd_pr__res_high_po_0p35 l=102.57
+X2 vss vss sky130_fd_pr__cap_mim_m3_1 l=18.2 w=18.2
+Cw0 n5 vss 3.4e-15
+.ends core
+"""
+
+
+def test_parses_flat_extracted_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    (tmp_path / "run.sp").write_text("* test deck\n.include cells.spice\nxdut a b c 0 core\n")
+    found = devices.flatten(*devices.parse(devices.logical_lines(tmp_path / "run.sp")))
+    assert [(path, model) for path, model, _ in found] == [
+        ("xdut.x0", "sky130_fd_pr__pfet_g5v0d10v5"),
+        ("xdut.x1", "sky130_fd_pr__res_high_po_0p35"),
+        ("xdut.x2", "sky130_fd_pr__cap_mim_m3_1")]
+    assert found[0][2] == {"d": "xdut.xout_well", "g": "a", "s": "b", "b": "xdut.xout_well"}
+    assert found[1][2] == {"r0": "c", "r1": "xdut.net_1_2", "b": "0"}
+    assert found[2][2] == {"c0": "0", "c1": "0"}
+
+
 def test_junction_known_answer(tmp_path, capsys):
     time = np.linspace(0, 1e-3, 1001)
     well = np.full_like(time, 3.2)
@@ -171,7 +193,6 @@ def test_unrated_pair_fails(tmp_path, capsys):
     assert "no rating" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_reads_what_ngspice_writes(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text("""divider
