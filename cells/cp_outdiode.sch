@@ -8,7 +8,7 @@ T {output diode Dout, as the 5 V PMOS stage, well switched to the higher of in a
 T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -180 0 0 0.25 0.25 {}
 T {well switches: W=10 L=0.5, as wide as the diode} 320 -150 0 0 0.25 0.25 {}
 T {Cp: three units from vpump to vdd, so no plate pair sees more than 3.9 V} 660 -150 0 0 0.25 0.25 {}
-T {Rf: 4 Mohm of high_po poly, 0.2 V at 50 nA, filters the burst current of the clamp} 120 120 0 0 0.25 0.25 {}
+T {Rf: 2 Mohm of high_po poly, 0.1 V at 50 nA, filters the burst current of the clamp} 120 120 0 0 0.25 0.25 {}
 T {Chold: four units from vout to vdd. Cp and Chold split seven units evenly, which halves the ripple at fast for the same settling at slow} 1000 120 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=vpump}
@@ -69,33 +69,33 @@ C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=vpump}
 C {lab_pin.sym} 520 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 560 30 0 1 {name=l11 lab=well}
 C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1
 W=0.35
-L=4000
+L=2000
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 170 0 1 {name=l30 lab=vpump}
 C {lab_pin.sym} 200 230 0 1 {name=l31 lab=out}
 C {lab_pin.sym} 180 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C2 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 1000 230 0 1 {name=l43 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 0 0 {name=C3 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 200 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 170 0 1 {name=l44 lab=out}
 C {lab_pin.sym} 1080 230 0 1 {name=l45 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=C4 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 170 0 1 {name=l46 lab=out}
 C {lab_pin.sym} 1160 230 0 1 {name=l47 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C5 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 170 0 1 {name=l48 lab=out}
 C {lab_pin.sym} 1240 230 0 1 {name=l49 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C14 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C14 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l94 lab=vpump}
 C {lab_pin.sym} 780 30 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C15 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C15 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l95 lab=vpump}
 C {lab_pin.sym} 840 30 0 1 {name=l105 lab=vdd}

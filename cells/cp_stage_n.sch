@@ -6,7 +6,7 @@ S {}
 E {}
 T {native transfer diode, gate on the anode, body on the substrate} 120 -120 0 0 0.3 0.3 {}
 T {W=10 L=1: 0.3 to 0.7 V at 100 nA from n1 to n3 (dc sweep at ss, 0 C)} 120 -90 0 0 0.25 0.25 {}
-T {one 0.68 pF unit: Rout = 5/(f C) of 30 Mohm, 4.3 to 4.5 V at slow and no stronger} 420 -90 0 0 0.25 0.25 {}
+T {one 0.82 pF unit: Rout = 5/(f C) of 24 Mohm, sized on the extracted core for 4.1 V at ss, 1.62 V, 0 C with low capacitors} 420 -90 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=phi}
@@ -29,6 +29,6 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 460 30 0 1 {name=l6 lab=phi}

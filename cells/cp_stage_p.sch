@@ -8,7 +8,7 @@ T {5 V PMOS transfer diode in its own n-well, gate on the cathode} 120 -150 0 0 
 T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -120 0 0 0.25 0.25 {}
 T {well switches: tie the well to whichever of in and out is higher} 320 -150 0 0 0.25 0.25 {}
 T {W=10 L=0.5: as wide as the diode, so the well keeps up with the phase edges} 320 -120 0 0 0.25 0.25 {}
-T {one 0.68 pF unit, as in cp_stage_n} 660 -120 0 0 0.25 0.25 {}
+T {one 0.82 pF unit, as in cp_stage_n} 660 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=phi}
@@ -67,6 +67,6 @@ C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 520 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 560 30 0 1 {name=l11 lab=well}
 C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=phi}

@@ -56,11 +56,16 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# mim array: 6 x 5 units of 18.2 um, one orientation, a ring of dummies
-set pitch_x 24.0
-set pitch_y 23.0
-proc unit_x {i} { expr {10.03 + $::pitch_x * $i} }
-proc unit_y {j} { expr {9.3 + $::pitch_y * $j} }
+# mim array: 6 x 5 units of 20 um, one orientation, a ring of dummies
+set unit 20.0
+set plate [expr {$unit / 2.0}]
+set pitch_x 26.0
+set pitch_y 25.0
+proc unit_x {i} { expr {$::plate + 0.93 + $::pitch_x * $i} }
+proc unit_y {j} { expr {$::plate + 0.2 + $::pitch_y * $j} }
+proc gap_x {i} { expr {[unit_x $i] + $::pitch_x / 2.0} }
+set array_top [expr {[unit_y 4] + $plate + 0.2}]
+set array_east [expr {[unit_x 5] + $plate + 0.93}]
 
 array set plates {
     1,3 {n1 phi1}   2,3 {n2 phi2}    3,3 {n3 phi1}    4,3 {n4 phi2}
@@ -72,10 +77,10 @@ for {set i 0} {$i < 6} {incr i} {
     for {set j 0} {$j < 5} {incr j} {
         set x [unit_x $i]
         set y [unit_y $j]
-        device cap_mim_m3_1 c_${i}_$j $x $y w 18.2 l 18.2
+        device cap_mim_m3_1 c_${i}_$j $x $y w $unit l $unit
         if {![info exists plates($i,$j)]} {
             # dummy: top plate onto its bottom-plate contact
-            rect m4 [expr {$x + 8.0}] [expr {$y - 1.0}] [expr {$x + 9.7}] [expr {$y + 1.0}]
+            rect m4 [expr {$x + $::plate - 1.1}] [expr {$y - 1.0}] [expr {$x + $::plate + 0.6}] [expr {$y + 1.0}]
         }
     }
 }
@@ -83,11 +88,11 @@ for {set i 0} {$i < 6} {incr i} {
 # bottom plates joined on met3 across a gap
 proc join_x {i j} {
     set y [unit_y $j]
-    rect m3 [expr {[unit_x $i] + 9.9}] [expr {$y - 2.0}] [expr {[unit_x [expr {$i + 1}]] - 9.9}] [expr {$y + 2.0}]
+    rect m3 [expr {[unit_x $i] + $::plate + 0.8}] [expr {$y - 2.0}] [expr {[unit_x [expr {$i + 1}]] - $::plate - 0.8}] [expr {$y + 2.0}]
 }
 proc join_y {i j} {
     set x [unit_x $i]
-    rect m3 [expr {$x - 2.0}] [expr {[unit_y $j] + 9.2}] [expr {$x + 2.0}] [expr {[unit_y [expr {$j + 1}]] - 9.2}]
+    rect m3 [expr {$x - 2.0}] [expr {[unit_y $j] + $::plate + 0.1}] [expr {$x + 2.0}] [expr {[unit_y [expr {$j + 1}]] - $::plate - 0.1}]
 }
 
 # dummy ring on vss
@@ -101,14 +106,14 @@ foreach i {2 3 4} { join_y $i 1 }
 join_y 1 2
 
 # phases west along the gap above row 3: phi2 low, phi1 high
-set gap3 [expr {[unit_y 3] + 9.3}]
+set gap3 [expr {[unit_y 3] + $plate + 0.2}]
 set phi2_y [expr {$gap3 + 0.9}]
 set phi1_y [expr {$gap3 + 2.8}]
-rect m4 -6.0 [expr {$phi2_y - 0.6}] [expr {[unit_x 4] + 10.01}] [expr {$phi2_y + 0.6}]
+rect m4 -6.0 [expr {$phi2_y - 0.6}] [expr {[unit_x 4] + $plate + 0.91}] [expr {$phi2_y + 0.6}]
 rect m4 -6.0 [expr {$phi1_y - 0.6}] [expr {[unit_x 3] + 6.0}] [expr {$phi1_y + 0.6}]
 foreach i {2 4} {
     set x [unit_x $i]
-    rect m4 [expr {$x + 9.53}] [expr {[unit_y 3] + 9.0}] [expr {$x + 10.01}] [expr {$phi2_y + 0.6}]
+    rect m4 [expr {$x + $plate + 0.43}] [expr {[unit_y 3] + $plate - 0.1}] [expr {$x + $plate + 0.91}] [expr {$phi2_y + 0.6}]
 }
 foreach i {1 3} {
     set x [expr {[unit_x $i] + 5.0}]
@@ -119,17 +124,18 @@ pin phi1 m4 -6.0 [expr {$phi1_y - 0.6}] -5.0 [expr {$phi1_y + 0.6}] 2
 pin phi2 m4 -6.0 [expr {$phi2_y - 0.6}] -5.0 [expr {$phi2_y + 0.6}] 3
 
 # vdd west along the gap under row 1, then up the west side on met5
-set gap0 [expr {[unit_y 0] + 9.3}]
+set gap0 [expr {[unit_y 0] + $plate + 0.2}]
 set vdd_y [expr {$gap0 + 2.4}]
 rect m4 -6.0 [expr {$vdd_y - 1.6}] [expr {[unit_x 1] + 6.0}] [expr {$vdd_y + 1.6}]
-rect m3 [expr {[unit_x 1] + 4.0}] [expr {$vdd_y - 0.25}] [expr {[unit_x 1] + 6.0}] [expr {[unit_y 1] - 9.1}]
+rect m3 [expr {[unit_x 1] + 4.0}] [expr {$vdd_y - 0.25}] [expr {[unit_x 1] + 6.0}] [expr {[unit_y 1] - $plate}]
 via via3 [expr {[unit_x 1] + 5.0}] $vdd_y
 via via4 -4.5 $vdd_y
 
 # transistor row above the array, tracks on met3 between
-set row_y 137.0
-set track_net {vpump n5 n4 n3 n2 n1 vdd}
-proc track_y {net} { expr {113.5 + 2.0 * [lsearch $::track_net $net]} }
+set row_y [expr {$array_top + 26.4}]
+# in-phase nodes side by side, so that no track runs beside one of the other phase
+set track_net {n2 n4 vpump n5 n3 n1 vdd}
+proc track_y {net} { expr {$::array_top + 2.9 + 2.0 * [lsearch $::track_net $net]} }
 array set reach {}
 proc drop {net x y} {
     # met2 from a device terminal down to its track
@@ -138,25 +144,27 @@ proc drop {net x y} {
     via via2 $x $yt
     lappend ::reach($net) $x
 }
-proc riser {net x y} {
-    # met5 from a top plate up to its track
+proc riser {net x y up_x} {
+    # met5 from a top plate across to a gap between columns, then up the gap to its track
     set yt [track_y $net]
     via via4 $x $y
-    rect m5 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $yt
-    via via4 $x $yt
-    via via3 $x $yt
-    lappend ::reach($net) $x
+    rect m5 $x [expr {$y - 1.0}] $up_x [expr {$y + 1.0}]
+    rect m5 [expr {$up_x - 1.0}] [expr {$y - 1.0}] [expr {$up_x + 1.0}] $yt
+    via via4 $up_x $yt
+    via via3 $up_x $yt
+    lappend ::reach($net) $up_x
 }
 
-# pump nodes up from the top plates
-riser n1 [expr {[unit_x 1] - 4.0}] [unit_y 3]
-riser n2 [expr {[unit_x 2] - 4.0}] [unit_y 3]
-riser n3 [expr {[unit_x 3] - 4.0}] [unit_y 3]
-riser n4 [expr {[unit_x 4] - 4.0}] [unit_y 3]
-riser n5 [expr {[unit_x 1] + 4.0}] [unit_y 2]
-foreach i {2 3 4} { via via4 [unit_x $i] [unit_y 2] }
-rect m5 [expr {[unit_x 2] - 1.0}] [expr {[unit_y 2] - 1.0}] [expr {[unit_x 4] + 1.0}] [expr {[unit_y 2] + 1.0}]
-riser vpump [expr {[unit_x 2] + 3.0}] [unit_y 2]
+# pump nodes up the gaps between columns, because a riser over a dummy couples to vss
+set out_x [expr {$array_east + 2.82}]
+riser n1 [expr {[unit_x 1] - 4.0}] [unit_y 3] [gap_x 0]
+riser n5 [expr {[unit_x 1] + 4.0}] [unit_y 2] [gap_x 1]
+riser n2 [expr {[unit_x 2] + 4.0}] [unit_y 3] [gap_x 2]
+riser n3 [expr {[unit_x 3] + 4.0}] [unit_y 3] [gap_x 3]
+riser n4 [expr {[unit_x 4] + 4.0}] [unit_y 3] [gap_x 4]
+foreach i {2 3} { via via4 [unit_x $i] [unit_y 2] }
+rect m5 [expr {[unit_x 2] - 1.0}] [expr {[unit_y 2] - 1.0}] [unit_x 4] [expr {[unit_y 2] + 1.0}]
+riser vpump [unit_x 4] [unit_y 2] $out_x
 rect m5 -6.0 $vdd_y -3.0 [track_y vdd]
 via via4 -4.5 [track_y vdd]
 via via3 -4.5 [track_y vdd]
@@ -191,7 +199,7 @@ proc tap_ring {x1 y1 x2 y2} {
 }
 
 # vss line along the top of the row
-set vss_y 148.0
+set vss_y [expr {$array_top + 37.4}]
 proc to_vss {x y half} {
     set x [grid $x]
     set y [grid $y]
@@ -291,15 +299,17 @@ via via1 $x $gate_y
 rect m2 [expr {$g_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.15}]
 rect m2 [expr {$g_x - 0.15}] $row_y [expr {$g_x + 0.15}] [expr {$gate_y + 0.15}]
 
-# filter resistor rf: 39 high_po bars in series east of the array
-set rf_x 162.0
-set rf_y 55.3
-set bar_l 102.57
-device res_high_po_0p35 rf $rf_x $rf_y w 0.35 l $bar_l nx 39 guard 1
+# filter resistor rf: 19 high_po bars in series east of the array
+set bars 19
+set middle [expr {($bars - 1) / 2}]
+set rf_x [expr {$out_x + 3.23 + $middle * 0.83}]
+set rf_y [expr {$array_top / 2.0}]
+set bar_l 105.26
+device res_high_po_0p35 rf $rf_x $rf_y w 0.35 l $bar_l nx $bars guard 1
 set bar_top [expr {$rf_y + $bar_l / 2.0}]
 set bar_bottom [expr {$rf_y - $bar_l / 2.0}]
-for {set k 0} {$k < 38} {incr k} {
-    set xa [expr {$rf_x + ($k - 19) * 0.83 - 0.125}]
+for {set k 0} {$k < $bars - 1} {incr k} {
+    set xa [expr {$rf_x + ($k - $middle) * 0.83 - 0.125}]
     set xb [expr {$xa + 0.83 + 0.25}]
     if {$k % 2 == 0} {
         rect m1 $xa [expr {$bar_top + 0.5}] $xb [expr {$bar_top + 1.5}]
@@ -308,26 +318,26 @@ for {set k 0} {$k < 38} {incr k} {
     }
 }
 
-# rf ends: vout at the bottom of bar 0, vpump at the top of bar 38
-set first [expr {$rf_x - 19 * 0.83}]
-set last [expr {$rf_x + 19 * 0.83}]
-rect m1 142.8 [expr {$bar_bottom - 1.3}] [expr {$first + 0.125}] [expr {$bar_bottom - 0.7}]
-stack 143.0 [expr {$bar_bottom - 1.0}] 1 5
+# rf ends: vout at the bottom of the first bar, vpump at the top of the last
+set first [expr {$rf_x - $middle * 0.83}]
+set last [expr {$rf_x + $middle * 0.83}]
+rect m1 [expr {$out_x - 0.2}] [expr {$bar_bottom - 1.3}] [expr {$first + 0.125}] [expr {$bar_bottom - 0.7}]
+stack $out_x [expr {$bar_bottom - 1.0}] 1 5
 foreach i {1 2 3 4} { via via4 [unit_x $i] [unit_y 1] }
-rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 1] - 1.0}] 144.0 [expr {[unit_y 1] + 1.0}]
-rect m5 142.0 [expr {$bar_bottom - 1.8}] 144.0 [expr {[unit_y 1] + 1.0}]
-pin vout m5 142.0 10.0 144.0 12.0 4
+rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 1] - 1.0}] [expr {$out_x + 1.0}] [expr {[unit_y 1] + 1.0}]
+rect m5 [expr {$out_x - 1.0}] [expr {$bar_bottom - 1.8}] [expr {$out_x + 1.0}] [expr {[unit_y 1] + 1.0}]
+pin vout m5 [expr {$out_x - 1.0}] 10.0 [expr {$out_x + 1.0}] 12.0 4
 rect m1 [expr {$last - 0.17}] [expr {$bar_top + 1.0}] [expr {$last + 0.17}] [expr {$bar_top + 4.3}]
 via via1 $last [expr {$bar_top + 4.1}]
 drop vpump $last [expr {$bar_top + 4.1}]
 
 # vss: line along the row, met4 down to the dummy ring, and the rf tap ring
-set vss_east 181.0
+set vss_east [expr {$last + 3.23}]
 rect m1 -1.0 [expr {$vss_y - 0.5}] $vss_east [expr {$vss_y + 0.5}]
 pin vss m1 -1.0 [expr {$vss_y - 0.5}] 0.0 [expr {$vss_y + 0.5}] 5
 rect m4 2.0 [expr {[unit_y 4] + 6.0}] 4.0 $vss_y
 stack 3.0 $vss_y 1 4
-to_vss 146.5 [expr {$bar_top + 2.645}] 0.5
+to_vss [expr {$first + 0.27}] [expr {$bar_top + 2.645}] 0.5
 
 # tracks, each as long as its connections
 foreach net $track_net {
