@@ -6,7 +6,8 @@ The figures come from exploratory runs on the schematic that were not kept: the 
 ``noload`` testbenches under ``signoff sim`` on copies of the cells under trial, or the same
 decks run by hand in ngspice with one cell edited. The notes on the layout come from
 ``make layout`` and ``signoff run signoff/cp_core.toml`` (DRC in Magic and in the kit's
-KLayout deck, LVS), run on drafts of ``layout/cp_core.tcl``. A note says so where ideal phase sources
+KLayout deck, LVS), run on drafts of ``layout/cp_core.tcl``, and those on the extracted core
+from ``signoff sim`` runs, which simulate the netlist that Magic extracts. A note says so where ideal phase sources
 stood in for cp_clkgen. The figures of the current design are in the README.
 
 Four stages too weak at slow once D2 became a PMOS
@@ -71,7 +72,8 @@ to 131 mV at typical, 170 mV at slow and 253 mV at fast. The well then floats be
 junctions, and its level settles where the drain junction conducts for a few ns at each
 phi1 fall. It also cost 60 mV of output at slow, so it was not taken over.
 
-The settled waveform at typical shows the mechanism. At the phi1 rise near 1192.014 us, n5
+The settled waveform of the ``load`` testbench at typical, on the schematic before the core
+was drawn, shows the mechanism. At the phi1 rise near 1192.014 us, n5
 goes from 4.58 V to 6.07 V in about 1.5 ns while Dout's well waits near 5.41 V, and the
 source junction is forward-biased by 0.33 V for about 3 ns until the switch gated by vpump
 catches up. That switch sees exactly Dout's own gate-source voltage, so it is weakest when
@@ -138,6 +140,26 @@ The kit's generator places a new cell at the box, which sat at the origin, and a
 device landed on the array's corner unit before it was moved. Each device is now generated
 at a point far from the drawing and then moved to its place.
 
+Extracted core: 3.99 V at slow
+------------------------------
+
+The first extracted core, with 0.68 pF units and Rf of 4 Mohm, gave 3.99 V at slow and
+3.67 V at the crossing of ss, 1.62 V and 0 C with low capacitors (``signoff sim`` of the
+``load`` testbench, and the first ``make crossings``). The same extracted netlist with its
+wiring capacitance deleted gave 4.28 V at slow, as the schematic does, so the loss is the
+wiring. Each pump node carried 55 to 80 fF beside its unit, of which 12 to 16 fF went to
+the substrate and up to 10 fF to a node of the other phase. The estimated wire loads of the
+schematic had been far smaller. Moving the risers into the gaps between the columns and
+ordering the tracks by phase removed the coupling from vpump to n2 but left the substrate
+share, which comes from the risers and tracks over bare substrate. The coupling between the
+terminals of each PMOS stage (about 7.5 fF) comes from their closely spaced drops.
+
+The chain was then sized on the extracted netlist, in runs on copies of the signoff run
+folders with the unit and Rf edited. Rf of 2 Mohm gave 0.1 V at every corner at the cost of
+ripple, which stays under 10 mV. A unit of 20 um (0.82 pF) gave 4.05 V at the low-capacitor
+crossing, and efficiency at typical fell from 24.7 to 22.5 %. Both were taken into the
+schematic and the layout. The drawn result is in the README and in ``doc/crossings.rst``.
+
 Extracted core: inner nets saved under the schematic's names only
 -----------------------------------------------------------------
 
@@ -146,3 +168,13 @@ with no voltage of ``xdut.xcore.xd3_well``. The deck saved the wells and clamp n
 schematic's hierarchical names (``xd3.well``), which the flat extracted netlist does not
 have, and ngspice dropped those names without a word. The deck now saves each of those nets
 under both names, and the check still fails on any device net left unsaved.
+
+Planted circuit fault no longer reached the simulation
+------------------------------------------------------
+
+Once cp_core had a layout, the fault that puts each native's gate on its cathode patched the
+schematic of cp_stage_n alone. The whole-circuit run simulates the extracted core, which the
+patch did not touch, so ``boost_typical`` did not move; the unmatched extraction also left a
+net that the junction check had not saved, and the run gave no value. The patch now makes the
+same slip in the drawn core as well, LVS matches, and ``boost_typical`` fails as intended.
+

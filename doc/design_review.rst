@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and read
 only the specification and the plan. They worked concrete cases by hand and simulated
 nothing. The table keeps each finding with the fix taken and the test or run that covers
-it. A second reading of the plan added finding 11. Runs named here are ``signoff run
-signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run with
-``scripts/cellsim``.
+it. A second reading of the plan added finding 11, and the settled waveforms of the whole
+circuit added finding 12. Runs named here are ``signoff run signoff/cenboost.toml``, which
+simulates cp_core as extracted from its layout and cp_clkgen as a schematic, the crossings
+run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches run with
+``scripts/cellsim`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,30 +30,34 @@ signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run
      - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
        typical (efficiency 12 to 16 %).
      - blocks efficiency, input_power
-     - The chain is sized at slow, 1.62 V, 0 C for 4.3 to 4.5 V. Slow sweeps of C set one
-       0.68 pF unit a stage (Rout about 30 Mohm).
-     - ``efficiency``, ``input_power`` and ``vout_loaded`` rows. The sweep of N and C is
-       recorded in the design notes.
+     - The chain is sized at its weakest, ss at 1.62 V and 0 C with low capacitors, and
+       no stronger. On the extracted core that takes one 0.82 pF unit a stage (Rout about
+       24 Mohm).
+     - ``efficiency``, ``input_power`` and ``vout_loaded`` rows on the extracted core, and
+       the crossing with low capacitors. The sweeps of N and C are recorded in the design
+       notes.
    * - 3
      - A passive diode stack cannot hold 5.45 V at slow without load and stay off at
        typical with 50 nA, because five devices spread by about 0.9 V.
      - blocks vout_unloaded or efficiency
      - The stack sets the knee and drives a shunt NMOS. A native leaker that tracks the
        stack over process and temperature narrows the spread of the knee.
-     - ``vout_unloaded`` and ``efficiency`` rows, the clamp's I-V at three corners
-       (``benches/cells/clamp.sp``), and the project's ``clamp_settled`` row for the loop.
+     - ``vout_unloaded`` and ``efficiency`` rows on the extracted core, the clamp's I-V at
+       three corners and at the crossings (``benches/cells/clamp.sp``), and the locked
+       ``clamp_settled`` row for the loop.
    * - 4
      - Clamp current through Chold set the ripple at fast to 42 to 100 mV.
      - blocks ripple
      - The clamp sits on vpump with Cp, and Rf with Chold filters vout. Cp and Chold share
-       seven units evenly, and Rf is 4 Mohm.
-     - ``ripple`` row at every corner, ``startup`` row.
+       seven units evenly, and Rf is 2 Mohm.
+     - ``ripple`` row at every corner and crossing, ``startup`` row, on the extracted core.
    * - 5
      - The top of the chain and Chold exceed their ratings at 1.98 V without load.
      - blocks device_stress
      - Five stages, natives only up to n3, PMOS in switched wells for D3, D4 and Dout. Cp
        and Chold are returned to vdd. Capacitors are checked too.
-     - ``device_stress`` row at every corner, with the ratings in ``doc/ratings.rst``.
+     - ``device_stress`` row at every corner and at the crossings with 1.98 V, on the
+       extracted core, with the ratings in ``doc/ratings.rst``.
    * - 6
      - 1.8 V devices see 1.98 V against their 1.95 V range.
      - blocks device_stress
@@ -62,14 +68,14 @@ signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run
      - n4 is pulled below ground on the first phi2 edges, forward-biasing D3's junctions.
      - risks junction_forward
      - Cp and Chold are returned to vdd, so vout follows the supply ramp.
-     - ``junction_forward`` row (still open) and the printed start-up figure
-       ``junction_fwd_startup_mv``.
+     - ``junction_forward`` row on the extracted core (still open, see finding 12) and the
+       printed start-up figure ``junction_fwd_startup_mv``.
    * - 8
      - The native threshold under body bias was understated by up to 0.25 V a stage.
      - risks budgets, model_agreement
      - Drops taken from DC sweeps of each device at its own source bias and corner.
-     - DC sweeps of the stage cells at their source bias (``benches/cells/drops.sp``). The
-       model's block simulations are not built yet.
+     - DC sweeps of the stage cells at their source bias (``benches/cells/drops.sp``), at
+       the corners and at the crossings. The model's block simulations are not built yet.
    * - 9
      - A 10 ns dead-time floor built from inverter chains costs more than the clock
        generator's power budget.
@@ -90,3 +96,13 @@ signoff/cenboost.toml`` on the schematic (kind models), and leaf testbenches run
      - rdy must wait until the rail is above 4.0 V at slow: a longer count (512 cycles) or
        a check of the rail, shown by a slow run that re-enables from a discharged rail.
      - Not built yet: listed as ``cp_ctrl_rdy_reenable`` in ``signoff/pending``.
+   * - 12
+     - Dout's well switch is gated by Dout's own terminals. On the schematic at typical, at
+       the phi1 rise near 1192.014 us, n5 rises 1.5 V in about 1.5 ns while the well waits
+       near 5.41 V, and the source junction is forward-biased by 0.33 V for about 3 ns.
+     - blocks junction_forward
+     - None yet. The fix needs a gate drive beyond Dout's terminals, such as a well switch
+       bootstrapped from a pulse inside phi1's high phase. The layout keeps room beside
+       Dout's well for it.
+     - ``junction_forward`` row, open and listed in ``signoff/pending`` with its figures and
+       attempts.

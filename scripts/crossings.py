@@ -244,12 +244,13 @@ def table():
         writer.writerows([("cenboost", "load", rows[-1][2] if spread else "", f"{MISMATCH_CROSSING}, sample {sample}", "load.vout", f"{number(value)} V", "", "")
                           for sample, value in spread])
 
-    lines = [".. list-table::", "   :header-rows: 1", "", *(
-        f"   * - {first}\n" + "".join(f"     - {cell}\n" for cell in rest)
-        for first, *rest in [("Block", "Bench", "View", "Crossing", "Figure", "Value", "Limit", "Status"), *rows])]
+    def csv_table(header, body):
+        quoted = [", ".join('"' + str(cell).replace('"', '""') + '"' for cell in row) for row in [header, *body]]
+        return [".. csv-table::", "   :header-rows: 1", "", *(f"   {row}" for row in quoted)]
+
+    lines = csv_table(("Block", "Bench", "View", "Crossing", "Figure", "Value", "Limit", "Status"), rows)
     if spread:
-        lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Sample\n     - load.vout\n",
-                  *(f"   * - {sample}\n     - {number(value)} V\n" for sample, value in spread)]
+        lines += ["", *csv_table(("Sample", "load.vout"), [(sample, f"{number(value)} V") for sample, value in spread])]
     (OUT / "table.rst").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

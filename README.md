@@ -22,39 +22,62 @@ SKY130.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/cenboost.toml` (the CI run, which
-`make test` starts) on the schematic view: xschem leaf cells with estimated wire loads,
-under hand-written SPICE. No layout exists yet, so no figure is from an extracted netlist,
-and no figure is from a model. The load testbench runs 1.2 ms at 50 nA, and settled figures
-are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V,
-0 C) and fast (ff, 1.98 V, 70 C).
+Every figure below is from one run of `signoff run signoff/cenboost.toml` (the run that
+`make test` starts in CI) on the circuit and layout of commit 58ea121. That run simulates
+cp_core as extracted from its layout by Magic, with wiring capacitance, and cp_clkgen as its
+xschem schematic with estimated wire loads. No figure is from a model. The schematic column
+comes from `signoff sim signoff/cenboost.toml load noload --corner typical,slow,fast
+--schematic --samples 10` on the same commit, at the same place, and is given only where it
+differs from the extracted figure by more than 2 %. The leaves of cp_core carry no estimated
+wire loads there, since the extracted core holds the drawn ones. The load testbench runs
+1.2 ms at 50 nA, and settled figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V,
+27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| boost_typical, output at 50 nA | at least 4.0 V | 4.92 V | typical | met |
-| boost_corners, output at 50 nA | at least 4.0 V | 4.19 V | slow | met |
-| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.19 V | slow | met |
-| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.35 V | typical, 1.62 V, sample 5 | met |
-| vout_unloaded at 1.98 V | at most 5.5 V | 5.33 V | slow | met |
-| efficiency | at least 20 % | 25.1 % | typical | met |
-| input_power | at most 2 uW | 0.98 uW | typical | met |
-| ripple | at most 30 mV | 12.1 mV | fast | met |
-| startup, t90 | at most 1000 us | 337 us | slow | met |
-| junction_forward | at most 100 mV | 332 mV | typical | open |
-| device_stress, least margin | at least 0 V | 0.19 V | slow, 1.98 V | met |
-| clamp_settled, unloaded ripple (the project's own row) | at most 30 mV | 10.8 mV | fast, 1.98 V | met |
-| efficiency_stretch | at least 35 % | 25.1 % | typical | missed (stretch) |
-| model_agreement, logic_bench, flow rows | | not measured | | not built yet |
+| Row | Limit | Extracted core | Where | Schematic | Status |
+|---|---|---|---|---|---|
+| boost_typical, output at 50 nA | at least 4.0 V | 5.06 V | typical | | met |
+| boost_corners, output at 50 nA | at least 4.0 V | 4.38 V | slow | 4.60 V | met |
+| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.38 V | slow | 4.60 V | met |
+| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.55 V | typical, 1.62 V, sample 2 | 4.70 V | met |
+| vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | | met |
+| efficiency | at least 20 % | 22.2 % | typical | 23.8 % | met |
+| input_power | at most 2 uW | 1.14 uW | typical | 1.07 uW | met |
+| ripple | at most 30 mV | 18.1 mV | fast | 21.7 mV | met |
+| startup, t90 | at most 1000 us | 318 us | slow | | met |
+| junction_forward | at most 100 mV | 274 mV | fast | 145 mV | open |
+| device_stress, least margin | at least 0 V | 0.12 V | slow, 1.98 V | 0.15 V | met |
+| clamp_settled, unloaded ripple | at most 30 mV | 16.0 mV | fast, 1.98 V | 19.1 mV | met |
+| efficiency_stretch | at least 35 % | 22.2 % | typical | 23.8 % | missed (stretch) |
+| model_agreement, logic_bench, flow rows | | not measured | | | not built yet |
 
-The same run prints figures that no row holds. At typical the clamp takes 19 nA and the
-phases are 9 ns apart at the core's inputs. At fast with 1.98 V the clamp takes 76 nA. The
-largest forward bias over the whole run, start-up included, is 471 mV at slow.
+The same run prints figures that no row holds. The phases are 8 ns apart at the core's
+inputs at typical, 15 ns at slow and 5 ns at fast. The largest forward bias over the whole
+run, start-up included, is 431 mV at slow.
+
+The drawn core alone, fed by ideal phases, is judged by `signoff run signoff/cp_core.toml`:
+5.07 V at typical and 4.11 V with slow transistors and low capacitors (ss, 1.62 V, 0 C),
+the crossing that sizes the chain. The crossings of the supply, temperature and passive
+ranges were run once with `make crossings`, and `doc/crossings.rst` holds their table.
 
 `junction_forward` is not met yet. Every junction over 100 mV is at Dout, whose well switch
-is gated by Dout's own terminals and lags its anode at each phi1 edge. D3 and D4 stay at 53
-to 96 mV in the same run. It stands in
-`signoff/pending` with the reason and the attempts made, beside every part of the
-specification that is not built yet.
+is gated by Dout's own terminals and lags its anode at each phi1 edge. D3 and D4 stay at 60
+to 79 mV in the same run. It stands in `signoff/pending` with the reason and the attempts
+made, beside every part of the specification that is not built yet.
+
+## Layout
+
+![cp_core layout](doc/cp_core_layout.png)
+
+`layout/cp_core.tcl` draws cp_core in Magic from the kit's device generators, and
+`make layout` writes `build/layout/cp_core.gds`. The cell is 182 um by 158 um
+(28,823 um², from `signoff run signoff/cp_core.toml`). Every MIM is the same 20 um unit, in
+one 6 by 5 array with one orientation and a ring of dummy units on vss. C1 to C4 fill the
+row nearest the transistors, C5 and the three Cp units the next, and the four Chold units
+the row below. Each switched PMOS stage
+has its own n-well with its two well switches, each clamp PMOS its own well, and every well
+a substrate tap ring. Rf is 19 high_po bars of 105.26 um east of the array. The room beside
+Dout's well (x from 63 to 89 um) is kept for a well drive. The plot above is made by
+`make plot`.
 
 ## Blocks
 
@@ -65,7 +88,7 @@ specification that is not built yet.
 | cp_stage_p | in out phi vss | xschem |
 | cp_outdiode | in vpump out vdd vss | xschem |
 | cp_clamp | out vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clamp.json` |
-| cp_core | vdd phi1 phi2 vout vss | hand-written SPICE, `cells/cp_core.spice` |
+| cp_core | vdd phi1 phi2 vout vss | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
 | cenboost | vdd vss clk en vout | hand-written SPICE, `cells/cenboost.spice` |
 
 cp_outdiode has the port vpump beside those of the plan, because the clamp sits on vpump,
@@ -73,14 +96,18 @@ between Dout and Rf.
 
 ## Use
 
-    make sim     # the load testbench at typical; CORNER=slow or fast, BENCH=noload
-    make test    # netlists from source, the unit tests, and signoff run on each configuration
+    make sim        # the load testbench at typical; CORNER=slow or fast, BENCH=noload
+    make layout     # cp_core drawn by Magic into build/layout
+    make plot       # doc/cp_core_layout.png from that layout, through KLayout's Python module
+    make crossings  # every leaf testbench and the whole circuit at the crossings, outside CI
+    make test       # netlists and layout from source, the unit tests, and signoff run on each configuration
 
 The project needs the `signoff` command, which judges the design and is installed on the
 project's machines. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every failure is on the pending list, which is the state now. The other tools are
-ngspice 45, xschem, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and
-pytest. `.ci/run` installs the packages that a registry serves and stops if a tool of the
+ngspice 45, xschem, Magic, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with
+numpy and pytest; `make plot` also needs the klayout Python module, found through
+`$PYTHON_EXE`. `.ci/run` installs the packages that a registry serves and stops if a tool of the
 machine image is missing.
 
 Leaf cells have testbenches of their own in `benches/cells`, run by
@@ -91,8 +118,12 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
 - Five stages, not four. Natives stop at n3, because n3 and above pass the native's 5.5 V
   body rating at 1.98 V without load, and the 5 V PMOS that replaces them drops 0.9 to 1.0 V
   at slow.
-- The pump capacitors are one 0.68 pF MIM unit a stage, sized at slow, 1.62 V and 0 C for
-  4.3 to 4.5 V and no stronger, because every surplus volt at typical is burnt in the clamp.
+- The pump capacitors are one 0.82 pF MIM unit a stage (20 um), sized on the extracted core
+  for 4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no stronger,
+  because every surplus volt at typical is burnt in the clamp. The wiring of the drawn core
+  adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic with
+  0.68 pF units.
+- Rf is 2 Mohm, which leaves 0.1 V at 50 nA and keeps the ripple under 20 mV.
 - Cp and Chold are returned to vdd, so no MIM sees more than its 5.0 V rating and vout
   follows the supply ramp.
 - The clock generator uses 5 V devices, because the kit's 1.8 V devices are rated to 1.95 V.
@@ -102,3 +133,4 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
 - `doc/ratings.rst`: the voltage ratings that the stress check applies, with their sources.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: every block at the crossings of the ranges, from one run of `make crossings`.
