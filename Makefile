@@ -44,7 +44,7 @@ schematics:
 sim: netlist layout
 	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0
 
-cellsim: netlist layout
+cellsim: netlist
 	scripts/cellsim $(BENCH) $(CORNER)
 
 # outside CI: every leaf testbench and the whole circuit at the crossings of the ranges

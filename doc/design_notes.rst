@@ -169,6 +169,15 @@ schematic's hierarchical names (``xd3.well``), which the flat extracted netlist 
 have, and ngspice dropped those names without a word. The deck now saves each of those nets
 under both names, and the check still fails on any device net left unsaved.
 
+Core testbench: the output named like its measure
+-------------------------------------------------
+
+The first run of ``benches/core_load.sp`` under ``signoff run signoff/cp_core.toml`` gave
+no value, because ``vout_pp`` was exactly 0. The deck named the core's output node ``vout``,
+and once ``meas tran vout`` had made a vector of that name, ``v(vout)`` in the next measure
+read that constant instead of the node. The output node is now ``rail``, as in the
+whole-circuit testbench.
+
 Planted circuit fault no longer reached the simulation
 ------------------------------------------------------
 

@@ -226,13 +226,14 @@ def table():
             except (CrossingError, OSError) as error:
                 errors.append(str(error))
 
-    spread = []
+    spread, spread_view = [], ""
     try:
         folder = OUT / f"load_{MISMATCH_CROSSING}"
         status, value, unit, limit = verdicts(folder / "signoff.log")[MISMATCH_ROW]
+        spread_view = view(folder / "signoff.log")
         spread = samples(folder / "signoff" / "spec" / "values.csv")
         worst = min(spread, key=lambda pair: pair[1])
-        rows.append(("cenboost", "load", view(folder / "signoff.log"), f"{MISMATCH_CROSSING}, {len(spread)} samples",
+        rows.append(("cenboost", "load", spread_view, f"{MISMATCH_CROSSING}, {len(spread)} samples",
                      f"load.vout, worst (sample {worst[0]})", f"{number(value)} {unit}", f"{limit} {unit}", status))
     except (CrossingError, OSError, KeyError) as error:
         errors.append(f"mismatch: {error}")
@@ -241,8 +242,8 @@ def table():
         writer = csv.writer(handle)
         writer.writerow(["block", "bench", "view", "crossing", "figure", "value", "limit", "status"])
         writer.writerows(rows)
-        writer.writerows([("cenboost", "load", rows[-1][2] if spread else "", f"{MISMATCH_CROSSING}, sample {sample}", "load.vout", f"{number(value)} V", "", "")
-                          for sample, value in spread])
+        writer.writerows([("cenboost", "load", spread_view, f"{MISMATCH_CROSSING}, sample {sample}", "load.vout",
+                           f"{number(value)} V", "", "") for sample, value in spread])
 
     def csv_table(header, body):
         quoted = [", ".join('"' + str(cell).replace('"', '""') + '"' for cell in row) for row in [header, *body]]

@@ -122,7 +122,7 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
   for 4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no stronger,
   because every surplus volt at typical is burnt in the clamp. The wiring of the drawn core
   adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic with
-  0.68 pF units.
+  0.68 pF units (runs named in the design notes).
 - Rf is 2 Mohm, which leaves 0.1 V at 50 nA and keeps the ripple under 20 mV.
 - Cp and Chold are returned to vdd, so no MIM sees more than its 5.0 V rating and vout
   follows the supply ramp.
