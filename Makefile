@@ -11,9 +11,9 @@ BENCH ?= load
 
 TABLES := $(wildcard cells/tables/*.json)
 
-.PHONY: all netlist layout plot schematics sim test cellsim crossings clean
+.PHONY: all netlist layout rtl plot schematics sim test cellsim crossings clean
 
-all: netlist layout
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,13 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
+
+# cp_ctrl for ngspice's d_cosim
+rtl: build/rtl/cp_ctrl.vvp
+
+build/rtl/cp_ctrl.vvp: cells/cp_ctrl_cosim.sv rtl/cp_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s cp_ctrl_cosim -o $@ $^
 
 layout: build/layout/cp_core.gds
 
@@ -41,17 +48,17 @@ plot: build/layout/cp_core.gds
 schematics:
 	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
 
-sim: netlist layout
+sim: netlist layout rtl
 	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0
 
 cellsim: netlist
 	scripts/cellsim $(BENCH) $(CORNER)
 
 # outside CI: every leaf testbench and the whole circuit at the crossings of the ranges
-crossings: netlist layout
+crossings: netlist layout rtl
 	scripts/crossings.py run
 
-test: netlist layout
+test: netlist layout rtl
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \

@@ -3,13 +3,16 @@ cenboost with a 50 nA load
 .include ../cells/cenboost.spice
 .param vdd=1.8
 
-* supply, clock and enable
+* supply, clock, reset and enable
 vsup vdd 0 pwl(0 0 10u {vdd})
 vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
 rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 12u 0 12.005u {vdd})
+rrst rst_source rst_n 10k
 ren vdd en 10k
+crdy rdy 0 2f
 
-xdut vdd 0 clk en rail cenboost
+xdut vdd 0 clk en rst_n rail rdy cenboost
 
 * 50 nA sink that fades out below 0.1 V
 vsense rail load 0
@@ -25,7 +28,7 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.xcore.xd3_well) v(xdut.xcore.xd4_well) v(xdut.xcore.xout_well)
 .save v(xdut.xcore.xclamp_k1) v(xdut.xcore.xclamp_k2) v(xdut.xcore.xclamp_k3) v(xdut.xcore.xclamp_k4)
 .save v(xdut.xcore.xclamp_k5) v(xdut.xcore.xclamp_g)
-.save v(xdut.phi1) v(xdut.phi2)
+.save v(xdut.phi1) v(xdut.phi2) v(xdut.pump_en) v(rdy)
 
 .control
 tran 2n 1.2m 0 20n

@@ -3,13 +3,16 @@ cenboost without load
 .include ../cells/cenboost.spice
 .param vdd=1.98
 
-* supply, clock and enable
+* supply, clock, reset and enable
 vsup vdd 0 pwl(0 0 10u {vdd})
 vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
 rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 12u 0 12.005u {vdd})
+rrst rst_source rst_n 10k
 ren vdd en 10k
+crdy rdy 0 2f
 
-xdut vdd 0 clk en rail cenboost
+xdut vdd 0 clk en rst_n rail rdy cenboost
 
 * every node: the stress check reads each device terminal
 .save all
