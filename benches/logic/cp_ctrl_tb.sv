@@ -1,0 +1,374 @@
+`timescale 1ns / 1ps
+
+// en and rst_n move on 100 ns steps after an edge, and checks look 1 ns after an edge or
+// 50 ns into a step, so no check races the logic
+
+module cp_ctrl_tb;
+
+  localparam realtime PERIOD = 4000.0;  // 250 kHz
+  localparam int MAX_SHOWN = 40;  // failure messages printed; all are counted
+  localparam int RANDOM_STEPS = 300;
+  localparam int SEED = 1307;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b0;
+  logic pump_en;
+  logic rdy;
+
+  cp_ctrl dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .pump_en(pump_en),
+      .rdy(rdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int unsigned ready_cycles;
+  int failures = 0;
+  int checks = 0;
+  int rdy_rises = 0;
+  bit reset_seen = 1'b0;  // reset has been asserted once: outputs must be known
+  bit model_on = 1'b1;  // the reference model is compared at every sample
+  bit finished = 1'b0;
+  realtime last_rise_time = 0.0;
+  realtime last_fall_time = 0.0;
+  realtime pump_en_rise_time = 0.0;
+
+  function automatic void check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= MAX_SHOWN) $display("FAIL at %t: %s", $realtime, what);
+    end
+  endfunction
+
+  task automatic finish_run();
+    if (!finished) begin
+      finished = 1'b1;
+      $display("ran %0d checks; rdy rose %0d times", checks, rdy_rises);
+      $display("failures = %0d", failures);
+      $finish;
+    end
+  endtask
+
+  // monitors, always on
+
+  always @(posedge clk) last_rise_time = $realtime;
+  always @(negedge clk) last_fall_time = $realtime;
+
+  // pump_en may change only at a falling edge of clk, while clk is low, so
+  // that the clock generator's phases are never cut short; only reset may
+  // clear it at another time.
+  always @(pump_en) begin
+    if (reset_seen && rst_n === 1'b1) begin
+      check(clk === 1'b0, "pump_en changed while clk was not low");
+      check($realtime == last_fall_time, "pump_en changed away from a falling edge of clk");
+    end
+  end
+
+  // A high pump_en lasts whole clock periods.
+  always @(posedge pump_en) pump_en_rise_time = $realtime;
+  always @(negedge pump_en) begin
+    if (reset_seen && rst_n === 1'b1) begin
+      check($realtime - pump_en_rise_time >= PERIOD &&
+                $rtoi($realtime - pump_en_rise_time) % $rtoi(PERIOD) == 0,
+            $sformatf("pump_en was high for %0t, not a whole number of periods",
+                      $realtime - pump_en_rise_time));
+    end
+  end
+
+  // rdy is a rising-edge flop: it may change only at a rising edge of clk,
+  // or be cleared by reset.
+  always @(rdy) begin
+    if (reset_seen && rst_n === 1'b1) begin
+      check(clk === 1'b1 && $realtime == last_rise_time, "rdy changed away from a rising edge of clk");
+    end
+  end
+  always @(posedge rdy) if (reset_seen) rdy_rises++;
+
+  // reference model
+  // en goes through two rising-edge flops, then to pump_en at the next
+  // falling edge; rdy rises at the READY_CYCLES-th rising edge that finds
+  // pump_en high, and the first rising edge that finds pump_en low clears it.
+
+  logic [1:0] m_sync;
+  logic m_pump_en;
+  logic m_rdy;
+  int unsigned m_count;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      m_sync  <= 2'b00;
+      m_count <= 0;
+      m_rdy   <= 1'b0;
+    end else begin
+      m_sync <= {m_sync[0], en};
+      if (m_pump_en !== 1'b1) begin
+        m_count <= 0;
+        m_rdy   <= 1'b0;
+      end else if (m_count < ready_cycles) begin
+        m_count <= m_count + 1;
+        m_rdy   <= m_count + 1 == ready_cycles;
+      end
+    end
+  end
+
+  always @(negedge clk or negedge rst_n) begin
+    if (!rst_n) m_pump_en <= 1'b0;
+    else m_pump_en <= m_sync[1];
+  end
+
+  // sampler: from the first reset on, no output may be X or Z, and both
+  // must match the model (except while the model is off, in the short
+  // pulse tests, where the specification allows two behaviours).
+  initial begin
+    #50;
+    forever begin
+      if (reset_seen) begin
+        check(!$isunknown(pump_en), "pump_en is X or Z");
+        check(!$isunknown(rdy), "rdy is X or Z");
+        if (model_on) begin
+          check(pump_en === m_pump_en, $sformatf("pump_en is %b, the model's %b", pump_en, m_pump_en));
+          check(rdy === m_rdy, $sformatf("rdy is %b, the model's %b", rdy, m_rdy));
+        end
+      end
+      #100;
+    end
+  end
+
+  // directed checks
+
+  task automatic expect_outputs(input logic want_pump_en, input logic want_rdy, input string when);
+    check(pump_en === want_pump_en, $sformatf("pump_en is %b %s, expected %b", pump_en, when, want_pump_en));
+    check(rdy === want_rdy, $sformatf("rdy is %b %s, expected %b", rdy, when, want_rdy));
+  endtask
+
+  // outputs held at the given values for n periods, looked at after every edge.
+  task automatic expect_steady(input logic want_pump_en, input logic want_rdy, input int n,
+                               input string when);
+    repeat (n) begin
+      @(posedge clk) #1 expect_outputs(want_pump_en, want_rdy, when);
+      @(negedge clk) #1 expect_outputs(want_pump_en, want_rdy, when);
+    end
+  endtask
+
+  // called right after en has changed to value between two edges. The two
+  // synchroniser flops take one rising edge each and pump_en follows at the
+  // falling edge after the second: not sooner (a lost synchroniser flop), not
+  // at a rising edge (a swapped clock edge), not later. rdy holds want_rdy
+  // until then.
+  task automatic expect_pump_en_follows(input logic value, input logic want_rdy);
+    @(posedge clk) #1 expect_outputs(~value, want_rdy, "after the first rising edge past en");
+    @(negedge clk) #1 expect_outputs(~value, want_rdy, "after the falling edge past one synchroniser flop");
+    @(posedge clk) #1 expect_outputs(~value, want_rdy, "after the second rising edge past en");
+    @(negedge clk) #1 expect_outputs(value, want_rdy, "after the falling edge past both synchroniser flops");
+  endtask
+
+  // called right after the falling edge at which pump_en rose: rdy rises at
+  // the READY_CYCLES-th rising edge, not one early, not one late.
+  task automatic expect_full_count();
+    for (int unsigned k = 1; k <= ready_cycles; k++) begin
+      @(posedge clk) #1;
+      check(pump_en === 1'b1, $sformatf("pump_en fell during the count, at enabled edge %0d", k));
+      if (k < ready_cycles)
+        check(rdy === 1'b0, $sformatf("rdy is %b after %0d enabled rising edges, READY_CYCLES is %0d",
+                                      rdy, k, ready_cycles));
+      else
+        check(rdy === 1'b1, $sformatf("rdy is %b after %0d enabled rising edges, READY_CYCLES is %0d",
+                                      rdy, k, ready_cycles));
+      @(negedge clk) #1;
+      check(rdy === (k == ready_cycles),
+            $sformatf("rdy is %b at the falling edge after enabled edge %0d", rdy, k));
+    end
+  endtask
+
+  // en falls between edges while the pump is ready: pump_en falls first, at
+  // the falling edge after the second rising edge, rdy at the next rising edge.
+  task automatic expect_disable_from_ready();
+    expect_pump_en_follows(1'b0, 1'b1);
+    @(posedge clk) #1 expect_outputs(1'b0, 1'b0, "at the rising edge after pump_en fell");
+  endtask
+
+  // A pulse of en shorter than a period, from rise_at to fall_at ns after a
+  // rising edge. pump_en must either ignore it or give a high pulse of whole
+  // periods (the monitors check its edges), and rdy may rise only if that
+  // pulse spans READY_CYCLES rising edges. All is low again afterwards.
+  task automatic short_pulse(input realtime rise_at, input realtime fall_at, input string name);
+    int enabled_edges;
+    bit rdy_seen;
+    enabled_edges = 0;
+    rdy_seen = 1'b0;
+    model_on = 1'b0;
+    @(posedge clk);
+    #(rise_at) en = 1'b1;
+    #(fall_at - rise_at) en = 1'b0;
+    repeat (6) begin
+      @(posedge clk) #1;
+      if (pump_en === 1'b1) enabled_edges++;
+      if (rdy === 1'b1) rdy_seen = 1'b1;
+      @(negedge clk) #1;
+    end
+    check(rdy_seen == (enabled_edges >= ready_cycles),
+          $sformatf("%s: rdy %s after a pump_en pulse of %0d rising edges, READY_CYCLES is %0d", name,
+                    rdy_seen ? "rose" : "stayed low", enabled_edges, ready_cycles));
+    expect_steady(1'b0, 1'b0, 2, {name, ", after the pulse"});
+    model_on = 1'b1;
+  endtask
+
+  // the run
+
+  initial begin
+    realtime limit;
+    int seed;
+    $timeformat(-9, 0, " ns", 12);
+    ready_cycles = dut.READY_CYCLES;
+    $display("cp_ctrl READY_CYCLES = %0d", ready_cycles);
+    if (ready_cycles < 1) begin
+      check(1'b0, "READY_CYCLES below 1");
+      finish_run();
+    end
+
+    // reset: outputs low as soon as it is asserted, in reset with en high
+    // or low, and right after release
+    $display("test: reset");
+    #300 reset_seen = 1'b1;
+    rst_n = 1'b0;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was asserted");
+    @(posedge clk) #700 en = 1'b1;
+    expect_steady(1'b0, 1'b0, 4, "in reset with en high");
+    @(posedge clk) #900 en = 1'b0;
+    expect_steady(1'b0, 1'b0, 2, "in reset with en low");
+    @(negedge clk) #900 rst_n = 1'b1;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was released");
+    expect_steady(1'b0, 1'b0, 4, "after reset with en low");
+
+    // enable during the high phase of clk, count, stay ready, disable during
+    // the low phase
+    $display("test: enable, count and disable");
+    @(posedge clk) #1000 en = 1'b1;
+    expect_pump_en_follows(1'b1, 1'b0);
+    expect_full_count();
+    expect_steady(1'b1, 1'b1, 8, "while enabled and ready");
+    @(negedge clk) #1300 en = 1'b0;
+    expect_disable_from_ready();
+    expect_steady(1'b0, 1'b0, 3, "after disable");
+
+    // enable during the low phase: a re-enable counts in full again
+    $display("test: re-enable after ready");
+    @(negedge clk) #700 en = 1'b1;
+    expect_pump_en_follows(1'b1, 1'b0);
+    expect_full_count();
+    expect_steady(1'b1, 1'b1, 2, "while enabled and ready");
+
+    // en low for exactly one period, across one rising edge: pump_en drops
+    // for one period, which clears rdy and the count, and the next count is
+    // again full
+    $display("test: one-period drop of en when ready");
+    @(posedge clk) #1000 en = 1'b0;
+    @(posedge clk) #1 expect_outputs(1'b1, 1'b1, "at the rising edge that sees en low");
+    #999 en = 1'b1;
+    @(negedge clk) #1 expect_outputs(1'b1, 1'b1, "after the falling edge past one synchroniser flop");
+    @(posedge clk) #1 expect_outputs(1'b1, 1'b1, "after the rising edge that sees en back");
+    @(negedge clk) #1 expect_outputs(1'b0, 1'b1, "at the falling edge past both synchroniser flops");
+    @(posedge clk) #1 expect_outputs(1'b0, 1'b0, "at the rising edge that finds pump_en low");
+    @(negedge clk) #1 expect_outputs(1'b1, 1'b0, "one period after pump_en dropped");
+    expect_full_count();
+
+    // disable before ready, as late as still keeps rdy low, then re-enable:
+    // the count restarts from zero rather than finishing the old one
+    if (ready_cycles >= 4) begin
+      $display("test: disable before ready and re-enable");
+      @(posedge clk) #1000 en = 1'b0;
+      expect_disable_from_ready();
+      expect_steady(1'b0, 1'b0, 2, "after disable");
+      @(posedge clk) #1000 en = 1'b1;
+      expect_pump_en_follows(1'b1, 1'b0);
+      // en falls after the (READY_CYCLES - 3)-th enabled edge: the
+      // synchroniser adds two more, one short of READY_CYCLES
+      repeat (ready_cycles - 3) @(posedge clk);
+      #1000 en = 1'b0;
+      expect_pump_en_follows(1'b0, 1'b0);
+      @(posedge clk) #1 expect_outputs(1'b0, 1'b0, "after a disable one edge short of ready");
+      @(posedge clk) #1000 en = 1'b1;
+      expect_pump_en_follows(1'b1, 1'b0);
+      expect_full_count();
+    end else begin
+      $display("test: disable before ready skipped, READY_CYCLES below 4 leaves no room");
+    end
+
+    // reset in the middle of a count, asserted while clk is high and released
+    // while it is low, with en high all along: outputs low at once and in
+    // reset; after release, the synchroniser and the count start over
+    $display("test: reset during a count");
+    @(posedge clk) #1000 en = 1'b0;
+    expect_disable_from_ready();
+    @(posedge clk) #1000 en = 1'b1;
+    expect_pump_en_follows(1'b1, 1'b0);
+    repeat ((ready_cycles + 1) / 2) @(posedge clk);
+    #1500 rst_n = 1'b0;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was asserted during a count");
+    expect_steady(1'b0, 1'b0, 3, "in reset with en high");
+    @(negedge clk) #700 rst_n = 1'b1;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was released with en high");
+    expect_pump_en_follows(1'b1, 1'b0);
+    expect_full_count();
+
+    // reset while ready, asserted during the low phase
+    $display("test: reset while ready");
+    @(negedge clk) #1200 rst_n = 1'b0;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was asserted while ready");
+    @(posedge clk) #600 en = 1'b0;
+    expect_steady(1'b0, 1'b0, 2, "in reset");
+    @(posedge clk) #400 rst_n = 1'b1;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was released with en low");
+    expect_steady(1'b0, 1'b0, 3, "after reset with en low");
+
+    // en pulses shorter than a period
+    $display("test: short en pulses");
+    short_pulse(200.0, 1700.0, "pulse within the high phase");
+    short_pulse(2200.0, 3700.0, "pulse within the low phase");
+    short_pulse(1300.0, 2800.0, "pulse across a falling edge");
+    short_pulse(2700.0, 4200.0, "pulse across a rising edge");
+    short_pulse(3900.0, 4100.0, "200 ns pulse across a rising edge");
+
+    // random en and reset, against the model, from a fixed seed
+    $display("test: random en and reset, seed %0d", SEED);
+    seed = SEED;
+    @(posedge clk) #730;
+    for (int i = 0; i < RANDOM_STEPS; i++) begin
+      int unsigned pick;
+      int unsigned steps;  // the wait, in 100 ns steps
+      pick = $unsigned($random(seed)) % 100;
+      if (pick < 6) begin
+        rst_n = 1'b0;
+        #(100.0 * (1 + $unsigned($random(seed)) % 80));
+        rst_n = 1'b1;
+      end else begin
+        en = ~en;
+      end
+      pick = $unsigned($random(seed)) % 100;
+      if (pick < 50) steps = 1 + $unsigned($random(seed)) % 60;
+      else if (pick < 85) steps = 1 + $unsigned($random(seed)) % 120;
+      else steps = 40 * ready_cycles + $unsigned($random(seed)) % 400;
+      #(100.0 * steps);
+    end
+    en = 1'b0;
+    expect_steady(1'b0, 1'b0, 4, "after the random test");
+
+    // a run that never exercised the outputs proves nothing
+    check(rdy_rises >= 6, $sformatf("rdy rose only %0d times in the whole run", rdy_rises));
+    check(checks >= 1000, "too few checks ran");
+    finish_run();
+  end
+
+  // A run that hangs fails.
+  initial begin
+    #(PERIOD * (100.0 * (dut.READY_CYCLES + 10) + 20000.0));
+    check(1'b0, "time-out");
+    finish_run();
+  end
+
+endmodule
