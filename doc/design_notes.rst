@@ -187,3 +187,15 @@ patch did not touch, so ``boost_typical`` did not move; the unmatched extraction
 net that the junction check had not saved, and the run gave no value. The patch now makes the
 same slip in the drawn core as well, LVS matches, and ``boost_typical`` fails as intended.
 
+
+Co-simulated control logic: time reversal in the Icarus shim
+------------------------------------------------------------
+
+The first ``load`` run with cp_ctrl in Icarus passed at 1.62 V but gave no value at typical.
+ngspice printed "time reversal in Icarus Shim VPI" four times at 20.0 us, where pump_en rose
+and the phases started. ngspice had rejected a step at that edge and stepped back 0.94 ns,
+while Icarus had already advanced past that time, and the shim reports any step back of more
+than one tick. The time unit was 1 ps. The co-simulation wrapper now sets a timescale of 1 us
+with a 100 ns precision, which cp_ctrl takes since it carries none of its own and holds no
+delays. The outputs still change at the time of the clock edge that ngspice hands over,
+because the shim never reports an output earlier than the step that caused it.

@@ -54,4 +54,5 @@ the ``noload`` testbench. The microcontroller's own logic on that supply is unde
 exception. The clock generator does not share it, because it uses 5 V devices only.
 
 The table does not list ``nfet_01v8`` and ``pfet_01v8`` because no such device is part of the
-analog circuit. The control logic is not part of the transistor testbenches yet.
+analog circuit. The control logic acts in the transistor testbenches as its SystemVerilog,
+co-simulated by Icarus, so its cells are not in the stress check at all.

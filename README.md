@@ -89,10 +89,54 @@ Dout's well (x from 63 to 89 um) is kept for a well drive. The plot above is mad
 | cp_outdiode | in vpump out vdd vss | xschem |
 | cp_clamp | out vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clamp.json` |
 | cp_core | vdd phi1 phi2 vout vss | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
-| cenboost | vdd vss clk en vout | hand-written SPICE, `cells/cenboost.spice` |
+| cp_ctrl | clk rst_n en pump_en rdy | SystemVerilog, `rtl/cp_ctrl.sv` |
+| cenboost | vdd vss clk en rst_n vout rdy | hand-written SPICE, `cells/cenboost.spice` |
 
 cp_outdiode has the port vpump beside those of the plan, because the clamp sits on vpump,
 between Dout and Rf.
+
+## Control logic
+
+cp_ctrl passes the microcontroller's enable to the clock generator and tells it when the rail
+is ready. en is synchronised to clk by two flops. pump_en is taken from the second of them on
+the falling edge of clk, so it changes only while clk is low and the clock generator never cuts
+a phase short. rdy rises at the 256th rising edge of clk that finds pump_en high, and pump_en
+low clears the count and rdy. rst_n clears every flop at once.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 250 kHz clock, the same that drives cp_clkgen |
+| rst_n | in | asynchronous reset, active low |
+| en | in | pump request, asynchronous to clk |
+| pump_en | out | enable of cp_clkgen, changes on the falling edge of clk |
+| rdy | out | rail ready, changes on the rising edge of clk |
+
+| Event | Response |
+|---|---|
+| en rises or falls | pump_en follows at the falling edge after the second rising edge, 1.5 to 2.5 periods (6 to 10 us) |
+| pump_en rises | rdy rises 255.5 periods later (1.022 ms) |
+| pump_en falls | rdy falls at the next rising edge (2 us) |
+| rst_n falls | pump_en and rdy fall at once |
+
+A slow transistor run shows that a count of 256 cycles is long enough. The `reenable` testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA
+load, which takes the rail down to 2 mV, and raises it again. The rail then reaches 4.0 V
+378 us after en rises and stands at 4.38 V when rdy rises 1030 us after en, so the count has
+2.7 times the time it needs (`signoff sim signoff/cenboost.toml reenable --corner slow` on
+commit c37a9e5, extracted core). With slow transistors and low capacitors, the weakest
+crossing, the rail reaches 4.0 V in 545 us and stands at 4.11 V when rdy rises (`signoff sim
+benches/crossings.toml reenable --corner slow_passives_low`, same commit). The row
+`rdy_after_reenable` of `signoff/cenboost.toml` holds the rail at rdy to 4.0 V or more at
+slow.
+
+In the whole-circuit testbenches cp_ctrl runs as its SystemVerilog in Icarus, through
+ngspice's d_cosim with one input and one output vector (`cells/cp_ctrl_cosim.sv`). The bridges
+stand for sky130hd cells: one input threshold at half the supply, 2 fF on each input pin, and
+outputs with 30 ps edges through 7 kohm, the output resistance of `sky130_fd_sc_hd__dfrtp_1`
+(the slope of its delay against load in the typical Liberty). `make rtl` compiles it into
+`build/rtl/cp_ctrl.vvp`. The self-checking testbench `benches/logic/cp_ctrl_tb.sv` runs as
+the `logic` bench and counts every unknown output after reset as a failure. `flow/run.sh`
+takes cp_ctrl through the stock OpenROAD flow on sky130hd with the slow and fast corners and
+times the routed result at both with a 5 % derate, as the `flow` bench.
 
 ## Use
 
