@@ -118,8 +118,9 @@ low clears the count and rdy. rst_n clears every flop at once.
 | pump_en falls | rdy falls at the next rising edge (2 us) |
 | rst_n falls | pump_en and rdy fall at once |
 
-A slow transistor run shows that a count of 256 cycles is long enough. The `reenable` testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA
-load, which takes the rail down to 2 mV, and raises it again. The rail then reaches 4.0 V
+A slow transistor run shows that a count of 256 cycles is long enough. The `reenable`
+testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA load, which takes the
+rail down to 2 mV, and raises it again. The rail then reaches 4.0 V
 378 us after en rises and stands at 4.38 V when rdy rises 1030 us after en, so the count has
 2.7 times the time it needs (`signoff sim signoff/cenboost.toml reenable --corner slow` on
 commit c37a9e5, extracted core). With slow transistors and low capacitors, the weakest
