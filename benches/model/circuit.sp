@@ -1,0 +1,34 @@
+cenboost clock generator and pump core with a 50 nA load, against the model
+
+* supply, clock and enable
+vsup vdd 0 pwl(0 0 10u {vdd})
+vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n {period/2-5n} {period})
+rclk clk_source clk 1k
+ren vdd en 10k
+
+xclkgen clk en phi1 phi2 vdd 0 cp_clkgen
+xcore vdd phi1 phi2 rail 0 cp_core
+
+* load sink that fades out below 0.1 V
+vsense rail load 0
+bload load 0 i={i_load}*min(max(v(load), 0)/0.1, 1)
+
+.save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
+
+.control
+tran 2n 1.2m 0 20n
+
+* settled over the last 20 cycles
+meas tran vout avg v(rail) from=1.12m to=1.2m
+meas tran vout_pp pp v(rail) from=1.12m to=1.2m
+let ripple_mv = 1000*vout_pp
+print ripple_mv
+
+let p_in = -v(vdd)*i(vsup) - v(clk_source)*i(vclk)
+let p_load = v(rail)*i(vsense)
+meas tran pin avg p_in from=1.12m to=1.2m
+meas tran pload avg p_load from=1.12m to=1.2m
+let pin_uw = 1e6*pin
+let eff_pct = 100*pload/pin
+print pin_uw eff_pct
+.endc
