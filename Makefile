@@ -11,7 +11,7 @@ BENCH ?= load
 
 TABLES := $(wildcard cells/tables/*.json)
 
-.PHONY: all netlist layout rtl plot schematics sim test cellsim crossings clean
+.PHONY: all netlist layout rtl plot schematics sim test cellsim crossings curves clean
 
 all: netlist layout rtl
 
@@ -57,6 +57,10 @@ cellsim: netlist
 # outside CI: every leaf testbench and the whole circuit at the crossings of the ranges
 crossings: netlist layout rtl
 	scripts/crossings.py run
+
+# outside CI: the datasheet's curves of the whole circuit, tabled and plotted into doc/
+curves: netlist layout rtl
+	scripts/curves.py run
 
 test: netlist layout rtl
 	python3 -m pytest -q tests

@@ -24,8 +24,9 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
        5 to 15 % low (4 stages, 0.5 V drops, no load: 6.5 V, not 6.0 V).
      - blocks model_agreement
      - N+1 drops, each at its own bias, and the load term I/(f C) without the paper's 2 pi.
-     - Not built yet: the model's known-answer test and the ``model_agreement`` row come
-       with the model.
+     - The known-answer test ``test_four_stages_without_load_or_strays`` in
+       ``tests/test_model.py`` (6.5 V), and the ``model_agreement`` row, met at typical
+       with the model's output 0.97 % from the transistors'.
    * - 2
      - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
        typical (efficiency 12 to 16 %).
@@ -75,7 +76,8 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - risks budgets, model_agreement
      - Drops taken from DC sweeps of each device at its own source bias and corner.
      - DC sweeps of the stage cells at their source bias (``benches/cells/drops.sp``), at
-       the corners and at the crossings. The model's block simulations are not built yet.
+       the corners and at the crossings, and the drops that the ``model`` bench reads from
+       a sweep of each device over current and cathode bias at the same corner.
    * - 9
      - A 10 ns dead-time floor built from inverter chains costs more than the clock
        generator's power budget.
