@@ -26,7 +26,8 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - N+1 drops, each at its own bias, and the load term I/(f C) without the paper's 2 pi.
      - The known-answer test ``test_four_stages_without_load_or_strays`` in
        ``tests/test_model.py`` (6.5 V), and the ``model_agreement`` row, met at typical
-       with the model's output 0.97 % from the transistors'.
+       with the model's output 0.97 % from the transistors' in ``signoff run
+       signoff/cenboost.toml`` on commit 6b7a98c.
    * - 2
      - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
        typical (efficiency 12 to 16 %).

@@ -23,15 +23,17 @@ SKY130.
 ## Results
 
 Every figure below is from one run of `signoff run signoff/cenboost.toml` (the run that
-`make test` starts in CI) on the circuit and layout of commit 58ea121. That run simulates
-cp_core as extracted from its layout by Magic, with wiring capacitance, and cp_clkgen as its
-xschem schematic with estimated wire loads. No figure is from a model. The schematic column
-comes from `signoff sim signoff/cenboost.toml load noload --corner typical,slow,fast
---schematic --samples 10` on the same commit, at the same place, and is given only where it
-differs from the extracted figure by more than 2 %. The leaves of cp_core carry no estimated
-wire loads there, since the extracted core holds the drawn ones. The load testbench runs
-1.2 ms at 50 nA, and settled figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V,
-27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
+`make test` starts in CI) on commit 6b7a98c. That run simulates cp_core as extracted from its
+layout by Magic, with wiring capacitance, cp_clkgen as its xschem schematic with estimated
+wire loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
+model's own in `model_agreement`. The schematic column comes from `signoff sim
+signoff/cenboost.toml load noload --corner typical,slow,fast --schematic --samples 10` on the
+same commit, at the same place, and is given only where it differs from the extracted figure
+by more than 2 %. The leaves of cp_core carry no estimated wire loads there, since the
+extracted core holds the drawn ones. The load testbench runs 1.2 ms at 50 nA, and settled
+figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss,
+1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). The datasheet, `doc/datasheet.rst`, gives every
+figure at every corner.
 
 | Row | Limit | Extracted core | Where | Schematic | Status |
 |---|---|---|---|---|---|
@@ -42,27 +44,35 @@ wire loads there, since the extracted core holds the drawn ones. The load testbe
 | vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | | met |
 | efficiency | at least 20 % | 22.2 % | typical | 23.8 % | met |
 | input_power | at most 2 uW | 1.14 uW | typical | 1.07 uW | met |
-| ripple | at most 30 mV | 18.1 mV | fast | 21.7 mV | met |
-| startup, t90 | at most 1000 us | 318 us | slow | | met |
-| junction_forward | at most 100 mV | 274 mV | fast | 145 mV | open |
-| device_stress, least margin | at least 0 V | 0.12 V | slow, 1.98 V | 0.15 V | met |
-| clamp_settled, unloaded ripple | at most 30 mV | 16.0 mV | fast, 1.98 V | 19.1 mV | met |
+| ripple | at most 30 mV | 18.1 mV | fast | 21.6 mV | met |
+| startup, t90 | at most 1000 us | 332 us | slow | | met |
+| junction_forward | at most 100 mV | 364 mV | fast | 266 mV | open |
+| device_stress, least margin | at least 0 V | 0.12 V | slow, 1.98 V | 0.20 V | met |
+| clamp_settled, unloaded ripple | at most 30 mV | 16.0 mV | fast, 1.98 V | 19.0 mV | met |
+| model_agreement | at most 5 % | 0.97 % | typical | | met |
+| logic_bench, failures | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| flow_setup_slack | at least 0 ns | 9.337 ns | slow | | met |
+| flow_hold_slack | at least 0 ns | 0.167 ns | fast | | met |
+| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.38 V | slow | | met |
 | efficiency_stretch | at least 35 % | 22.2 % | typical | 23.8 % | missed (stretch) |
-| model_agreement, logic_bench, flow rows | | not measured | | | not built yet |
 
-The same run prints figures that no row holds. The phases are 8 ns apart at the core's
-inputs at typical, 15 ns at slow and 5 ns at fast. The largest forward bias over the whole
-run, start-up included, is 431 mV at slow.
+The start-up time counts from the start of the supply ramp. Reset is released at 12 us in
+the testbenches, and the pump starts at 20 us, when cp_ctrl has passed en through. The same
+run prints figures that no row holds. The phases are 8 ns apart at the core's inputs at
+typical, 16 ns at slow and 6 ns at fast. The largest forward bias over the whole run, start-up
+included, is 496 mV at slow, at the drain junction of D4 as the pump starts.
 
 The drawn core alone, fed by ideal phases, is judged by `signoff run signoff/cp_core.toml`:
 5.07 V at typical and 4.11 V with slow transistors and low capacitors (ss, 1.62 V, 0 C),
 the crossing that sizes the chain. The crossings of the supply, temperature and passive
 ranges were run once with `make crossings`, and `doc/crossings.rst` holds their table.
 
-`junction_forward` is not met yet. Every junction over 100 mV is at Dout, whose well switch
-is gated by Dout's own terminals and lags its anode at each phi1 edge. D3 and D4 stay at 60
-to 79 mV in the same run. It stands in `signoff/pending` with the reason and the attempts
-made, beside every part of the specification that is not built yet.
+`junction_forward` is not met yet. The worst junction at every corner is the source
+junction of Dout, whose well switch is gated by Dout's own terminals and lags its anode at
+each phi1 edge. It was 164 to 274 mV on commit 58ea121, before cp_ctrl acted in the
+testbenches, and is 181.6 to 363.7 mV now. It stands in `signoff/pending` with the reason and
+the attempts made, and it is the only item there.
 
 ## Layout
 
@@ -139,20 +149,54 @@ the `logic` bench and counts every unknown output after reset as a failure. `flo
 takes cp_ctrl through the stock OpenROAD flow on sky130hd with the slow and fast corners and
 times the routed result at both with a 5 % derate, as the `flow` bench.
 
+## Model
+
+`model/` is a Python model of a Dickson pump. `model/dickson.py` gives the loaded output from
+the Dickson load equation with N+1 drops, each at its own bias, and the load term I/(f C),
+and the efficiency with the stray-capacitance factor. Its functions take the stage count,
+supply, clock frequency, pump and stray capacitances, drops and load as arguments, so they
+serve any Dickson pump. The `model` bench (`python3 -m model.bench`) takes the parameters
+from block simulations at the corner that signoff runs: each transfer device's drop swept
+over current and cathode bias, the capacitance of each pump node from the extracted core, the
+switch resistance of cp_clkgen, the clamp's I-V and Rf. It runs the whole circuit as
+transistors in the same bench and prints the difference in output as `err_pct`, which the
+row `model_agreement` holds to 5 % at typical.
+
+| Figure at 50 nA | Typical | Slow | Fast |
+|---|---|---|---|
+| Output, model | 5.114 V | 4.679 V | 4.962 V |
+| Output, transistors | 5.065 V | 4.382 V | 4.827 V |
+| Difference | 0.97 % | 6.79 % | 2.81 % |
+| Ripple, model and transistors | 10.5 and 7.0 mV | 4.2 and 4.2 mV | 24.8 and 18.2 mV |
+| Efficiency, model and transistors | 19.6 and 22.2 % | 31.9 and 29.5 % | 11.0 and 11.8 % |
+
+The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast`
+on commit 6b7a98c, with cp_core extracted and cp_clkgen as its schematic. Only typical is
+held by a row. At slow the model reads 0.30 V high, and the cause has not been isolated.
+`tests/test_model.py` checks the model and the measurements against known answers, among
+them four stages with 0.5 V drops at 1.8 V and no load, which give 6.5 V.
+
 ## Use
 
     make sim        # the load testbench at typical; CORNER=slow or fast, BENCH=noload
     make layout     # cp_core drawn by Magic into build/layout
+    make rtl        # cp_ctrl compiled by Icarus for the whole-circuit testbenches
     make plot       # doc/cp_core_layout.png from that layout, through KLayout's Python module
     make crossings  # every leaf testbench and the whole circuit at the crossings, outside CI
-    make test       # netlists and layout from source, the unit tests, and signoff run on each configuration
+    make curves     # the datasheet's sweeps into doc/curves.csv, doc/curves.rst and its plots, outside CI
+    make test       # netlists, layout and cp_ctrl from source, the unit tests, and signoff run on each configuration
+
+The model, logic and flow benches run on their own through signoff, for example
+`signoff sim signoff/cenboost.toml model --corner slow`, `signoff sim signoff/cenboost.toml
+logic` and `signoff sim signoff/cenboost.toml flow`.
 
 The project needs the `signoff` command, which judges the design and is installed on the
 project's machines. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every failure is on the pending list, which is the state now. The other tools are
-ngspice 45, xschem, Magic, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with
-numpy and pytest; `make plot` also needs the klayout Python module, found through
-`$PYTHON_EXE`. `.ci/run` installs the packages that a registry serves and stops if a tool of the
+ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and
+pytest. `make plot` also needs the klayout Python module, found through `$PYTHON_EXE`, and
+`make curves` needs matplotlib. `.ci/run` installs the packages that a registry serves and stops if a tool of the
 machine image is missing.
 
 Leaf cells have testbenches of their own in `benches/cells`, run by
@@ -175,6 +219,9 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with pins, operating conditions, electrical
+  characteristics, curves and the changes made for this kit.
+- `doc/curves.rst`: the figures behind the datasheet's curves, from one run of `make curves`.
 - `doc/ratings.rst`: the voltage ratings that the stress check applies, with their sources.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
