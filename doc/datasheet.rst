@@ -225,9 +225,10 @@ cp_clkgen as its schematic, and ``doc/curves.rst`` tables the figures.
 
 .. image:: efficiency_vs_load.png
 
-The output stays at or above 4.38 V up to 50 nA at every corner and falls steeply beyond
-100 nA, where the pump's output resistance of about 24 Mohm dominates. Efficiency peaks near
-100 nA at typical (30.5 %), because the clamp takes the surplus current at lighter loads.
+The output stays at or above 4.38 V up to 50 nA at every corner. Beyond that the clamp
+lets go, and at typical the output falls to 4.38 V at 100 nA and 2.34 V at 200 nA.
+Efficiency peaks near 100 nA at typical (30.5 %), because the clamp takes the surplus
+current at lighter loads.
 
 .. image:: vout_vs_supply.png
 
