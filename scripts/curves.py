@@ -4,7 +4,6 @@
 import argparse
 import csv
 import datetime
-import decimal
 import math
 import re
 import subprocess
@@ -14,6 +13,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.netlist import NetlistError, spice_number as netlist_number  # noqa: E402
+
 CONFIG = "benches/curves.toml"
 BENCH = "load_sweep"
 LIMITS = ROOT / "signoff" / "cenboost.limits.toml"
@@ -43,8 +45,6 @@ RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 FAILED_TEXT = re.compile(r"^(.*); see (\S+)$")
 FIGURE_ITEM = re.compile(r"(\w+)=(\S+)")
 VIEW_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*); runs in ")
-SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
 class CurveError(Exception):
@@ -52,11 +52,12 @@ class CurveError(Exception):
 
 
 def spice_number(text):
-    match = SPICE_NUMBER.fullmatch(text.strip())
-    if not match:
-        raise CurveError(f"not a number: {text!r}")
-    # decimal scaling keeps 50n equal to 5e-08, as signoff may print either
-    return float(decimal.Decimal(match[1]).scaleb(SUFFIXES.get((match[2] or "").lower(), 0)))
+    try:
+        value = netlist_number(text)
+    except NetlistError as error:
+        raise CurveError(str(error)) from None
+    # rounded to 15 digits, so that 50n and 5e-08, which signoff may print for the same run, are one key
+    return float(f"{value:.15g}")
 
 
 def corners():
