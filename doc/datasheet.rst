@@ -352,7 +352,7 @@ Well connections
    below). The clamp's five diode-connected PMOS each have their own well.
 
 Stage count
-   Five stages instead of the reference's four. At slow and about 10 nA the 5 V PMOS drops
+   Five stages instead of the reference's four. At slow and 7 to 16 nA the 5 V PMOS drops
    0.80 to 0.82 V where the natives drop 0.26 to 0.49 V (the drops of the model run above).
    Four stages with a PMOS as D2 gave only 4.0 V at slow, with ideal phases and 2 pF a
    stage, in a scratch deck recorded in the design notes.

@@ -84,6 +84,13 @@ terminals, for example a switch whose gate is bootstrapped on the well rail from
 that cp_clkgen makes strictly inside phi1's high phase. The layout of cp_core keeps room
 beside Dout's well for a few devices and one unit capacitor.
 
+On the extracted core the settled figure was 164 to 274 mV in ``signoff run
+signoff/cenboost.toml`` on commit 58ea121. Once cp_ctrl drove the enable of cp_clkgen
+through its co-simulation bridges, the same run gave 181.6 to 363.7 mV on commit 6b7a98c,
+still at Dout's source junction at every corner. The cause of that change has not been
+isolated, and no fix was made for it, because the well drive above would replace the
+switch that sets the figure.
+
 Power of the clock generator read wrong at the default tolerance
 ----------------------------------------------------------------
 
