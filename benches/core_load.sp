@@ -1,14 +1,20 @@
-cp_core alone with ideal phases and a 50 nA load
+cp_core alone, driven by cp_clkgen, with a 50 nA load
 
+.include ../build/netlist/cp_clkgen.spice
 .param vdd=1.8
 
-* supply ramp as in the whole-circuit bench; phases 9 ns apart with 2 ns edges, as cp_clkgen gives
+* supply ramp, clock and enable as in the whole-circuit bench, without cp_ctrl
 vsup vdd 0 pwl(0 0 10u {vdd})
-vphi1 phi1 0 pulse(0 {vdd} 10u 2n 2n 1.989u 4u)
-vphi2 phi2 0 pulse(0 {vdd} 12u 2n 2n 1.989u 4u)
+vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
+rclk clk_source clk 1k
+ren vdd en 10k
+
+* the phases and the sample pulse come from cp_clkgen's schematic, so that the core sees its
+* buffers' own output resistance and edges
+xclkgen clk en phi1 phi2 sample_n vdd 0 cp_clkgen
 
 * the output node is not called vout, whose name the measure below takes
-xdut vdd phi1 phi2 rail 0 cp_core
+xdut vdd phi1 phi2 sample_n rail 0 cp_core
 
 * 50 nA sink that fades out below 0.1 V
 bload rail 0 i=50n*min(max(v(rail), 0)/0.1, 1)

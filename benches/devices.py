@@ -178,6 +178,29 @@ def worst_forward(found, time, nodes, start):
     return worst
 
 
+def well_name(net, under):
+    """A body net as the same word in either view: xd3.well and xd3_well are xd3_well."""
+    if net == GROUND:
+        return "substrate"
+    return net[len(under):].replace(".", "_") if net.startswith(under) else net.replace(".", "_")
+
+
+def by_well(found, devices, under):
+    """The junctions of each well (or of the substrate), keyed by the well's name."""
+    body = {path: net["b"] for path, model, net in devices if kind(model) == "fet"}
+    groups = {}
+    for junction in found:
+        groups.setdefault(well_name(body[junction[0]], under), []).append(junction)
+    return groups
+
+
+def channel(devices, path):
+    for name, _, net in devices:
+        if name == path:
+            return f"d {net['d']}, g {net['g']}, s {net['s']}"
+    return ""
+
+
 def read_ratings(path):
     ratings = {}
     with open(path, newline="") as handle:
@@ -244,6 +267,14 @@ def main(argv=None):
             for label, worst in (("settled", settled), ("start-up", startup)):
                 if worst[1]:
                     print(f"worst {label} junction: {worst[1]} {worst[2]} at {worst[3] * 1e6:.2f} us")
+
+            # each well on its own, so that a second device never hides behind the first
+            start = time[-1] - args.settled_us * 1e-6
+            for well, group in sorted(by_well(found, devices, args.under).items()):
+                bias, path, name, at = worst_forward(group, time, nodes, start)
+                print(f"junction_fwd_{well}_mv = {1000 * bias:.4g}")
+                if path:
+                    print(f"  {well}: {path} ({channel(devices, path)}) {name} at {at * 1e6:.2f} us")
         else:
             margin, path, pair, at = worst_stress(devices, time, nodes, read_ratings(args.ratings))
             print(f"stress_margin_v = {margin:.4g}")

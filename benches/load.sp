@@ -28,7 +28,8 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.xcore.xd3_well) v(xdut.xcore.xd4_well) v(xdut.xcore.xout_well)
 .save v(xdut.xcore.xclamp_k1) v(xdut.xcore.xclamp_k2) v(xdut.xcore.xclamp_k3) v(xdut.xcore.xclamp_k4)
 .save v(xdut.xcore.xclamp_k5) v(xdut.xcore.xclamp_g)
-.save v(xdut.phi1) v(xdut.phi2) v(xdut.pump_en) v(rdy)
+.save v(xdut.xcore.xout.gs) v(xdut.xcore.xout.mid) v(xdut.xcore.xout_gs) v(xdut.xcore.xout_mid)
+.save v(xdut.phi1) v(xdut.phi2) v(xdut.sample_n) v(xdut.pump_en) v(rdy)
 
 .control
 tran 2n 1.2m 0 20n
@@ -62,9 +63,18 @@ meas tran phi1_rise when v(xdut.phi1)=$&half rise=1 td=$&phi2_fall
 let dead12 = phi2_rise - phi1_fall
 let dead21 = phi1_rise - phi2_fall
 let dead_ns = 1e9*((dead12 lt dead21)*dead12 + (dead12 ge dead21)*dead21)
-
-
 print dead_ns
+
+* sample pulse of the last phi1 rise, against the peak of n5 that it must outlast
+meas tran sample_fall when v(xdut.sample_n)=$&half fall=1 td=$&phi2_fall
+meas tran sample_rise when v(xdut.sample_n)=$&half rise=1 td=$&sample_fall
+let n5_window = phi1_rise + 400n
+meas tran n5_peak_at max_at v(xdut.xcore.n5) from=$&phi1_rise to=$&n5_window
+let pulse_delay_ns = 1e9*(sample_fall - phi1_rise)
+let pulse_width_ns = 1e9*(sample_rise - sample_fall)
+let n5_peak_ns = 1e9*(n5_peak_at - phi1_rise)
+let pulse_margin_ns = 1e9*(sample_rise - n5_peak_at)
+print pulse_delay_ns pulse_width_ns n5_peak_ns pulse_margin_ns
 
 write devices.raw
 .endc

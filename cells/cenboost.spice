@@ -1,8 +1,8 @@
 * cenboost: control logic, clock generator and pump core
 
 .subckt cenboost vdd vss clk en rst_n vout rdy
-xclkgen clk pump_en phi1 phi2 vdd vss cp_clkgen
-xcore vdd phi1 phi2 vout vss cp_core
+xclkgen clk pump_en phi1 phi2 sample_n vdd vss cp_clkgen
+xcore vdd phi1 phi2 sample_n vout vss cp_core
 
 * cp_ctrl, simulated by Icarus
 actrl_in [clk rst_n en] [clk_d rst_n_d en_d] ctrl_in

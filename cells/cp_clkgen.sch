@@ -9,8 +9,9 @@ C {ipin.sym} -400 -1000 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -960 0 0 {name=p2 lab=en}
 C {opin.sym} -250 -920 0 0 {name=p3 lab=phi1}
 C {opin.sym} -250 -880 0 0 {name=p4 lab=phi2}
-C {iopin.sym} -400 -840 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -800 0 0 {name=p6 lab=vss}
+C {opin.sym} -250 -840 0 0 {name=p5 lab=sample_n}
+C {iopin.sym} -400 -800 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -760 0 0 {name=p7 lab=vss}
 T {enable and clock inverters, minimum size} -460 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 -700 0 0 {name=MNEN
 W=0.42
@@ -262,7 +263,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l52 lab=vss}
 T {2 pF fall in 18 ns at ss, 1.62 V, 0 C} 140 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 200 0 0 {name=MP1O
-W=10.5
+W=2.6
 L=0.5
 nf=2
 mult=1
@@ -279,7 +280,7 @@ C {lab_pin.sym} 520 170 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 480 200 0 0 {name=l54 lab=b1}
 C {lab_pin.sym} 520 230 0 1 {name=l55 lab=phi1}
 C {lab_pin.sym} 520 200 0 1 {name=l56 lab=vdd}
-T {2 pF rise in 18 ns at ss; two fingers share the drain} 440 245 0 0 0.2 0.2 {}
+T {2 pF rise, kept slow so that the well switches of D3 and D4 keep up; two fingers share the drain} 440 245 0 0 0.2 0.2 {}
 T {phase 1 dead time: when phi1 falls, x1 rises slowly through the starved stage, then d1 releases the other nor} -460 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 500 0 0 {name=MN1S
 W=0.42
@@ -550,7 +551,7 @@ C {lab_pin.sym} 1620 230 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l112 lab=vss}
 T {1.4 pF fall in 18 ns at ss, 1.62 V, 0 C} 1540 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 200 0 0 {name=MP2O
-W=7
+W=1.75
 L=0.5
 nf=2
 mult=1
@@ -567,7 +568,7 @@ C {lab_pin.sym} 1920 170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1880 200 0 0 {name=l114 lab=b2}
 C {lab_pin.sym} 1920 230 0 1 {name=l115 lab=phi2}
 C {lab_pin.sym} 1920 200 0 1 {name=l116 lab=vdd}
-T {1.4 pF rise in 18 ns at ss; two fingers share the drain} 1840 245 0 0 0.2 0.2 {}
+T {1.4 pF rise, slowed as for phase 1; two fingers share the drain} 1840 245 0 0 0.2 0.2 {}
 T {phase 2 dead time: when phi2 falls, x2 rises slowly through the starved stage, then d2 releases the other nor} 940 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 500 0 0 {name=MN2S
 W=0.42
@@ -664,3 +665,365 @@ C {lab_pin.sym} 980 660 0 0 {name=l134 lab=x2}
 C {lab_pin.sym} 1020 690 0 1 {name=l135 lab=d2}
 C {lab_pin.sym} 1020 660 0 1 {name=l136 lab=vdd}
 T {minimum: 2 fF on x} 940 705 0 0 0.2 0.2 {}
+T {sample pulse: sample_n falls as phi1 rises and stays low until the starved stage has discharged px} 2340 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MPSR
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -330 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 2380 -300 0 0 {name=l138 lab=phi1}
+C {lab_pin.sym} 2420 -270 0 1 {name=l139 lab=px}
+C {lab_pin.sym} 2420 -300 0 1 {name=l140 lab=vdd}
+T {resets px while phi1 is low} 2340 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -300 0 0 {name=MNSL
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -330 0 1 {name=l141 lab=px}
+C {lab_pin.sym} 2680 -300 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 2720 -270 0 1 {name=l143 lab=ps}
+C {lab_pin.sym} 2720 -300 0 1 {name=l144 lab=vss}
+T {limiter next to px, so that its channel charge stays out of px} 2640 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -300 0 0 {name=MNSS
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -330 0 1 {name=l145 lab=ps}
+C {lab_pin.sym} 2980 -300 0 0 {name=l146 lab=phi1}
+C {lab_pin.sym} 3020 -270 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 3020 -300 0 1 {name=l148 lab=vss}
+T {minimum switch} 2940 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 -300 0 0 {name=MNSC
+W=2.5
+L=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -330 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 3280 -300 0 0 {name=l150 lab=px}
+C {lab_pin.sym} 3320 -270 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 3320 -300 0 1 {name=l152 lab=vss}
+T {gate capacitor: 25 ns at ff, 61 ns at ss} 3240 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -140 0 0 {name=MNSA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -170 0 1 {name=l153 lab=py}
+C {lab_pin.sym} 2380 -140 0 0 {name=l154 lab=px}
+C {lab_pin.sym} 2420 -110 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 2420 -140 0 1 {name=l156 lab=vss}
+T {minimum: squares the slow edge} 2340 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -140 0 0 {name=MPSA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -170 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 2680 -140 0 0 {name=l158 lab=px}
+C {lab_pin.sym} 2720 -110 0 1 {name=l159 lab=py}
+C {lab_pin.sym} 2720 -140 0 1 {name=l160 lab=vdd}
+T {minimum} 2640 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -140 0 0 {name=MNSB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -170 0 1 {name=l161 lab=pz}
+C {lab_pin.sym} 2980 -140 0 0 {name=l162 lab=py}
+C {lab_pin.sym} 3020 -110 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 3020 -140 0 1 {name=l164 lab=vss}
+T {minimum} 2940 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -140 0 0 {name=MPSB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -170 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 3280 -140 0 0 {name=l166 lab=py}
+C {lab_pin.sym} 3320 -110 0 1 {name=l167 lab=pz}
+C {lab_pin.sym} 3320 -140 0 1 {name=l168 lab=vdd}
+T {minimum} 3240 -95 0 0 0.2 0.2 {}
+T {sample pulse: nand of phi1 and pz, and the driver of the series capacitors in cp_outdiode} 2340 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 200 0 0 {name=MPNA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 170 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 2380 200 0 0 {name=l170 lab=phi1}
+C {lab_pin.sym} 2420 230 0 1 {name=l171 lab=pn}
+C {lab_pin.sym} 2420 200 0 1 {name=l172 lab=vdd}
+T {minimum} 2340 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 200 0 0 {name=MPNB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 170 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 2680 200 0 0 {name=l174 lab=pz}
+C {lab_pin.sym} 2720 230 0 1 {name=l175 lab=pn}
+C {lab_pin.sym} 2720 200 0 1 {name=l176 lab=vdd}
+T {minimum} 2640 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 200 0 0 {name=MNNA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 170 0 1 {name=l177 lab=pn}
+C {lab_pin.sym} 2980 200 0 0 {name=l178 lab=phi1}
+C {lab_pin.sym} 3020 230 0 1 {name=l179 lab=pq}
+C {lab_pin.sym} 3020 200 0 1 {name=l180 lab=vss}
+T {minimum} 2940 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 200 0 0 {name=MNNB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 170 0 1 {name=l181 lab=pq}
+C {lab_pin.sym} 3280 200 0 0 {name=l182 lab=pz}
+C {lab_pin.sym} 3320 230 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 3320 200 0 1 {name=l184 lab=vss}
+T {minimum} 3240 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 360 0 0 {name=MNDA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 330 0 1 {name=l185 lab=pb}
+C {lab_pin.sym} 2380 360 0 0 {name=l186 lab=pn}
+C {lab_pin.sym} 2420 390 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 2420 360 0 1 {name=l188 lab=vss}
+T {minimum} 2340 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 360 0 0 {name=MPDA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 330 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 2680 360 0 0 {name=l190 lab=pn}
+C {lab_pin.sym} 2720 390 0 1 {name=l191 lab=pb}
+C {lab_pin.sym} 2720 360 0 1 {name=l192 lab=vdd}
+T {minimum} 2640 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 360 0 0 {name=MNDO
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 330 0 1 {name=l193 lab=sample_n}
+C {lab_pin.sym} 2980 360 0 0 {name=l194 lab=pb}
+C {lab_pin.sym} 3020 390 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 3020 360 0 1 {name=l196 lab=vss}
+T {falls in a few ns into the line capacitor} 2940 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 360 0 0 {name=MPDO
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 330 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 3280 360 0 0 {name=l198 lab=pb}
+C {lab_pin.sym} 3320 390 0 1 {name=l199 lab=sample_n}
+C {lab_pin.sym} 3320 360 0 1 {name=l200 lab=vdd}
+T {rises as fast as it falls} 3240 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 520 0 0 {name=MNDC
+W=3
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 490 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 2380 520 0 0 {name=l202 lab=sample_n}
+C {lab_pin.sym} 2420 550 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 2420 520 0 1 {name=l204 lab=vss}
+T {line capacitor of 27 fF: the series capacitors leave the line a few fF, and without it the driver's gate coupling lifts the gate of Dout's sampling switch by up to 90 mV} 2340 565 0 0 0.2 0.2 {}
+T {estimated wire loads: 1 fF a short inner net, 2 fF on each output stage's gate, 5 fF on each line to cp_core} 2340 580 0 0 0.3 0.3 {}
+C {capa.sym} 2400 700 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="phase 1 line to cp_core"}
+C {lab_pin.sym} 2400 670 0 1 {name=l205 lab=phi1}
+C {lab_pin.sym} 2400 730 0 1 {name=l206 lab=vss}
+C {capa.sym} 2550 700 0 0 {name=Cwire2 m=1 value=5f footprint=1206 device="phase 2 line to cp_core"}
+C {lab_pin.sym} 2550 670 0 1 {name=l207 lab=phi2}
+C {lab_pin.sym} 2550 730 0 1 {name=l208 lab=vss}
+C {capa.sym} 2700 700 0 0 {name=Cwire3 m=1 value=5f footprint=1206 device="sample line to cp_core"}
+C {lab_pin.sym} 2700 670 0 1 {name=l209 lab=sample_n}
+C {lab_pin.sym} 2700 730 0 1 {name=l210 lab=vss}
+C {capa.sym} 2850 700 0 0 {name=Cwire4 m=1 value=2f footprint=1206 device="gate of the phase 1 output stage"}
+C {lab_pin.sym} 2850 670 0 1 {name=l211 lab=b1}
+C {lab_pin.sym} 2850 730 0 1 {name=l212 lab=vss}
+C {capa.sym} 3000 700 0 0 {name=Cwire5 m=1 value=2f footprint=1206 device="gate of the phase 2 output stage"}
+C {lab_pin.sym} 3000 670 0 1 {name=l213 lab=b2}
+C {lab_pin.sym} 3000 730 0 1 {name=l214 lab=vss}
+C {capa.sym} 3150 700 0 0 {name=Cwire6 m=1 value=1f footprint=1206 device="dead-time node"}
+C {lab_pin.sym} 3150 670 0 1 {name=l215 lab=x1}
+C {lab_pin.sym} 3150 730 0 1 {name=l216 lab=vss}
+C {capa.sym} 3300 700 0 0 {name=Cwire7 m=1 value=1f footprint=1206 device="dead-time node"}
+C {lab_pin.sym} 3300 670 0 1 {name=l217 lab=x2}
+C {lab_pin.sym} 3300 730 0 1 {name=l218 lab=vss}
+C {capa.sym} 3450 700 0 0 {name=Cwire8 m=1 value=1f footprint=1206 device="nor output"}
+C {lab_pin.sym} 3450 670 0 1 {name=l219 lab=n1}
+C {lab_pin.sym} 3450 730 0 1 {name=l220 lab=vss}
+C {capa.sym} 3600 700 0 0 {name=Cwire9 m=1 value=1f footprint=1206 device="nor output"}
+C {lab_pin.sym} 3600 670 0 1 {name=l221 lab=n2}
+C {lab_pin.sym} 3600 730 0 1 {name=l222 lab=vss}
+C {capa.sym} 3750 700 0 0 {name=Cwire10 m=1 value=1f footprint=1206 device="pulse delay node"}
+C {lab_pin.sym} 3750 670 0 1 {name=l223 lab=px}
+C {lab_pin.sym} 3750 730 0 1 {name=l224 lab=vss}
+C {capa.sym} 3900 700 0 0 {name=Cwire11 m=1 value=1f footprint=1206 device="nand output"}
+C {lab_pin.sym} 3900 670 0 1 {name=l225 lab=pn}
+C {lab_pin.sym} 3900 730 0 1 {name=l226 lab=vss}
+C {capa.sym} 4050 700 0 0 {name=Cwire12 m=1 value=1f footprint=1206 device="gate of the sample driver"}
+C {lab_pin.sym} 4050 670 0 1 {name=l227 lab=pb}
+C {lab_pin.sym} 4050 730 0 1 {name=l228 lab=vss}

@@ -1,6 +1,6 @@
 * cp_core: five-stage dickson chain, output diode and clamp
 
-.subckt cp_core vdd phi1 phi2 vout vss
+.subckt cp_core vdd phi1 phi2 sample_n vout vss
 
 * natives while their nodes stay under 5.5 V at 1.98 V without load
 xd0 vdd n1 phi1 vss cp_stage_n
@@ -11,7 +11,8 @@ xd2 n2 n3 phi1 vss cp_stage_n
 xd3 n3 n4 phi2 vss cp_stage_p
 xd4 n4 n5 phi1 vss cp_stage_p
 
-xout n5 vpump vout vdd vss cp_outdiode
+* dout's well sampled at each phi1 rise
+xout n5 vpump vout sample_n vdd vss cp_outdiode
 xclamp vpump vss cp_clamp
 
 .ends cp_core

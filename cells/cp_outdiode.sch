@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {output diode Dout, as the 5 V PMOS stage, well switched to the higher of in and vpump} 120 -210 0 0 0.3 0.3 {}
+T {output diode Dout in its own n-well, which a sampling switch holds at the peak of in} 120 -210 0 0 0.3 0.3 {}
 T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -180 0 0 0.25 0.25 {}
-T {well switches: W=10 L=0.5, as wide as the diode} 320 -150 0 0 0.25 0.25 {}
 T {Cp: three units from vpump to vdd, so no plate pair sees more than 3.9 V} 660 -150 0 0 0.25 0.25 {}
 T {Rf: 2 Mohm of high_po poly, 0.1 V at 50 nA, filters the burst current of the clamp} 120 120 0 0 0.25 0.25 {}
 T {Chold: four units from vout to vdd. Cp and Chold split seven units evenly, which halves the ripple at fast for the same settling at slow} 1000 120 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=vpump}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=out}
+C {iopin.sym} -100 -45 0 0 {name=p6 lab=sample_n}
 C {iopin.sym} -100 -30 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -100 0 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
@@ -33,8 +33,9 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=vpump}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vpump}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=well}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=M2
-W=10
+T {well of Dout: sampled from in during each pulse of sample_n, held by Cw, and nothing else may empty it} 120 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -320 0 0 {name=M2
+W=2
 L=0.5
 nf=1
 mult=1
@@ -47,13 +48,14 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=in}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vpump}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=well}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=well}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 0 0 0 {name=M3
-W=10
-L=0.5
+C {lab_pin.sym} 220 -350 0 1 {name=ls1 lab=in}
+C {lab_pin.sym} 180 -320 0 0 {name=ls2 lab=gs}
+C {lab_pin.sym} 220 -290 0 1 {name=ls3 lab=well}
+C {lab_pin.sym} 220 -320 0 1 {name=ls4 lab=well}
+T {sampling switch: fills 0.45 pF to within 8 mV of in during the pulse} 140 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -320 0 0 {name=M3
+W=0.42
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,10 +67,61 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=vpump}
-C {lab_pin.sym} 520 0 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 560 30 0 1 {name=l11 lab=well}
-C {lab_pin.sym} 560 0 0 1 {name=l12 lab=well}
+C {lab_pin.sym} 420 -350 0 1 {name=ls5 lab=well}
+C {lab_pin.sym} 380 -320 0 0 {name=ls6 lab=vpump}
+C {lab_pin.sym} 420 -290 0 1 {name=ls7 lab=gs}
+C {lab_pin.sym} 420 -320 0 1 {name=ls8 lab=well}
+T {gate hold: about one threshold of drive, moves gs by under 20 mV in a 60 ns pulse} 340 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -320 0 0 {name=M4
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -350 0 1 {name=ls9 lab=vpump}
+C {lab_pin.sym} 580 -320 0 0 {name=ls10 lab=gs}
+C {lab_pin.sym} 620 -290 0 1 {name=ls11 lab=gs}
+C {lab_pin.sym} 620 -320 0 1 {name=ls12 lab=well}
+T {charges gs from vpump at start-up, off once gs stands above vpump} 540 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -320 0 0 {name=M5
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -350 0 1 {name=ls13 lab=vpump}
+C {lab_pin.sym} 780 -320 0 0 {name=ls14 lab=well}
+C {lab_pin.sym} 820 -290 0 1 {name=ls15 lab=well}
+C {lab_pin.sym} 820 -320 0 1 {name=ls16 lab=well}
+T {defines the well from vpump at start-up, one way} 740 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -320 0 0 {name=C6 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -350 0 1 {name=ls17 lab=gs}
+C {lab_pin.sym} 1000 -290 0 1 {name=ls18 lab=mid}
+T {series pair: neither sees more than half of gs against sample_n} 940 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -320 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -350 0 1 {name=ls19 lab=mid}
+C {lab_pin.sym} 1080 -290 0 1 {name=ls20 lab=sample_n}
+T {equal unit, same orientation} 1020 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -320 0 0 {name=C8 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -350 0 1 {name=ls21 lab=well}
+C {lab_pin.sym} 1200 -290 0 1 {name=ls22 lab=vdd}
+T {holds the well within 20 mV over the cycle, at most 4.6 V across it} 1140 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}

@@ -55,7 +55,7 @@ project's row ``clamp_settled`` now holds the unloaded ripple at every corner.
 Well junctions of the PMOS transfer devices
 -------------------------------------------
 
-This one is still open, and the ``junction_forward`` row stands in ``signoff/pending``.
+These are the attempts made before Dout's well was sampled (see the notes that follow).
 With well switches of W = 1 the source junction of Dout was forward-biased by 470 to
 680 mV in the settled cycles. The switch that ties Dout's well to its anode is gated by
 vpump, so it turns on only when the anode is a threshold above vpump, which is when Dout
@@ -206,3 +206,57 @@ than one tick. The time unit was 1 ps. The co-simulation wrapper now sets a time
 with a 100 ns precision, which cp_ctrl takes since it carries none of its own and holds no
 delays. The outputs still change at the time of the clock edge that ngspice hands over,
 because the shim never reports an output earlier than the step that caused it.
+
+
+Dout's sampled well: scratch runs
+---------------------------------
+
+Dout's well is now sampled from n5 during a pulse at each phi1 rise. The scheme was first
+tried on the extracted core of commit a2a85f4, with the new devices added by hand to its
+netlist (so without wiring of their own) and the pulse generator added to cp_clkgen's
+schematic netlist, in copies of the ``load`` and ``noload`` run folders of ``signoff sim``
+run by hand in ngspice at typical, slow and fast. Each failure below was met in those runs.
+
+The first pulse was about 1 ns wide at typical instead of the intended 5 ns. The starved
+stage had its limiter (NMOS, L = 8 and later 20) on the ground side of the switch, and the
+limiter's channel charge took the delay node from 1.8 V to 0.46 V within 1 ns as the switch
+closed. The limiter now sits next to the delay node, as in the dead-time stages.
+
+With the NAND of phi1 and the delayed signal driving the series MIMs directly, the gate of
+the sampling switch rose with phi1 by up to 90 mV before the pulse began, because the
+series pair leaves the pulse line only a few fF to ground. The gate then stood above the
+well, and the drain junction of the hold device was forward-biased by 72 mV at slow and
+65 mV at fast. A separate driver inverter and 27 fF of gate capacitance on the line brought
+that junction to 20 to 27 mV. Without the line capacitor the efficiency was 0.35 % higher.
+
+A 10 um MIM from the well to vdd let the well drop by 57 mV at each phi1 fall, through
+Dout's source junction, while the gate stayed, which forward-biased the hold device's drain
+by 40 to 56 mV. A 14 um MIM brought it under 21 mV.
+
+Widening the switches of D3 and D4 from W = 10 to 20 took their junctions at typical from
+121 to 104 mV but cost 0.11 V of output at slow (4.24 V), and W = 40 cost 0.33 V. Both
+switches of a stage conduct together for a moment at each edge, and the wider pair passes
+more charge back. The rise of both phases was slowed instead: the output PMOS of phi1 went
+from W = 10.5 to 2.6 and that of phi2 from 7 to 1.75. D3 and D4 fell to 66 to 74 mV at
+typical, with no loss of output.
+
+The slower phi1 rise moved n5's peak later, to 14 ns after phi1's mid-swing at fast, and a
+pulse 5 ns wide ended before it, leaving Dout at 121 mV at fast. A gate capacitor of
+W = L = 2.5 um on the delay node made the pulse 36 ns wide at typical, 61 ns at slow and
+25 ns at fast, and Dout fell to 16, 9 and 23 mV.
+
+Without load at 1.98 V the hold device alone took about 420 us to charge the gate from 0 V at
+slow. Until then the sampling switch stayed on, the well followed n5 down, vpump leaked back
+into n5 through Dout's drain junction, and n5's low level rose until C5 saw 5.16 V against its
+5.0 V rating (stress margin -0.156 V at slow, -0.095 V at typical). A diode-connected PMOS
+from vpump into the gate (W = 0.42, L = 4) charges it to within a threshold of vpump at
+once. The least margin returned to 0.105 V at slow, on the clamp's shunt as before.
+
+The middle node of the series pair touches only the two MIMs, so the operating point found no
+dc path: ngspice's gmin and source stepping failed and it fell back to a transient operating
+point. Every configuration now sets ``rshunt=1e12``, which leaks 6 pA from a 6 V node.
+
+On the schematic, which has no capacitance from the n-wells to the substrate, D4's drain
+junction reached 116 mV at fast as phi2 falls in under 1 ns and couples D4's well below n5.
+The extracted core, whose wells carry 12 fF each to the substrate, gave 36 mV at the same
+place. The row is judged on the extracted core.

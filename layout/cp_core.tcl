@@ -221,7 +221,7 @@ foreach k {0 1 2} {
     to_vss $x [expr {$row_y + 5.965}] 0.8
 }
 
-# pmos stages d3, d4 and dout: transfer device and its two well switches share one n-well
+# pmos stages d3 and d4: transfer device and its two well switches share one n-well
 proc pmos_stage {name x0 in out} {
     set y $::row_y
     foreach k {0 1 2} {
@@ -254,9 +254,70 @@ proc pmos_stage {name x0 in out} {
 }
 pmos_stage d3 26.0 n3 n4
 pmos_stage d4 40.0 n4 n5
-pmos_stage dout 54.0 n5 vpump
 
-# room beside dout's well from x 63 to 89 is kept free for its well drive
+# dout and its well drive in one n-well, the rings on shared sides
+set y $row_y
+device pfet_g5v0d10v5 dout 54.0 $y w 10 l 0.5 nf 1 guard 1
+drop n5 [column 53.605 $y -1] $y
+drop vpump [column 54.395 $y 1] $y
+gate_down 54.0 $y [expr {$y - 5.435}] 52.935 vpump
+
+# m2 sits half a contact pitch low, so that its ring contacts land on dout's
+# and do not merge with them into a slot, which neither deck flags
+device pfet_g5v0d10v5 dout_m2 56.13 [expr {$y - 0.17}] w 2 l 0.5 nf 1 guard 1
+device pfet_g5v0d10v5 dout_m5 58.51 $y w 0.42 l 1 nf 1 guard 1
+device pfet_g5v0d10v5 dout_m4 62.64 $y w 0.42 l 4 nf 1 guard 1
+device pfet_g5v0d10v5 dout_m3 68.27 $y w 0.42 l 4 nf 1 guard 1
+
+# n5 to m2, the ring between m2 and m5, vpump between m5 and m4
+drop n5 [column 55.735 $y -1] $y
+rect m1 56.41 [expr {$y - 0.15}] 57.98 [expr {$y + 0.15}]
+via mcon 57.195 $y
+rect m1 59.04 [expr {$y - 0.15}] 60.61 [expr {$y + 0.15}]
+via via1 59.825 $y
+drop vpump 59.825 $y
+
+# gs between m4 and m3, m3 onto the ring, m3's gate on vpump
+rect m1 64.34 $y 64.9 [expr {$y + 0.645}]
+rect m1 64.67 [expr {$y - 0.15}] 66.24 [expr {$y + 0.15}]
+rect m1 70.3 [expr {$y - 0.15}] 71.085 [expr {$y + 0.15}]
+via mcon 71.085 $y
+gate_down 68.27 $y [expr {$y - 0.645}] 68.27 vpump
+
+# well strap along the top of the small rings, m5's gate onto it
+set strap [expr {$y + 1.22}]
+rect mcon 57.46 [expr {$strap - 0.085}] 70.82 [expr {$strap + 0.085}]
+rect m1 57.4 [expr {$strap - 0.145}] 70.88 [expr {$strap + 0.145}]
+rect m1 58.31 [expr {$y + 0.5}] 58.71 $strap
+
+# gs from m2's gate on met2 to m4
+set gs_y [expr {$y + 1.15}]
+via via1 56.13 $gs_y
+rect m2 55.95 [expr {$gs_y - 0.15}] 65.605 [expr {$gs_y + 0.15}]
+rect m2 65.305 $y 65.605 $gs_y
+via via1 65.455 $y
+
+# substrate tap ring around the well
+tap_ring 51.06 [expr {$y - 7.885}] 72.96 [expr {$y + 7.885}]
+to_vss 56.13 [expr {$y + 7.885}] 0.6
+
+# c6 and c7 in series from gs to sample_n along the top edge, gs up from below on met4
+set series_y [expr {$vss_y + 0.5 - 4.2}]
+device cap_mim_m3_1 dout_c6 55.5 $series_y w 8 l 8
+device cap_mim_m3_1 dout_c7 67.0 $series_y w 8 l 8
+rect m4 59.93 [expr {$series_y - 1.0}] 62.9 [expr {$series_y + 1.0}]
+stack 58.0 $gs_y 2 4
+rect m4 57.7 [expr {$gs_y - 0.2}] 58.3 [expr {$series_y - 3.5}]
+rect m3 70.4 [expr {$vss_y - 0.5}] 71.4 [expr {$vss_y + 0.5}]
+pin sample_n m3 70.4 [expr {$vss_y - 0.5}] 71.4 [expr {$vss_y + 0.5}] 6
+
+# c8 from the strap to a tab off the vdd track
+set well_cap_y [expr {[track_y vdd] + 1.7 + 7.2}]
+device cap_mim_m3_1 dout_c8 81.5 $well_cap_y w 14 l 14
+stack 70.5 $strap 1 4
+rect m4 70.3 [expr {$strap - 0.6}] 74.5 [expr {$strap + 0.6}]
+rect m3 81.0 [track_y vdd] 82.0 [expr {$well_cap_y - 7.2}]
+lappend reach(vdd) 81.5
 
 # clamp: five pmos diodes, each in its own well tied to its source
 set clamp_x {95.0 105.0 115.0 125.0 135.0}

@@ -145,6 +145,15 @@ def test_junction_takes_the_worst_in_either_order(tmp_path, capsys, first, secon
     code, found = figures(capsys, ["junction", "--dir", str(folder), "--under", "xdut."])
     assert code == 0
     assert found["junction_fwd_mv"] == pytest.approx(1000 * max(first, second), abs=0.5)
+    # and each well on its own, the pfet's well and the native's substrate
+    assert found["junction_fwd_nw_mv"] == pytest.approx(1000 * first, abs=0.5)
+    assert found["junction_fwd_substrate_mv"] == pytest.approx(1000 * second, abs=0.5)
+
+
+def test_well_names_agree_in_both_views():
+    assert devices.well_name("xdut.xcore.xd3.well", "xdut.xcore.") == "xd3_well"
+    assert devices.well_name("xdut.xcore.xd3_well", "xdut.xcore.") == "xd3_well"
+    assert devices.well_name("0", "xdut.xcore.") == "substrate"
 
 
 def test_junction_is_clipped_at_zero(tmp_path, capsys):

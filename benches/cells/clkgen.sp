@@ -4,35 +4,43 @@ cp_clkgen with the pump capacitors of each phase
 .param tper={1/fclk}
 * the clock starts after the 10 us supply ramp
 .param tck0=12u
-* one pump capacitor unit from the kit's own mim parameters, plus its
-* estimated bottom plate: three units on phase 1, two on phase 2
-.param cunit={sw_cap_mim_ca*(18.2+sw_cap_mim_dw*1e6)*(18.2+sw_cap_mim_dw*1e6)}
-.param cbot=10f
-.param cphase={5*(cunit+cbot)}
+* one 20 um pump unit from the kit's own mim parameters, and each phase's wiring in the
+* extracted core (signoff run of signoff/cenboost.toml on commit a2a85f4): three units and
+* 159 fF on phase 1, two units and 118 fF on phase 2
+.param cunit={sw_cap_mim_ca*(20+sw_cap_mim_dw*1e6)*(20+sw_cap_mim_dw*1e6)}
+.param cwire1=159f
+.param cwire2=118f
+.param cphase={5*cunit+cwire1+cwire2}
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclk clksrc 0 pulse(0 {vdd} {tck0} 5n 5n {tper/2-5n} {tper})
 Rclk clksrc clk 1k
 Ren vdd en 10k
 
-Xdut clk en phi1 phi2 vdd 0 cp_clkgen
+* the middle of the series pair touches only capacitors, so it needs a dc path
+.option rshunt=1e12
 
-Xc11 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
-Xc12 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
-Xc13 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
-Cb11 phi1 0 {cbot}
-Cb12 phi1 0 {cbot}
-Cb13 phi1 0 {cbot}
-Xc21 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
-Xc22 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
-Cb21 phi2 0 {cbot}
-Cb22 phi2 0 {cbot}
+Xdut clk en phi1 phi2 sample_n vdd 0 cp_clkgen
+
+* the core as built, with the far plates of the pump units grounded
+Xc11 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xc12 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xc13 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Cw1 phi1 0 {cwire1}
+Xc21 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xc22 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Cw2 phi2 0 {cwire2}
+
+* the sample line into the series pair of cp_outdiode and the gate behind it
+Xcs1 smid sample_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xcs2 sgate smid sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Cgate sgate 0 5f
 
 * both phase loads in pF, for the control block
 Vcph cph 0 {cphase*1e12}
 
 .control
-save v(phi1) v(phi2) v(vdd) v(cph) i(vdd)
+save v(phi1) v(phi2) v(sample_n) v(vdd) v(cph) i(vdd)
 * the overhead is a few percent of the load power, and the default reltol of
 * 1e-3 misreads it by up to 0.08 uW
 option reltol=1e-4
@@ -86,6 +94,14 @@ while k < 10
   let k = k + 1
 end
 
+* sample pulse at the last phase 1 rise: its fall after phase 1's mid-swing, and its width
+let tlast = t0 + 9*tp/2
+meas tran tmid when v(phi1)=$&vh rise=1 td=$&tlast > /dev/null
+meas tran tsf when v(sample_n)=$&vh fall=1 td=$&tlast > /dev/null
+meas tran tsr when v(sample_n)=$&vh rise=1 td=$&tsf > /dev/null
+let pulse_delay_ns = 1e9*(tsf - tmid)
+let pulse_width_ns = 1e9*(tsr - tsf)
+
 * power over five whole cycles, from a quiet point between clock edges
 meas tran qdd integ i(vdd) from=39u to=59u > /dev/null
 let ptot_uw = -1e6*vddv*qdd/20u
@@ -113,6 +129,8 @@ print duty2
 print ptot_uw
 print pload_uw
 print pclk_uw
+print pulse_delay_ns
+print pulse_width_ns
 .endc
 
 .end

@@ -6,8 +6,8 @@ vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n {period/2-5n} {period})
 rclk clk_source clk 1k
 ren vdd en 10k
 
-xclkgen clk en phi1 phi2 vdd 0 cp_clkgen
-xcore vdd phi1 phi2 rail 0 cp_core
+xclkgen clk en phi1 phi2 sample_n vdd 0 cp_clkgen
+xcore vdd phi1 phi2 sample_n rail 0 cp_core
 
 * load sink that fades out below 0.1 V
 vsense rail load 0

@@ -5,7 +5,7 @@ vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n {period/2-5n} {period})
 rclk clk_source clk 1k
 ren vdd en 10k
 
-xclkgen clk en phi1 phi2 vdd 0 cp_clkgen
+xclkgen clk en phi1 phi2 sample_n vdd 0 cp_clkgen
 xload1 phi1 phase_load1
 xload2 phi2 phase_load2
 
