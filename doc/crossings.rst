@@ -48,93 +48,135 @@ run was met, apart from ``junction_forward``.
    "fast_cold_1v98", "load.junction_fwd_mv", "274.3 mV", "at most 100 mV", "missed"
    "fast_passives_high", "load.junction_fwd_mv", "279.2 mV", "at most 100 mV", "missed"
 
+Second run
+----------
+
+The run at commit 58ea121 (27 simulations, 238 s of wall time) met every row at every
+crossing except ``junction_forward``, at Dout's source junction in all six cases, before
+Dout's well was sampled.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Crossing", "Figure", "Value", "Limit", "Status"
+   "slow_cold_1v62", "load.junction_fwd_mv", "164.4 mV", "at most 100 mV", "missed"
+   "slow_cold_1v98", "load.junction_fwd_mv", "208.2 mV", "at most 100 mV", "missed"
+   "fast_hot_1v62", "load.junction_fwd_mv", "284.3 mV", "at most 100 mV", "missed"
+   "fast_cold_1v98", "load.junction_fwd_mv", "273.1 mV", "at most 100 mV", "missed"
+   "slow_passives_low", "load.junction_fwd_mv", "119.8 mV", "at most 100 mV", "missed"
+   "fast_passives_high", "load.junction_fwd_mv", "254.8 mV", "at most 100 mV", "missed"
+
 Current design
 --------------
 
-The table below is the one that ``scripts/crossings.py`` wrote for the run at commit
-58ea121 (27 simulations, 238 s of wall time), copied here unchanged. Leaf figures have no
-limit of their own and are recorded. Every row of the specification is met at every
-crossing except ``junction_forward``, which misses at all six and stands in
-``signoff/pending`` with the attempts made. The clamp's knee at 10 nA falls to 4.03 V at
-fast_hot_1v62, yet the loaded output there is 4.40 V, because the pump supplies the clamp's
-current as well as the load's. The least stress margin is 0.12 V, at slow_cold_1v98.
+The table below is the one that ``scripts/crossings.py`` wrote for one run of ``make
+crossings`` on commit 2108815, with the figures of cp_clkgen's sample pulse and of
+cp_outdiode's testbench that the script gained in the commit that follows (33 runs, 660 s of
+wall time), copied here unchanged. Leaf figures have no limit of their own and are recorded.
+Every row of the specification is met at every crossing. The largest settled forward bias
+of the whole circuit is 80.4 mV, in D4's well at slow_cold_1v98, and the least stress margin 0.115 V at
+the same crossing. The loaded output with slow transistors and low capacitors is 4.07 V, the
+row ``core_loaded_caps_low`` of ``signoff/cp_core.toml``. The clamp's knee at 10 nA falls to
+4.03 V at fast_hot_1v62, yet the loaded output there is 4.38 V, because the pump supplies the
+clamp's current as well as the load's.
+
+The testbench of cp_outdiode does not apply at four of the crossings, and its figures there
+are not a measure of the cell. It drives n5 and vpump with the settled cycle of the locked
+corner that has the same supply, delayed to suit that corner's clock generator. At
+fast_hot_1v62 it takes the slow corner's cycle against a fast clock generator, so the pulse
+samples n5 far from its peak (848.8 mV to n5), and at slow_passives_low, slow_cold_1v98 and
+fast_cold_1v98 the cycle and the pulse are offset by the other passives, temperature or
+supply (192.9, 29.9 and 32.2 mV). The whole circuit at the same crossings, which makes its
+own n5, gives 49.4, 41.5, 80.4 and 55.3 mV in all.
 
 .. csv-table::
    :header-rows: 1
 
    "Block", "Bench", "View", "Crossing", "Figure", "Value", "Limit", "Status"
-   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v62", "dead time between phases (50 %)", "29.93 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v62", "dead time between phases (10 %)", "10.51 ns", "recorded", "recorded"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v62", "dead time between phases (50 %)", "76.14 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v62", "dead time between phases (10 %)", "21.36 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "slow_cold_1v62", "native drop at 1.5 / 3.0 / 4.5 V", "341.4 / 545.5 / 728.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "slow_cold_1v62", "PMOS drop at 1.5 / 4.5 / 5.0 V", "902 / 902 / 902 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "slow_cold_1v62", "knee at 10 / 30 / 100 / 300 nA", "5.205 / 5.277 / 5.35 / 5.415 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.vout", "4.382 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.ripple_mv", "4.193 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.t90_us", "318.4 us", "at most 1000 us", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.junction_fwd_mv", "164.4 mV", "at most 100 mV", "missed"
-   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v98", "dead time between phases (50 %)", "15.33 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v98", "dead time between phases (10 %)", "3.24 ns", "recorded", "recorded"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v62", "sample pulse delay after phi1 / width", "11.66 / 67.22 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "slow_cold_1v62", "forward bias of Dout's well to n5 / vpump / gs", "5.867 / 0 / 9.068 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.vout", "4.348 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.ripple_mv", "4.414 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.t90_us", "353.9 us", "at most 1000 us", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62", "load.junction_fwd_mv", "53.69 mV", "at most 100 mV", "met"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v98", "dead time between phases (50 %)", "42.11 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v98", "dead time between phases (10 %)", "8.41 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "slow_cold_1v98", "native drop at 1.5 / 3.0 / 4.5 V", "341.4 / 545.5 / 728.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "slow_cold_1v98", "PMOS drop at 1.5 / 4.5 / 5.0 V", "902 / 902 / 902 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "slow_cold_1v98", "knee at 10 / 30 / 100 / 300 nA", "5.205 / 5.277 / 5.35 / 5.415 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.vout", "5.189 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.ripple_mv", "7.302 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.junction_fwd_mv", "208.2 mV", "at most 100 mV", "missed"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.vout", "5.336 V", "at most 5.5 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.stress_margin_v", "0.1176 V", "at least 0 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.ripple_mv", "7.448 mV", "at most 30 mV", "met"
-   "cp_clkgen", "clkgen", "schematic", "fast_hot_1v62", "dead time between phases (50 %)", "14.83 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "fast_hot_1v62", "dead time between phases (10 %)", "2.89 ns", "recorded", "recorded"
+   "cp_clkgen", "clkgen", "schematic", "slow_cold_1v98", "sample pulse delay after phi1 / width", "2.31 / 33.88 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "slow_cold_1v98", "forward bias of Dout's well to n5 / vpump / gs", "29.87 / 0 / 7.189 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.vout", "5.19 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.ripple_mv", "6.915 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "load.junction_fwd_mv", "80.41 mV", "at most 100 mV", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.vout", "5.338 V", "at most 5.5 V", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.stress_margin_v", "0.1152 V", "at least 0 V", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v98", "noload.ripple_mv", "7.03 mV", "at most 30 mV", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_hot_1v62", "dead time between phases (50 %)", "36.98 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_hot_1v62", "dead time between phases (10 %)", "6.97 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "fast_hot_1v62", "native drop at 1.5 / 3.0 / 4.5 V", "193.5 / 400.8 / 587.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "fast_hot_1v62", "PMOS drop at 1.5 / 4.5 / 5.0 V", "638.9 / 638.9 / 638.9 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "fast_hot_1v62", "knee at 10 / 30 / 100 / 300 nA", "4.03 / 4.39 / 4.932 / 5.371 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.vout", "4.401 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.ripple_mv", "10.61 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.junction_fwd_mv", "284.3 mV", "at most 100 mV", "missed"
-   "cp_clkgen", "clkgen", "schematic", "fast_cold_1v98", "dead time between phases (50 %)", "9.11 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "fast_cold_1v98", "dead time between phases (10 %)", "1.46 ns", "recorded", "recorded"
+   "cp_clkgen", "clkgen", "schematic", "fast_hot_1v62", "sample pulse delay after phi1 / width", "2.02 / 38.59 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "fast_hot_1v62", "forward bias of Dout's well to n5 / vpump / gs", "848.8 / 77.97 / 636.1 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.vout", "4.383 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.ripple_mv", "10.31 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_hot_1v62", "load.junction_fwd_mv", "49.44 mV", "at most 100 mV", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_cold_1v98", "dead time between phases (50 %)", "24.18 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_cold_1v98", "dead time between phases (10 %)", "4.13 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "fast_cold_1v98", "native drop at 1.5 / 3.0 / 4.5 V", "287.1 / 490 / 672.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "fast_cold_1v98", "PMOS drop at 1.5 / 4.5 / 5.0 V", "792.3 / 792.3 / 792.3 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "fast_cold_1v98", "knee at 10 / 30 / 100 / 300 nA", "4.939 / 5.126 / 5.214 / 5.284 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.vout", "5.086 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.ripple_mv", "13.47 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.junction_fwd_mv", "273.1 mV", "at most 100 mV", "missed"
+   "cp_clkgen", "clkgen", "schematic", "fast_cold_1v98", "sample pulse delay after phi1 / width", "0.54 / 20.82 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "fast_cold_1v98", "forward bias of Dout's well to n5 / vpump / gs", "32.18 / 0 / 9.179 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.vout", "5.083 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.ripple_mv", "12.88 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "load.junction_fwd_mv", "55.27 mV", "at most 100 mV", "met"
    "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "noload.vout", "5.217 V", "at most 5.5 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "noload.stress_margin_v", "0.2106 V", "at least 0 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "noload.ripple_mv", "12.53 mV", "at most 30 mV", "met"
-   "cp_clkgen", "clkgen", "schematic", "slow_passives_low", "dead time between phases (50 %)", "26.62 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "slow_passives_low", "dead time between phases (10 %)", "11.36 ns", "recorded", "recorded"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "noload.stress_margin_v", "0.2105 V", "at least 0 V", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_cold_1v98", "noload.ripple_mv", "12.02 mV", "at most 30 mV", "met"
+   "cp_clkgen", "clkgen", "schematic", "slow_passives_low", "dead time between phases (50 %)", "64.48 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "slow_passives_low", "dead time between phases (10 %)", "20.81 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "slow_passives_low", "native drop at 1.5 / 3.0 / 4.5 V", "341.4 / 545.5 / 728.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "slow_passives_low", "PMOS drop at 1.5 / 4.5 / 5.0 V", "902 / 902 / 902 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "slow_passives_low", "knee at 10 / 30 / 100 / 300 nA", "5.205 / 5.277 / 5.35 / 5.415 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.vout", "4.106 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.ripple_mv", "8.002 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.t90_us", "305.9 us", "at most 1000 us", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.junction_fwd_mv", "119.8 mV", "at most 100 mV", "missed"
-   "cp_clkgen", "clkgen", "schematic", "fast_passives_high", "dead time between phases (50 %)", "10.23 ns", "above 0 ns", "met"
-   "cp_clkgen", "clkgen", "schematic", "fast_passives_high", "dead time between phases (10 %)", "0.53 ns", "recorded", "recorded"
+   "cp_clkgen", "clkgen", "schematic", "slow_passives_low", "sample pulse delay after phi1 / width", "10.58 / 66.22 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "slow_passives_low", "forward bias of Dout's well to n5 / vpump / gs", "192.9 / 0 / 9.372 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.vout", "4.07 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.ripple_mv", "7.69 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.t90_us", "341.4 us", "at most 1000 us", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_passives_low", "load.junction_fwd_mv", "41.54 mV", "at most 100 mV", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_passives_high", "dead time between phases (50 %)", "28.77 ns", "above 0 ns", "met"
+   "cp_clkgen", "clkgen", "schematic", "fast_passives_high", "dead time between phases (10 %)", "3.62 ns", "recorded", "recorded"
    "cp_stage_n", "drops", "schematic", "fast_passives_high", "native drop at 1.5 / 3.0 / 4.5 V", "287.1 / 490 / 672.5 mV", "recorded", "recorded"
    "cp_stage_p", "drops", "schematic", "fast_passives_high", "PMOS drop at 1.5 / 4.5 / 5.0 V", "792.3 / 792.3 / 792.3 mV", "recorded", "recorded"
    "cp_clamp", "clamp", "schematic", "fast_passives_high", "knee at 10 / 30 / 100 / 300 nA", "4.939 / 5.126 / 5.214 / 5.284 V", "recorded", "recorded"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.vout", "5.087 V", "at least 4 V", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.ripple_mv", "8.257 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.junction_fwd_mv", "254.8 mV", "at most 100 mV", "missed"
+   "cp_clkgen", "clkgen", "schematic", "fast_passives_high", "sample pulse delay after phi1 / width", "0.22 / 20.77 ns", "recorded", "recorded"
+   "cp_outdiode", "outdiode", "schematic", "fast_passives_high", "forward bias of Dout's well to n5 / vpump / gs", "6.506 / 0 / 5.607 mV", "recorded", "recorded"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.vout", "5.085 V", "at least 4 V", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.ripple_mv", "7.995 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "load.junction_fwd_mv", "51.03 mV", "at most 100 mV", "met"
    "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "noload.vout", "5.233 V", "at most 5.5 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "noload.stress_margin_v", "0.1921 V", "at least 0 V", "met"
-   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "noload.ripple_mv", "7.81 mV", "at most 30 mV", "met"
-   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62, 10 samples", "load.vout, worst (sample 7)", "4.365 V", "at least 4 V", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "noload.stress_margin_v", "0.1916 V", "at least 0 V", "met"
+   "cenboost", "noload", "cp_core extracted; cp_clkgen schematic", "fast_passives_high", "noload.ripple_mv", "7.583 mV", "at most 30 mV", "met"
+   "cenboost", "load", "cp_core extracted; cp_clkgen schematic", "slow_cold_1v62, 10 samples", "load.vout, worst (sample 9)", "4.343 V", "at least 4 V", "met"
 
 .. csv-table::
    :header-rows: 1
 
    "Sample", "load.vout"
-   "1", "4.384 V"
-   "2", "4.365 V"
-   "3", "4.384 V"
-   "4", "4.377 V"
-   "5", "4.378 V"
-   "6", "4.374 V"
-   "7", "4.365 V"
-   "8", "4.382 V"
-   "9", "4.376 V"
-   "10", "4.394 V"
+   "1", "4.357 V"
+   "2", "4.35 V"
+   "3", "4.355 V"
+   "4", "4.357 V"
+   "5", "4.358 V"
+   "6", "4.345 V"
+   "7", "4.355 V"
+   "8", "4.355 V"
+   "9", "4.343 V"
+   "10", "4.357 V"

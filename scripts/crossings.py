@@ -28,6 +28,10 @@ LEAF_FIGURES = [
      ("pmos_1v5_mv", "pmos_4v5_mv", "pmos_5v0_mv"), "mV"),
     ("cp_clamp", "clamp", "knee at 10 / 30 / 100 / 300 nA",
      ("knee_10na_v", "knee_30na_v", "knee_100na_v", "knee_300na_v"), "V"),
+    ("cp_clkgen", "clkgen", "sample pulse delay after phi1 / width",
+     ("pulse_delay_ns", "pulse_width_ns"), "ns"),
+    ("cp_outdiode", "outdiode", "forward bias of Dout's well to n5 / vpump / gs",
+     ("fwd_n5_mv", "fwd_vpump_mv", "fwd_gs_mv"), "mV"),
 ]
 DEAD_TIME = "dead_ns"
 ROW_LINE = re.compile(r"^row (\w[\w.+-]*), (met|missed|measured|not measured)( on the schematic)?: (.*)$")
@@ -108,7 +112,7 @@ def run_all():
 
     jobs = []
     for crossing in crossings():
-        jobs += [(leaf_run, bench, crossing) for bench in ("clkgen", "drops", "clamp")]
+        jobs += [(leaf_run, bench, crossing) for bench in ("clkgen", "drops", "clamp", "outdiode")]
         for bench in dict.fromkeys(bench for bench, _, _ in held_rows(crossing, limits)):
             if not (bench == "load" and crossing["name"] == MISMATCH_CROSSING):
                 jobs.append((whole_run, bench, crossing))
