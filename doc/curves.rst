@@ -8,7 +8,8 @@ comes from the whole circuit in ngspice, with cp_ctrl co-simulated in Icarus and
 views: cp_core extracted, cp_clkgen schematic. No figure is from the model.
 
 The figures come from one run of ``scripts/curves.py run`` (``make curves``) on commit
-c37a9e5, 23 simulations, three at a time, in 379 s of wall time.
+e524cc8, 23 simulations, three at a time, in 532 s of wall time.
+Tracked files held uncommitted changes at the time of the run (build/curves/tree.txt lists them).
 The testbench is the load testbench with its sink set by the parameter ``iload``, under
 ``benches/curves.toml``. Settled figures are taken over the last 20 cycles (1.12 to 1.2 ms).
 The specification's limits apply at 50 nA, and no row is judged here.
@@ -26,30 +27,30 @@ supply and the clock input, so it is undefined at 0 A.
 
 .. image:: efficiency_vs_load.png
 
-Up to 50 nA the lowest output is 4.382 V (slow, 1.62 V, 50 nA).
+Up to 50 nA the lowest output is 4.348 V (slow, 1.62 V, 50 nA).
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "Load", "Output", "Ripple", "Input power", "Efficiency", "Status"
-   "typical", "0 nA", "5.255 V", "6.551 mV", "1.098 uW", "undefined", "measured"
-   "typical", "10 nA", "5.224 V", "6.621 mV", "1.103 uW", "4.735 %", "measured"
-   "typical", "25 nA", "5.173 V", "6.729 mV", "1.113 uW", "11.62 %", "measured"
-   "typical", "50 nA", "5.065 V", "6.979 mV", "1.143 uW", "22.16 %", "measured"
-   "typical", "100 nA", "4.38 V", "9.745 mV", "1.435 uW", "30.52 %", "measured"
-   "typical", "200 nA", "2.341 V", "18.49 mV", "2.35 uW", "19.93 %", "measured"
-   "slow", "0 nA", "5.214 V", "1.5 mV", "0.4048 uW", "undefined", "measured"
-   "slow", "10 nA", "5.133 V", "1.591 mV", "0.4279 uW", "11.99 %", "measured"
-   "slow", "25 nA", "4.881 V", "3.246 mV", "0.5261 uW", "23.2 %", "measured"
-   "slow", "50 nA", "4.382 V", "4.268 mV", "0.7449 uW", "29.41 %", "measured"
-   "slow", "100 nA", "3.385 V", "7.52 mV", "1.19 uW", "28.43 %", "measured"
-   "slow", "200 nA", "1.36 V", "13.68 mV", "2.088 uW", "13.03 %", "measured"
-   "fast", "0 nA", "5.214 V", "16.02 mV", "1.9 uW", "undefined", "measured"
-   "fast", "10 nA", "5.166 V", "16.36 mV", "1.914 uW", "2.699 %", "measured"
-   "fast", "25 nA", "5.071 V", "16.96 mV", "1.948 uW", "6.51 %", "measured"
-   "fast", "50 nA", "4.838 V", "18.15 mV", "2.04 uW", "11.86 %", "measured"
-   "fast", "100 nA", "4.479 V", "19.54 mV", "2.172 uW", "20.62 %", "measured"
-   "fast", "200 nA", "3.314 V", "25.57 mV", "2.647 uW", "25.04 %", "measured"
+   "typical", "0 nA", "5.253 V", "6.125 mV", "1.149 uW", "undefined", "measured"
+   "typical", "10 nA", "5.221 V", "6.167 mV", "1.155 uW", "4.524 %", "measured"
+   "typical", "25 nA", "5.169 V", "6.368 mV", "1.166 uW", "11.09 %", "measured"
+   "typical", "50 nA", "5.056 V", "6.574 mV", "1.197 uW", "21.11 %", "measured"
+   "typical", "100 nA", "4.341 V", "9.63 mV", "1.501 uW", "28.93 %", "measured"
+   "typical", "200 nA", "2.269 V", "18.86 mV", "2.422 uW", "18.73 %", "measured"
+   "slow", "0 nA", "5.212 V", "0.7367 mV", "0.4522 uW", "undefined", "measured"
+   "slow", "10 nA", "5.124 V", "0.994 mV", "0.4783 uW", "10.72 %", "measured"
+   "slow", "25 nA", "4.854 V", "3.35 mV", "0.5842 uW", "20.78 %", "measured"
+   "slow", "50 nA", "4.348 V", "4.414 mV", "0.8014 uW", "27.13 %", "measured"
+   "slow", "100 nA", "3.339 V", "7.702 mV", "1.248 uW", "26.76 %", "measured"
+   "slow", "200 nA", "1.302 V", "13.78 mV", "2.141 uW", "12.17 %", "measured"
+   "fast", "0 nA", "5.205 V", "15.67 mV", "1.977 uW", "undefined", "measured"
+   "fast", "10 nA", "5.154 V", "16.05 mV", "1.992 uW", "2.589 %", "measured"
+   "fast", "25 nA", "5.049 V", "16.68 mV", "2.029 uW", "6.223 %", "measured"
+   "fast", "50 nA", "4.816 V", "17.88 mV", "2.122 uW", "11.35 %", "measured"
+   "fast", "100 nA", "4.459 V", "19.32 mV", "2.252 uW", "19.8 %", "measured"
+   "fast", "200 nA", "3.244 V", "25.91 mV", "2.75 uW", "23.6 %", "measured"
 
 Output against supply
 ---------------------
@@ -60,17 +61,17 @@ Typical transistors at 27 C with a 50 nA load, the supply set by ``--at``.
 
 .. image:: vout_vs_supply.png
 
-The lowest output is 4.562 V, at 1.62 V.
+The lowest output is 4.533 V, at 1.62 V.
 
 .. csv-table::
    :header-rows: 1
 
    "Supply", "Output", "Ripple", "Input power", "Efficiency", "Status"
-   "1.62 V", "4.562 V", "5.311 mV", "0.8248 uW", "27.65 %", "measured"
-   "1.71 V", "4.912 V", "5.77 mV", "0.9311 uW", "26.38 %", "measured"
-   "1.8 V", "5.065 V", "6.979 mV", "1.143 uW", "22.16 %", "measured"
-   "1.89 V", "5.115 V", "8.726 mV", "1.423 uW", "17.97 %", "measured"
-   "1.98 V", "5.142 V", "10.42 mV", "1.739 uW", "14.78 %", "measured"
+   "1.62 V", "4.533 V", "5.046 mV", "0.8777 uW", "25.83 %", "measured"
+   "1.71 V", "4.878 V", "5.745 mV", "0.9928 uW", "24.57 %", "measured"
+   "1.8 V", "5.056 V", "6.574 mV", "1.197 uW", "21.11 %", "measured"
+   "1.89 V", "5.111 V", "8.384 mV", "1.481 uW", "17.26 %", "measured"
+   "1.98 V", "5.139 V", "10.04 mV", "1.801 uW", "14.27 %", "measured"
 
 Start-up
 --------
@@ -86,9 +87,9 @@ testbench's own ``t90_us``.
    :header-rows: 1
 
    "Run", "Settled output", "90 % time from the rail", "t90_us from the testbench", "Limit"
-   "slow, 1.62 V, 50 nA", "4.382 V", "332.3 us", "332.4 us", "at most 1000 us"
+   "slow, 1.62 V, 50 nA", "4.348 V", "353.9 us", "353.9 us", "at most 1000 us"
 
-The two 90 % times differ by 0.00046 us.
+The two 90 % times differ by 0.00041 us.
 
 Failed runs
 -----------

@@ -10,12 +10,13 @@ single-clock Dickson pump of "Design Analysis of Dickson Charge Pump in 90nm Tec
 kit".
 
 The IP contains four blocks. cp_ctrl synchronises the enable and reports when the rail is
-ready. cp_clkgen makes two non-overlapping phases from the clock. cp_core holds five pump
+ready. cp_clkgen makes two non-overlapping phases from the clock, and a pulse at each rise of
+the first that samples the output diode's anode into its n-well. cp_core holds five pump
 stages, the output diode, the clamp, the filter resistor Rf and the hold capacitor.
 
 ::
 
-    clk   --+----------------------> cp_clkgen --phi1, phi2--> cp_core ---> vout
+    clk   --+----------------------> cp_clkgen --phi1, phi2, sample_n--> cp_core ---> vout
             |                          ^
             +--> cp_ctrl --pump_en-----+
     en    ----->         |
@@ -102,7 +103,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``signoff run signoff/cenboost.toml`` on
-commit 6b7a98c, the run that ``make test`` starts in CI. In that run cp_core is the netlist
+commit 1e91e56, the run that ``make test`` starts in CI. In that run cp_core is the netlist
 that Magic extracts from its layout, with wiring capacitance, cp_clkgen is its xschem
 schematic with estimated wire loads, and cp_ctrl is its SystemVerilog, co-simulated by
 Icarus. No figure here is from the model. The corners are typical (tt, 1.8 V, 27 C), slow
@@ -120,87 +121,191 @@ cycles of a 1.2 ms run. The limits are the specification's.
      - Limit
      - Status
    * - Output at 50 nA
-     - 5.065 V
-     - 4.382 V
-     - 4.838 V
+     - 5.056 V
+     - 4.348 V
+     - 4.816 V
      - at least 4.0 V
      - met
    * - Output at 50 nA and 1.62 V
-     - 4.562 V
-     - 4.382 V
-     - 4.401 V
+     - 4.533 V
+     - 4.348 V
+     - 4.383 V
      - at least 4.0 V
      - met
    * - Output without load at 1.98 V
-     - 5.284 V
-     - 5.336 V
-     - 5.214 V
+     - 5.283 V
+     - 5.338 V
+     - 5.205 V
      - at most 5.5 V
      - met
    * - Ripple at 50 nA, peak to peak
-     - 7.0 mV
-     - 4.3 mV
-     - 18.1 mV
+     - 6.6 mV
+     - 4.4 mV
+     - 17.9 mV
      - at most 30 mV
      - met
    * - Ripple without load at 1.98 V
-     - 9.7 mV
-     - 7.4 mV
-     - 16.0 mV
+     - 9.4 mV
+     - 7.0 mV
+     - 15.7 mV
      - at most 30 mV
      - met
    * - Input power at 50 nA, clock generator included
-     - 1.142 uW
-     - 0.745 uW
-     - 2.040 uW
+     - 1.197 uW
+     - 0.801 uW
+     - 2.122 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 22.2 %
-     - 29.4 %
-     - 11.9 %
+     - 21.1 %
+     - 27.1 %
+     - 11.4 %
      - at least 20 % at typical
      - met
    * - Efficiency at 50 nA, stretch goal
-     - 22.2 %
+     - 21.1 %
      -
      -
      - at least 35 % at typical
      - missed
    * - Start-up, 90 % of the settled output after the supply ramp starts
-     - 242 us
-     - 332 us
-     - 137 us
+     - 262 us
+     - 354 us
+     - 146 us
      - at most 1000 us at slow
      - met
    * - Least margin of any device to its rating, without load at 1.98 V
      - 0.146 V
-     - 0.118 V
-     - 0.208 V
+     - 0.115 V
+     - 0.215 V
      - at least 0 V
      - met
    * - Largest settled forward bias of a well or body junction
-     - 321.5 mV
-     - 181.6 mV
-     - 363.7 mV
+     - 72.7 mV
+     - 53.7 mV
+     - 42.3 mV
      - at most 100 mV
-     - not met
-   * - Dead time between the phases
-     - 8 ns
-     - 16 ns
-     - 6 ns
+     - met
+   * - Of which in D3's well
+     - 68.5 mV
+     - 53.7 mV
+     - 42.3 mV
      -
      -
+   * - Of which in D4's well
+     - 72.7 mV
+     - 43.1 mV
+     - 34.7 mV
+     -
+     -
+   * - Of which in Dout's well
+     - 14.9 mV
+     - 9.8 mV
+     - 20.4 mV
+     -
+     -
+   * - Dead time between the phases, mid-swing to mid-swing
+     - 13 ns
+     - 22 ns
+     - 9 ns
+     -
+     -
+   * - Sample pulse, fall after phi1's mid-swing
+     - 3 ns
+     - 5 ns
+     - 2 ns
+     -
+     -
+   * - Sample pulse, width
+     - 37 ns
+     - 62 ns
+     - 26 ns
+     -
+     -
+   * - Sample pulse, end after n5's peak
+     - 19 ns
+     - 34 ns
+     - 13 ns
+     - above 0 ns (the project's own row)
+     - met
 
-Ten fixed-seed mismatch samples at typical and 1.62 V give an output at 50 nA of 4.547 to
-4.568 V against the limit of at least 4.0 V. The efficiency is the power into the load over
-the power drawn from the supply and the clock input. The device ratings and their sources
-are in ``doc/ratings.rst``.
+Each junction figure is the worst of one well. In the wells of D3 and D4 it is a junction
+on the terminal that has just risen, at a phase's rising edge, and in Dout's well it is Dout's
+source junction near n5's peak. The pulse figures are read to the nearest
+nanosecond. Ten fixed-seed mismatch samples at typical and 1.62 V give an output at 50 nA of
+4.523 to 4.545 V against the limit of at least 4.0 V, and a largest settled forward bias of
+at most 66.4 mV. The efficiency is the power into the load over the power drawn from the
+supply and the clock input. The device ratings and their sources are in
+``doc/ratings.rst``.
 
-The drawn core alone, driven by ideal phases, gives 5.065 V at typical and 4.109 V with slow
-transistors and low capacitors at 1.62 V and 0 C, the crossing that sizes the chain (``signoff
-run signoff/cp_core.toml`` on the same commit, extracted core). The other crossings of the
-supply, temperature and passive ranges are tabled in ``doc/crossings.rst``.
+The drawn core alone, driven by the schematic of cp_clkgen, gives 5.056 V at typical and
+4.070 V with slow transistors and low capacitors at 1.62 V and 0 C, the crossing that sizes
+the chain (``signoff run signoff/cp_core.toml`` on the same commit, extracted core). The
+other crossings of the supply, temperature and passive ranges are tabled in
+``doc/crossings.rst``.
+
+Clock generator
+---------------
+
+cp_clkgen makes the two phases and the sample pulse that holds Dout's well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Output
+     - Function
+   * - phi1
+     - drives C1, C3 and C5, high while clk is low, rises through a 2.6 um PMOS
+   * - phi2
+     - drives C2 and C4, high while clk is high, rises through a 1.75 um PMOS
+   * - sample_n
+     - rests high and falls as phi1 rises, for a time set by a current-starved stage, into
+       the series pair of cp_outdiode; low means n5 is being sampled into Dout's well
+
+Its own testbench (``benches/cells/clkgen.sp``, run by ``scripts/cellsim`` on the
+schematic) loads each phase with its pump units, their far plates grounded, and the wiring
+of the extracted core (159 fF on phi1, 118 fF on phi2), and the sample line with its series
+pair. Grounded far plates are the heaviest load the phases can see, so the edges there are
+slower than in the whole circuit, where the pump nodes follow the phase until their diodes
+conduct. The figures are from the tree of commit 1e91e56.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Dead time, mid-swing to mid-swing, narrower side
+     - 40.0 ns
+     - 76.1 ns
+     - 24.8 ns
+   * - Dead time, 10 % to 10 %
+     - 8.2 ns
+     - 21.4 ns
+     - 3.3 ns
+   * - Slowest phase rise, 10 to 90 %
+     - 58.5 ns
+     - 102.4 ns
+     - 39.1 ns
+   * - Slowest phase fall, 90 to 10 %
+     - 15.6 ns
+     - 23.1 ns
+     - 12.0 ns
+   * - Sample pulse, fall after phi1's mid-swing
+     - 2.2 ns
+     - 11.7 ns
+     - 0.8 ns
+   * - Sample pulse, width
+     - 35.9 ns
+     - 67.2 ns
+     - 24.5 ns
+   * - Power of the generator itself, beyond the phase loads
+     - 0.131 uW
+     - 0.099 uW
+     - 0.203 uW
 
 Ready and re-enable
 -------------------
@@ -208,37 +313,37 @@ Ready and re-enable
 rdy is a count of 256 clock cycles, not a measurement of the rail. A re-enable from a
 discharged rail is the longest wait, because there is no supply ramp to lift the rail.
 The ``reenable`` testbench at slow drops en for 1 ms with the 50 nA load, which takes the
-rail down to 2 mV, and raises it again. The rail reaches 4.0 V 378 us after en rises and
-stands at 4.380 V when rdy rises 1030 us after en (same run as above, extracted core). With
-slow transistors and low capacitors the rail reaches 4.0 V after 545 us and stands at 4.11 V
-when rdy rises (``signoff sim benches/crossings.toml reenable --corner slow_passives_low`` on
-commit c37a9e5, extracted core).
+rail down to 1.3 mV, and raises it again. The rail reaches 4.0 V 411 us after en rises and
+stands at 4.345 V when rdy rises 1030 us after en (same run as above, extracted core). With
+slow transistors and low capacitors the rail reaches 4.0 V after 638 us and stands at
+4.068 V when rdy rises (``signoff sim benches/crossings.toml reenable --corner
+slow_passives_low`` on commit e524cc8, whose circuit is that of 1e91e56, extracted core).
 
 Curves
 ------
 
-The curves come from one run of ``make curves`` on commit c37a9e5, whose circuits are those
-of commit 6b7a98c. Every point is the whole circuit in ngspice with cp_core extracted and
+The curves come from one run of ``make curves`` on commit e524cc8, whose circuits are those
+of commit 1e91e56. Every point is the whole circuit in ngspice with cp_core extracted and
 cp_clkgen as its schematic, and ``doc/curves.rst`` tables the figures.
 
 .. image:: vout_vs_load.png
 
 .. image:: efficiency_vs_load.png
 
-The output stays at or above 4.38 V up to 50 nA at every corner. Beyond that the clamp
-lets go, and at typical the output falls to 4.38 V at 100 nA and 2.34 V at 200 nA.
-Efficiency peaks near 100 nA at typical (30.5 %), because the clamp takes the surplus
+The output stays at or above 4.348 V up to 50 nA at every corner. Beyond that the clamp
+lets go, and at typical the output falls to 4.34 V at 100 nA and 2.27 V at 200 nA.
+Efficiency peaks near 100 nA at typical (28.9 %), because the clamp takes the surplus
 current at lighter loads.
 
 .. image:: vout_vs_supply.png
 
-At typical and 50 nA the output rises from 4.562 V at 1.62 V to 5.142 V at 1.98 V, where
+At typical and 50 nA the output rises from 4.533 V at 1.62 V to 5.139 V at 1.98 V, where
 the clamp holds it.
 
 .. image:: startup_slow.png
 
 The start-up at slow, 1.62 V and 50 nA. The supply ramps in 10 us, reset is released at
-12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.382 V at 332 us.
+12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.348 V at 354 us.
 
 Model
 -----
@@ -250,9 +355,10 @@ corner: each transfer device's drop at its own bias, the capacitance of each pum
 the extracted core, the switch resistance of cp_clkgen, the clamp's I-V and Rf. It compares
 the model with a transistor run of the whole circuit made in the same bench.
 
-The figures below come from ``signoff sim signoff/cenboost.toml model --corner
-typical,slow,fast`` on commit 6b7a98c. The row ``model_agreement`` holds the difference in
-output to 5 % at typical. Slow and fast are printed only.
+The typical figures below come from the sign-off run on commit 1e91e56, and slow and fast
+from ``signoff sim signoff/cenboost.toml model --corner slow,fast`` on the same commit. The
+row ``model_agreement`` holds the difference in output to 5 % at typical. Slow and fast are
+printed only.
 
 .. list-table::
    :header-rows: 1
@@ -263,35 +369,35 @@ output to 5 % at typical. Slow and fast are printed only.
      - Slow
      - Fast
    * - Output, model
-     - 5.114 V
-     - 4.679 V
+     - 5.115 V
+     - 4.680 V
      - 4.962 V
    * - Output, transistors
-     - 5.065 V
-     - 4.382 V
-     - 4.827 V
+     - 5.055 V
+     - 4.348 V
+     - 4.805 V
    * - Difference
-     - 0.97 %
-     - 6.79 %
-     - 2.81 %
+     - 1.17 %
+     - 7.62 %
+     - 3.28 %
    * - Ripple, model
      - 10.5 mV
      - 4.2 mV
      - 24.8 mV
    * - Ripple, transistors
-     - 7.0 mV
-     - 4.2 mV
-     - 18.2 mV
+     - 6.6 mV
+     - 4.3 mV
+     - 17.9 mV
    * - Efficiency, model
-     - 19.6 %
-     - 31.9 %
-     - 11.0 %
+     - 18.8 %
+     - 30.1 %
+     - 10.6 %
    * - Efficiency, transistors
-     - 22.2 %
-     - 29.5 %
-     - 11.8 %
+     - 21.1 %
+     - 27.2 %
+     - 11.3 %
 
-The model reads 0.30 V high at slow, and the cause of that difference has not been
+The model reads 0.33 V high at slow, and the cause of that difference has not been
 isolated. The bench's own transistor run ties the enable of cp_clkgen high through 10 kohm
 instead of driving it from cp_ctrl, and its output at fast is 11 mV under that of the
 sign-off run.
@@ -329,11 +435,13 @@ Layout
 
 .. image:: cp_core_layout.png
 
-cp_core is 182 um by 158 um (28,823 um²). Every MIM is the same 20 um unit, in one 6 by 5
-array with one orientation and a ring of dummy units on vss. Each switched PMOS stage has its
-own n-well with its well switches, and every well has a substrate tap ring. The layout is
-drawn by ``layout/cp_core.tcl``, passes DRC and LVS in ``signoff run signoff/cp_core.toml``
-and is plotted by ``make plot``.
+cp_core is 182 um by 158 um (28,823 um²). Every pump, Cp and Chold capacitor is the same
+20 um MIM unit, in one 6 by 5 array with one orientation and a ring of dummy units on vss.
+The PMOS stages D3 and D4 each have their own n-well with their well switches. Dout's n-well
+holds Dout, the sampling switch and its three small devices, with the two 8 um series MIMs
+side by side in one orientation above it and the 14 um well MIM beside it. Every well has a
+substrate tap ring. The layout is drawn by ``layout/cp_core.tcl``, passes DRC and LVS in
+``signoff run signoff/cp_core.toml`` and is plotted by ``make plot``.
 
 Changes for this kit
 --------------------
@@ -346,10 +454,22 @@ Device types
    1.8 V devices are rated to 1.95 V.
 
 Well connections
-   Each PMOS transfer device sits in its own n-well, switched to the higher of its two
-   terminals by two cross-coupled 5 V PMOS of W = 10 um.
-   The switch of Dout lags its anode at each phi1 edge, and that junction is not met (see
-   below). The clamp's five diode-connected PMOS each have their own well.
+   Each PMOS transfer device sits in its own n-well. The wells of D3 and D4 are switched to
+   the higher of the device's two terminals by two cross-coupled 5 V PMOS of W = 10 um,
+   whose gates are the other terminal. Those switches lag the rising node at each edge, by
+   more the steeper the edge, so the output stages of cp_clkgen drive the rise of each phase
+   through a small PMOS (W = 2.6 um for phi1, 1.75 um for phi2) and keep their falls fast.
+   A switch gated by the device's own terminals cannot serve Dout, because it turns on only
+   once Dout conducts. Dout's well is held at the peak of n5 instead. A PMOS switch (W = 2,
+   L = 0.5) joins n5 to the well while the pulse ``sample_n`` of cp_clkgen is low, 26 to
+   62 ns from each phi1 rise. The pulse reaches the switch's gate through two 8 um MIMs in
+   series, so that neither sees more than half the gate's 6 V against the pulse line, and a
+   long PMOS (W = 0.42, L = 4) with its gate on vpump holds the gate at the well between
+   pulses. A 14 um MIM from the well to vdd holds the well over the cycle, and two
+   diode-connected PMOS from vpump define the well and the gate at start-up. Nothing else
+   can empty the well. The switch conducts both ways, so the well ends at n5's level when
+   the pulse ends, and the pulse must outlast n5's peak (by 13 ns at fast). The clamp's five
+   diode-connected PMOS each have their own well.
 
 Stage count
    Five stages instead of the reference's four. At slow and 7 to 16 nA the 5 V PMOS drops
@@ -360,29 +480,28 @@ Stage count
 Capacitor sizing against MIM parasitics
    Each stage has one 0.82 pF MIM unit (20 um). It was sized on the extracted core for
    4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no larger, because
-   every surplus volt at typical is burnt in the clamp. The wiring of the drawn core
+   every surplus volt at typical is burnt in the clamp. With Dout's sampled well and the
+   slower phase rise it gives 4.07 V there. The wiring of the drawn core
    adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic's
    0.68 pF units. Cp (three units) and Chold (four units) are returned to vdd, and Rf is
    2 Mohm, which costs 0.1 V at 50 nA and keeps the ripple under 20 mV.
 
 Voltage stress
    Returning Cp and Chold to vdd keeps every MIM within its 5.0 V rating, and vout follows
-   the supply ramp so that no node is pulled below ground at start-up. Every device
-   terminal pair is checked against its rating over the whole unloaded run at 1.98 V, at
-   every corner, and the least margin is 0.118 V at slow.
+   the supply ramp so that no node is pulled below ground at start-up. The well MIM of Dout
+   is returned to vdd too and sees at most 4.6 V. Every device terminal pair is checked
+   against its rating over the whole unloaded run at 1.98 V, at every corner, and the least
+   margin is 0.115 V at slow, on the clamp's shunt.
 
 Limitations
 -----------
 
-The well junctions are not met. The largest settled forward bias is 181.6 to 363.7 mV
-against the specification's limit of 100 mV, at the source junction of Dout at every corner
-(same run as the electrical characteristics). Dout's well switch is gated by Dout's own
-terminals, so it turns on only when Dout conducts, and n5 rises 1.5 V in about 1.5 ns at
-each phi1 edge while the well waits. The fix needs a gate drive from outside Dout's
-terminals, and the layout keeps room beside Dout's well for it. During start-up the largest
-forward bias is 496 mV, at the drain junction of D4 as the pump starts at slow.
+During start-up the largest forward bias of a well junction is 464 to 509 mV, at Dout's
+source or D4's drain in the first cycles after the pump starts, while the gate of the
+sampling switch and the well are charged. The specification's limit applies to the settled
+cycle, and that figure is printed without a row.
 
-The stretch goal of 35 % efficiency is missed, at 22.2 %.
+The stretch goal of 35 % efficiency is missed, at 21.1 %.
 
 The standard cells of cp_ctrl are rated 1.95 V and run from the same supply of up to
 1.98 V. This is an accepted exception, written down in ``doc/ratings.rst``.

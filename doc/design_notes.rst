@@ -260,3 +260,22 @@ On the schematic, which has no capacitance from the n-wells to the substrate, D4
 junction reached 116 mV at fast as phi2 falls in under 1 ns and couples D4's well below n5.
 The extracted core, whose wells carry 12 fF each to the substrate, gave 36 mV at the same
 place. The row is judged on the extracted core.
+
+Junction figure against the time step
+-------------------------------------
+
+The junction events of the sampled design last a few nanoseconds, so the ``load`` testbench's
+largest step of 20 ns was checked once at typical, the corner with the worst figure. A copy of
+the run folder of ``signoff sim signoff/cenboost.toml load --corner typical`` on the tree of
+commit 1e91e56 (extracted core), run by hand in ngspice with the largest step at 2 ns, gave
+74.91 mV against 72.73 mV with 20 ns, both at D4's drain junction. D3's well gave 68.40
+against 68.53 mV and Dout's 14.81 against 14.86 mV. The difference is under 10 mV, so the
+step control was left as it is. The 2 ns run took 8.3 minutes against about 1.5.
+
+Layout: ring contacts merged into a slot
+----------------------------------------
+
+Dout's sampling switch shares a side of its guard ring with Dout. Placed on the same row, its
+ring contacts fell half a pitch from Dout's and merged with them into a 0.17 by 3.4 um slot,
+which neither Magic's rules nor the kit's KLayout deck flagged. The switch is placed 0.17 um
+lower, so that the contacts of the shared side coincide.

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 only the specification and the plan. They worked concrete cases by hand and simulated
 nothing. The table keeps each finding with the fix taken and the test or run that covers
 it. A second reading of the plan added finding 11, and the settled waveforms of the whole
-circuit added finding 12. Runs named here are ``signoff run signoff/cenboost.toml``, which
+circuit added finding 12. Findings 13 to 18 come from the review of the plan's sections for
+Dout's well and the regulated mode, before either was built, and findings 19 to 23 from a
+review of the change as built. Runs named here are ``signoff run signoff/cenboost.toml``, which
 simulates cp_core as extracted from its layout and cp_clkgen as a schematic, the crossings
 run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches run with
 ``scripts/cellsim`` on the schematic.
@@ -26,8 +28,8 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - N+1 drops, each at its own bias, and the load term I/(f C) without the paper's 2 pi.
      - The known-answer test ``test_four_stages_without_load_or_strays`` in
        ``tests/test_model.py`` (6.5 V), and the ``model_agreement`` row, met at typical
-       with the model's output 0.97 % from the transistors' in ``signoff run
-       signoff/cenboost.toml`` on commit 6b7a98c.
+       with the model's output 1.17 % from the transistors' in ``signoff run
+       signoff/cenboost.toml`` on commit 1e91e56.
    * - 2
      - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
        typical (efficiency 12 to 16 %).
@@ -100,9 +102,9 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - Resolved by a slow run that re-enables from a discharged rail, which shows the count
        of 256 cycles long enough for the chain as built. Its smaller output capacitance
        (seven 0.82 pF units) charges faster than the plan's estimate. At slow the rail
-       reaches 4.0 V 378 us after en rises and stands at 4.38 V when rdy rises after
-       1030 us. At the crossing with low capacitors it reaches 4.0 V in 545 us and stands at
-       4.11 V.
+       reaches 4.0 V 411 us after en rises and stands at 4.34 V when rdy rises after
+       1030 us (commit 1e91e56). At the crossing with low capacitors it reaches 4.0 V in
+       638 us and stands at 4.07 V.
      - The ``reenable`` testbench (``benches/reenable.sp``) and its row
        ``rdy_after_reenable`` at slow, and the same testbench at the crossing with low
        passives, run once outside CI.
@@ -111,8 +113,119 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
        the phi1 rise near 1192.014 us, n5 rises 1.5 V in about 1.5 ns while the well waits
        near 5.41 V, and the source junction is forward-biased by 0.33 V for about 3 ns.
      - blocks junction_forward
-     - None yet. The fix needs a gate drive beyond Dout's terminals, such as a well switch
-       bootstrapped from a pulse inside phi1's high phase. The layout keeps room beside
-       Dout's well for it.
-     - ``junction_forward`` row, open and listed in ``signoff/pending`` with its figures and
-       attempts.
+     - Resolved. Dout's well is sampled from n5 by a PMOS switch whose gate the pulse
+       ``sample_n`` of cp_clkgen pulls down through two series MIMs at each phi1 rise, and
+       a 14 um MIM to vdd holds the well between pulses. Dout's well now stands at most
+       14.9 mV under n5 at typical, 9.8 mV at slow and 20.4 mV at fast.
+     - ``junction_forward`` row at every corner, met (72.7, 53.7 and 42.3 mV, all at D3 or
+       D4), with each well's figure printed beside the worst, in ``signoff run
+       signoff/cenboost.toml`` on commit 1e91e56. The planted fault
+       ``sample_pulse_on_phi2`` is caught by the same row.
+   * - 13
+     - The change for Dout left D3 and D4 with switches gated by their own terminals. The
+       settled waveforms on commit a2a85f4 (extracted core, typical) gave 113 mV at D3's
+       source, 115 mV at its drain and 121 mV at D4's drain, each above 100 mV for 0.3 to
+       0.45 ns a cycle, hidden behind Dout by the single worst figure.
+     - blocks junction_forward
+     - The rise of both phases is slowed (output PMOS of phi1 from W = 10.5 to 2.6, of phi2
+       from 7 to 1.75), so that the switches keep up. Sampling those wells too would have
+       cost about 0.2 V of output, and wider switches cost 0.11 V at slow for W = 20. The
+       load testbench prints the forward bias of each well beside the worst.
+     - ``junction_forward`` row, ``junction_fwd_xd3_well_mv`` and
+       ``junction_fwd_xd4_well_mv`` printed at every corner (68.5 and 72.7 mV at typical),
+       and ``core_loaded_caps_low`` (4.070 V) in ``signoff run signoff/cp_core.toml`` on
+       commit 1e91e56.
+   * - 14
+     - A well-switch gate lifted by phi1 is off as n5 rises and its MIM holds vpump against
+       0 V (5.12 V at typical), and an inverted b1 falls before n5 rises and drags the well
+       towards n5's low level.
+     - blocks junction_forward, device_stress
+     - The pulse is made from phi1's own rise, inside phi1's high phase, and reaches the gate
+       through two 8 um MIMs in series, each under half of gs against the pulse line.
+     - ``device_stress`` row (least margin 0.115 V at slow, 1.98 V, on the clamp's shunt),
+       the pulse timing printed by ``benches/cells/clkgen.sp`` and the ``load`` testbench,
+       and ``benches/cells/outdiode.sp`` at three corners.
+   * - 15
+     - A well lifted by a MIM from n5 follows n5's droop and lands 0.13 to 0.21 V low after
+       each phi1 fall.
+     - risks junction_forward
+     - Not used. The well is coupled to vdd, not to n5, and the sample sets its level.
+     - ``junction_forward`` row; the attempt with a MIM from n5 is recorded in the design
+       notes (131 to 253 mV).
+   * - 16
+     - A well that no switch from n5 discharges is still emptied by a switch to vpump gated
+       by n5, so the next phi1 rise meets the full step.
+     - blocks junction_forward, device_stress
+     - No switch to vpump remains. A diode-connected PMOS from vpump into the well defines
+       it at start-up and conducts one way only.
+     - ``junction_forward`` row and the printed start-up figure (463.8, 483.5 and
+       508.7 mV at typical, slow and fast, during the first cycles).
+   * - 17
+     - Whole-cycle bursts of the regulated mode pass the output filter (39 to 95 mV).
+     - blocks the regulated mode's ripple
+     - A filter time constant about four times longer, with t90 at slow rechecked.
+     - Not built yet. The regulated mode goes beyond the specification and is later work.
+   * - 18
+     - With reg low the stretch row is judged in the clamp mode, which cannot reach it.
+     - cosmetic
+     - The regulated variant is to be judged against every locked row, the stretch row
+       included.
+     - Not built yet, as finding 17.
+
+Review of the change to the plan
+--------------------------------
+
+The circuit as built departs from the plan in three places: the sample pulse starts at
+phi1's mid-swing, D3 and D4 are mended by slower phase edges, and a diode from vpump
+charges the gate of the sampling switch at start-up. One reviewer who had no part in the
+change read only the specification, the plan and a description of the change with its
+scratch figures, worked its cases by hand from the kit's model files, and simulated
+nothing. The findings and the runs that answer them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The stress row runs at 1.98 V only, but the well MIM and C5 see the most at
+       1.62 V if the clamp holds n5's peak as the supply falls (estimated 4.88 V on the
+       well MIM and 5.11 V on C5).
+     - risks device_stress
+     - None needed. n5's peak falls with the supply. The ``noload`` testbench at 1.62 V
+       (extracted core of commit a2a85f4 with the new devices added by hand) gave least
+       margins of 0.304, 0.274 and 0.701 V at typical, slow and fast.
+     - That run, recorded here. The locked row stays at 1.98 V.
+   * - 20
+     - The sampling switch has about 0.3 V of drive at slow, and wiring on its gate lowers
+       the coupling of the series pair.
+     - risks junction_forward
+     - None needed on the drawn core. With the gate's wiring extracted, Dout's well stands
+       at most 9.8 mV under n5 at slow.
+     - ``junction_fwd_xout_well_mv`` in ``signoff run signoff/cenboost.toml`` on commit
+       1e91e56.
+   * - 21
+     - At fast and 1.62 V the pulse grows to about 40 ns while n5's peak moves little, so the
+       well could be left further under n5.
+     - risks junction_forward
+     - None needed. The pulse is 42 ns wide there and ends 23 ns after n5's peak, and the
+       worst junction is 49.4 mV (D4).
+     - ``signoff sim signoff/cenboost.toml load --corner fast --samples 0`` on the tree of
+       commit 1e91e56, and the row ``sample_after_peak``.
+   * - 22
+     - The sampling switch conducts both ways, so a pulse that ended before n5's peak would
+       lower the well rather than sample less. The margin should be a checked figure.
+     - risks junction_forward
+     - The project's row ``sample_after_peak`` holds the time from n5's peak to the end of
+       the pulse above zero at every corner.
+     - ``sample_after_peak``: 19, 34 and 13 ns at typical, slow and fast.
+   * - 23
+     - The pulse generator is missing from the power budget (about 60 nW estimated).
+     - cosmetic
+     - The input power at typical rose from 1.142 to 1.197 uW, and the efficiency fell from
+       22.2 to 21.1 %, against 20 %.
+     - ``efficiency`` and ``input_power`` rows.

@@ -16,14 +16,15 @@ SKY130.
              C1 (phi1)  C2 (phi2)  C3 (phi1)  C4 (phi2)  C5 (phi1)  clamp  Cp (vdd)   Chold (vdd)
 
  D0 to D2     native 5 V NMOS, gate on the anode, body on the substrate
- D3, D4, Dout 5 V PMOS, each in its own n-well switched to its higher terminal
+ D3, D4       5 V PMOS, each in its own n-well switched to its higher terminal
+ Dout         5 V PMOS, its n-well sampled from n5 by a pulse of cp_clkgen at each phi1 rise
  clamp        five 5 V PMOS diodes and a native leaker driving a shunt 5 V NMOS
 ```
 
 ## Results
 
 Every figure below is from one run of `signoff run signoff/cenboost.toml` (the run that
-`make test` starts in CI) on commit 6b7a98c. That run simulates cp_core as extracted from its
+`make test` starts in CI) on commit 1e91e56. That run simulates cp_core as extracted from its
 layout by Magic, with wiring capacitance, cp_clkgen as its xschem schematic with estimated
 wire loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
 model's own in `model_agreement`. The schematic column comes from `signoff sim
@@ -38,41 +39,52 @@ figure at every corner.
 | Row | Limit | Extracted core | Where | Schematic | Status |
 |---|---|---|---|---|---|
 | boost_typical, output at 50 nA | at least 4.0 V | 5.06 V | typical | | met |
-| boost_corners, output at 50 nA | at least 4.0 V | 4.38 V | slow | 4.60 V | met |
-| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.38 V | slow | 4.60 V | met |
-| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.55 V | typical, 1.62 V, sample 2 | 4.70 V | met |
+| boost_corners, output at 50 nA | at least 4.0 V | 4.35 V | slow | 4.57 V | met |
+| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.35 V | slow | 4.57 V | met |
+| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.52 V | typical, 1.62 V, sample 9 | 4.68 V (sample 8) | met |
 | vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | | met |
-| efficiency | at least 20 % | 22.2 % | typical | 23.8 % | met |
-| input_power | at most 2 uW | 1.14 uW | typical | 1.07 uW | met |
-| ripple | at most 30 mV | 18.1 mV | fast | 21.6 mV | met |
-| startup, t90 | at most 1000 us | 332 us | slow | | met |
-| junction_forward | at most 100 mV | 364 mV | fast | 266 mV | open |
-| device_stress, least margin | at least 0 V | 0.12 V | slow, 1.98 V | 0.20 V | met |
-| clamp_settled, unloaded ripple | at most 30 mV | 16.0 mV | fast, 1.98 V | 19.0 mV | met |
-| model_agreement | at most 5 % | 0.97 % | typical | | met |
+| efficiency | at least 20 % | 21.1 % | typical | 22.8 % | met |
+| input_power | at most 2 uW | 1.20 uW | typical | 1.12 uW | met |
+| ripple | at most 30 mV | 17.9 mV | fast | 21.0 mV | met |
+| startup, t90 | at most 1000 us | 354 us | slow | | met |
+| junction_forward | at most 100 mV | 72.7 mV | typical, D4's well | 46.2 mV (112.9 mV at fast) | met |
+| device_stress, least margin | at least 0 V | 0.115 V | slow, 1.98 V | 0.174 V | met |
+| clamp_settled, unloaded ripple | at most 30 mV | 15.7 mV | fast, 1.98 V | 18.5 mV | met |
+| model_agreement | at most 5 % | 1.17 % | typical | | met |
 | logic_bench, failures | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack | at least 0 ns | 9.337 ns | slow | | met |
 | flow_hold_slack | at least 0 ns | 0.167 ns | fast | | met |
-| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.38 V | slow | | met |
-| efficiency_stretch | at least 35 % | 22.2 % | typical | 23.8 % | missed (stretch) |
+| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.34 V | slow | | met |
+| sample_after_peak, the project's own row | at least 0 ns | 13 ns | fast | | met |
+| efficiency_stretch | at least 35 % | 21.1 % | typical | 22.8 % | missed (stretch) |
+
+The load testbench prints the settled forward bias of each well beside the worst.
+
+| Well | Typical | Slow | Fast |
+|---|---|---|---|
+| D3 | 68.5 mV | 53.7 mV | 42.3 mV |
+| D4 | 72.7 mV | 43.1 mV | 34.7 mV |
+| Dout | 14.9 mV | 9.8 mV | 20.4 mV |
 
 The start-up time counts from the start of the supply ramp. Reset is released at 12 us in
 the testbenches, and the pump starts at 20 us, when cp_ctrl has passed en through. The same
-run prints figures that no row holds. The phases are 8 ns apart at the core's inputs at
-typical, 16 ns at slow and 6 ns at fast. The largest forward bias over the whole run, start-up
-included, is 496 mV at slow, at the drain junction of D4 as the pump starts.
+run prints figures that no row holds. The phases are 13 ns apart at the core's inputs at
+typical, 22 ns at slow and 9 ns at fast. The sample pulse falls 3, 5 and 2 ns after phi1's
+mid-swing and lasts 37, 62 and 26 ns. The largest forward bias over the whole run, start-up
+included, is 464 to 509 mV, at Dout's source or D4's drain in the first cycles after the pump
+starts.
 
-The drawn core alone, fed by ideal phases, is judged by `signoff run signoff/cp_core.toml`:
-5.07 V at typical and 4.11 V with slow transistors and low capacitors (ss, 1.62 V, 0 C),
-the crossing that sizes the chain. The crossings of the supply, temperature and passive
-ranges were run once with `make crossings`, and `doc/crossings.rst` holds their table.
+The schematic has no capacitance from the n-wells to the substrate. There the fast fall of
+phi2 couples D4's well below n5 by 112.9 mV at fast, where the extracted core, whose wells
+carry about 12 fF each to the substrate, gives 34.7 mV. The rows are judged on the extracted
+core.
 
-`junction_forward` is not met yet. The worst junction at every corner is the source
-junction of Dout, whose well switch is gated by Dout's own terminals and lags its anode at
-each phi1 edge. It was 164 to 274 mV on commit 58ea121, before cp_ctrl acted in the
-testbenches, and is 181.6 to 363.7 mV now. It stands in `signoff/pending` with the reason and
-the attempts made, and it is the only item there.
+The drawn core alone, driven by the schematic of cp_clkgen, is judged by `signoff run
+signoff/cp_core.toml`: 5.06 V at typical and 4.07 V with slow transistors and low capacitors
+(ss, 1.62 V, 0 C), the crossing that sizes the chain. The crossings of the supply,
+temperature and passive ranges were run once with `make crossings`, and `doc/crossings.rst`
+holds their table.
 
 ## Layout
 
@@ -80,30 +92,34 @@ the attempts made, and it is the only item there.
 
 `layout/cp_core.tcl` draws cp_core in Magic from the kit's device generators, and
 `make layout` writes `build/layout/cp_core.gds`. The cell is 182 um by 158 um
-(28,823 um², from `signoff run signoff/cp_core.toml`). Every MIM is the same 20 um unit, in
-one 6 by 5 array with one orientation and a ring of dummy units on vss. C1 to C4 fill the
-row nearest the transistors, C5 and the three Cp units the next, and the four Chold units
-the row below. Each switched PMOS stage
-has its own n-well with its two well switches, each clamp PMOS its own well, and every well
-a substrate tap ring. Rf is 19 high_po bars of 105.26 um east of the array. The room beside
-Dout's well (x from 63 to 89 um) is kept for a well drive. The plot above is made by
-`make plot`.
+(28,823 um², from `signoff run signoff/cp_core.toml`). Every pump, Cp and Chold capacitor is the same
+20 um unit, in one 6 by 5 array with one orientation and a ring of dummy units on vss. C1 to
+C4 fill the row nearest the transistors, C5 and the three Cp units the next, and the four
+Chold units the row below. D3 and D4 each have their own n-well with their two well switches,
+and Dout's n-well holds Dout with the sampling switch and its three small devices. The two
+8 um series MIMs sit side by side in one orientation above Dout, and the 14 um well MIM
+beside it, in the room that was kept there. Each clamp PMOS has its own well, and every well
+a substrate tap ring. Rf is 19 high_po bars of 105.26 um east of the array. The plot above is
+made by `make plot`.
 
 ## Blocks
 
 | Block | Ports | View |
 |---|---|---|
-| cp_clkgen | clk en phi1 phi2 vdd vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clkgen.json` |
+| cp_clkgen | clk en phi1 phi2 sample_n vdd vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clkgen.json` |
 | cp_stage_n | in out phi vss | xschem |
 | cp_stage_p | in out phi vss | xschem |
-| cp_outdiode | in vpump out vdd vss | xschem |
+| cp_outdiode | in vpump out sample_n vdd vss | xschem |
 | cp_clamp | out vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clamp.json` |
-| cp_core | vdd phi1 phi2 vout vss | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
+| cp_core | vdd phi1 phi2 sample_n vout vss | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
 | cp_ctrl | clk rst_n en pump_en rdy | SystemVerilog, `rtl/cp_ctrl.sv` |
 | cenboost | vdd vss clk en rst_n vout rdy | hand-written SPICE, `cells/cenboost.spice` |
 
 cp_outdiode has the port vpump beside those of the plan, because the clamp sits on vpump,
-between Dout and Rf.
+between Dout and Rf, and the port sample_n, the pulse that samples n5 into Dout's well.
+cp_clkgen makes sample_n from its own phi1 output: it falls 2 to 5 ns after phi1 passes
+mid-swing and rises again 26 to 62 ns later, over the corners (load testbench, extracted
+core, sign-off run on commit 1e91e56).
 
 ## Control logic
 
@@ -130,14 +146,13 @@ low clears the count and rdy. rst_n clears every flop at once.
 
 A slow transistor run shows that a count of 256 cycles is long enough. The `reenable`
 testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA load, which takes the
-rail down to 2 mV, and raises it again. The rail then reaches 4.0 V
-378 us after en rises and stands at 4.38 V when rdy rises 1030 us after en, so the count has
-2.7 times the time it needs (`signoff sim signoff/cenboost.toml reenable --corner slow` on
-commit c37a9e5, extracted core). With slow transistors and low capacitors, the weakest
-crossing, the rail reaches 4.0 V in 545 us and stands at 4.11 V when rdy rises (`signoff sim
-benches/crossings.toml reenable --corner slow_passives_low`, same commit). The row
-`rdy_after_reenable` of `signoff/cenboost.toml` holds the rail at rdy to 4.0 V or more at
-slow.
+rail down to 1.3 mV, and raises it again. The rail then reaches 4.0 V 411 us after en rises
+and stands at 4.34 V when rdy rises 1030 us after en, so the count has 2.5 times the time it
+needs (the sign-off run on commit 1e91e56, extracted core). With slow transistors and low
+capacitors, the weakest crossing, the rail reaches 4.0 V in 638 us and stands at 4.07 V when
+rdy rises (`signoff sim benches/crossings.toml reenable --corner slow_passives_low` on commit
+e524cc8, whose circuit is that of 1e91e56). The row `rdy_after_reenable` of
+`signoff/cenboost.toml` holds the rail at rdy to 4.0 V or more at slow.
 
 In the whole-circuit testbenches cp_ctrl runs as its SystemVerilog in Icarus, through
 ngspice's d_cosim with one input and one output vector (`cells/cp_ctrl_cosim.sv`). The bridges
@@ -164,15 +179,16 @@ row `model_agreement` holds to 5 % at typical.
 
 | Figure at 50 nA | Typical | Slow | Fast |
 |---|---|---|---|
-| Output, model | 5.114 V | 4.679 V | 4.962 V |
-| Output, transistors | 5.065 V | 4.382 V | 4.827 V |
-| Difference | 0.97 % | 6.79 % | 2.81 % |
-| Ripple, model and transistors | 10.5 and 7.0 mV | 4.2 and 4.2 mV | 24.8 and 18.2 mV |
-| Efficiency, model and transistors | 19.6 and 22.2 % | 31.9 and 29.5 % | 11.0 and 11.8 % |
+| Output, model | 5.115 V | 4.680 V | 4.962 V |
+| Output, transistors | 5.055 V | 4.348 V | 4.805 V |
+| Difference | 1.17 % | 7.62 % | 3.28 % |
+| Ripple, model and transistors | 10.5 and 6.6 mV | 4.2 and 4.3 mV | 24.8 and 17.9 mV |
+| Efficiency, model and transistors | 18.8 and 21.1 % | 30.1 and 27.2 % | 10.6 and 11.3 % |
 
-The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast`
-on commit 6b7a98c, with cp_core extracted and cp_clkgen as its schematic. Only typical is
-held by a row. At slow the model reads 0.30 V high, and the cause has not been isolated.
+The typical figures come from the sign-off run on commit 1e91e56, and slow and fast from
+`signoff sim signoff/cenboost.toml model --corner slow,fast` on the same commit, with cp_core
+extracted and cp_clkgen as its schematic. Only typical is held by a row. At slow the model
+reads 0.33 V high, and the cause has not been isolated.
 `tests/test_model.py` checks the model and the measurements against known answers, among
 them four stages with 0.5 V drops at 1.8 V and no load, which give 6.5 V.
 
@@ -192,7 +208,8 @@ logic` and `signoff sim signoff/cenboost.toml flow`.
 
 The project needs the `signoff` command, which judges the design and is installed on the
 project's machines. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that every failure is on the pending list, which is the state now. The other tools are
+that every failure is on the pending list. Both configurations end `SIGNOFF PASS` now, and
+the pending list is empty. The other tools are
 ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and
 pytest. `make plot` also needs the klayout Python module, found through `$PYTHON_EXE`, and
@@ -209,13 +226,21 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
   at slow.
 - The pump capacitors are one 0.82 pF MIM unit a stage (20 um), sized on the extracted core
   for 4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no stronger,
-  because every surplus volt at typical is burnt in the clamp. The wiring of the drawn core
+  because every surplus volt at typical is burnt in the clamp. It gives 4.07 V there now,
+  with Dout's sampled well and the slower phase rise. The wiring of the drawn core
   adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic with
   0.68 pF units (runs named in the design notes).
 - Rf is 2 Mohm, which leaves 0.1 V at 50 nA and keeps the ripple under 20 mV.
 - Cp and Chold are returned to vdd, so no MIM sees more than its 5.0 V rating and vout
   follows the supply ramp.
 - The clock generator uses 5 V devices, because the kit's 1.8 V devices are rated to 1.95 V.
+- Dout's well is held at the peak of its anode n5 by a PMOS switch that a pulse of cp_clkgen
+  turns on after each phi1 rise, through two series MIMs, with a 14 um MIM from the well to
+  vdd. Well switches gated by Dout's own terminals turn on only once Dout conducts, and left
+  its source junction 0.18 to 0.36 V forward at each phi1 edge.
+- The phases rise through small output PMOS (W = 2.6 um for phi1, 1.75 um for phi2), so that
+  the cross-coupled well switches of D3 and D4 keep up with each rising edge. Their falls stay
+  fast.
 
 ## Documents
 
