@@ -52,7 +52,7 @@ C {lab_pin.sym} 220 -350 0 1 {name=ls1 lab=in}
 C {lab_pin.sym} 180 -320 0 0 {name=ls2 lab=gs}
 C {lab_pin.sym} 220 -290 0 1 {name=ls3 lab=well}
 C {lab_pin.sym} 220 -320 0 1 {name=ls4 lab=well}
-T {sampling switch: fills 0.45 pF to within 8 mV of in during the pulse} 140 -275 0 0 0.2 0.2 {}
+T {sampling switch: leaves the well within 10 mV of the peak of in at each pulse} 140 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -320 0 0 {name=M3
 W=0.42
 L=4
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 -350 0 1 {name=ls5 lab=well}
 C {lab_pin.sym} 380 -320 0 0 {name=ls6 lab=vpump}
 C {lab_pin.sym} 420 -290 0 1 {name=ls7 lab=gs}
 C {lab_pin.sym} 420 -320 0 1 {name=ls8 lab=well}
-T {gate hold: about one threshold of drive, moves gs by under 20 mV in a 60 ns pulse} 340 -275 0 0 0.2 0.2 {}
+T {gate hold: about one threshold of drive, weak enough that gs barely moves during a pulse} 340 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -320 0 0 {name=M4
 W=0.42
 L=4
@@ -121,7 +121,7 @@ T {equal unit, same orientation} 1020 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -320 0 0 {name=C8 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -350 0 1 {name=ls21 lab=well}
 C {lab_pin.sym} 1200 -290 0 1 {name=ls22 lab=vdd}
-T {holds the well within 20 mV over the cycle, at most 4.6 V across it} 1140 -275 0 0 0.2 0.2 {}
+T {holds the well as n5 falls at each phi1 fall; 10 um let it drop 57 mV; at most 4.6 V across it} 1140 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}
