@@ -260,7 +260,8 @@ def main(argv=None):
 
         if args.check == "junction":
             found = junctions(devices, args.under)
-            settled = worst_forward(found, time, nodes, time[-1] - args.settled_us * 1e-6)
+            start = time[-1] - args.settled_us * 1e-6
+            settled = worst_forward(found, time, nodes, start)
             startup = worst_forward(found, time, nodes, time[0])
             print(f"junction_fwd_mv = {1000 * settled[0]:.4g}")
             print(f"junction_fwd_startup_mv = {1000 * startup[0]:.4g}")
@@ -269,7 +270,6 @@ def main(argv=None):
                     print(f"worst {label} junction: {worst[1]} {worst[2]} at {worst[3] * 1e6:.2f} us")
 
             # each well on its own, so that a second device never hides behind the first
-            start = time[-1] - args.settled_us * 1e-6
             for well, group in sorted(by_well(found, devices, args.under).items()):
                 bias, path, name, at = worst_forward(group, time, nodes, start)
                 print(f"junction_fwd_{well}_mv = {1000 * bias:.4g}")

@@ -112,7 +112,7 @@ def run_all():
 
     jobs = []
     for crossing in crossings():
-        jobs += [(leaf_run, bench, crossing) for bench in ("clkgen", "drops", "clamp", "outdiode")]
+        jobs += [(leaf_run, bench, crossing) for bench in dict.fromkeys(bench for _, bench, *_ in LEAF_FIGURES)]
         for bench in dict.fromkeys(bench for bench, _, _ in held_rows(crossing, limits)):
             if not (bench == "load" and crossing["name"] == MISMATCH_CROSSING):
                 jobs.append((whole_run, bench, crossing))
