@@ -15,26 +15,36 @@ Every figure named *_model comes from the model, on parameters from the
 block runs at the corner: the kit's MIM unit and the drawn Rf, the transfer
 diodes (cp_stage_n and cp_stage_p) and the clamp as schematics, cp_clkgen as
 its schematic into the capacitance of its phases, and the capacitance of
-each node from the extracted core. vout, ripple_mv, pin_uw and
-eff_pct come from the transistor run, with the extracted core.
+each pump node from the extracted core, measured with its transistors at the
+model's own levels. The figures without the suffix come from the transistor
+run, with the extracted core.
 """
 
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import dickson
-from .curves import Clamp, Diode
-from .netlist import diode_chain, mims, pump_loads, read_subckt, resistor_path
-from .spice import compose, figures, finish, run, start, table
+from .curves import BodyDiode, Clamp, Diode
+from .netlist import clamp_devices, diode_chain, mims, pump_loads, read_subckt, resistor_path, with_meter
+from .spice import SimulationError, compose, figures, finish, run, start, table
+from .waves import end_levels, mean, read_waves
 
 FREQUENCY = 250e3
 I_LOAD = 50e-9
 DECKS = Path("benches/model")
 LEAVES = Path("build/netlist")
 PHASES = ("phi1", "phi2")
+# passes of the coupling measurement, each at the levels of the one before
+PASSES = 2
+AC_FREQUENCY = 1e6
+# heights of the output diode's well above its anode in the drop sweep
+WELL_OFFSETS = (0.0, 0.25, 0.5, 1.0, 1.5)
 
 
 def setting(name):
@@ -65,28 +75,27 @@ def passives(folder, header, elements, netlist_text):
     return units, r_filter, output
 
 
-def phase_loads(folder, elements, units):
-    """One subcircuit a phase with every MIM and wiring capacitor on it, the
-    far side grounded, and the total of each."""
-    totals = {}
+def phase_loads(folder, loads):
+    """One subcircuit a phase, loaded by a grounded capacitor of LOADS[phase]."""
     text = []
     for index, phase in enumerate(PHASES, 1):
-        body = []
-        total = 0.0
-        for a, b, w, l in mims(elements):
-            if phase in (a, b) and a != b:
-                body.append(f"xmim{len(body)} phase 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}")
-                total += units[(w, l)]
-        wiring = sum(element.value for element in elements
-                     if element.name[0].lower() == "c" and phase in element.nodes
-                     and element.nodes[0] != element.nodes[1])
-        body.append(f"cwiring phase 0 {wiring:.6g}")
-        totals[phase] = total + wiring
-        text += [f".subckt phase_load{index} phase", *body, f".ends phase_load{index}"]
+        text += [f".subckt phase_load{index} phase", f"cload phase 0 {loads[phase]:.6g}", f".ends phase_load{index}"]
     path = folder / "phase_load.spice"
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text) + "\n")
-    return path, totals
+    return path
+
+
+def grounded_loads(elements, units):
+    """Every MIM and wiring capacitor on each phase, as if its far side were grounded."""
+    totals = {}
+    for phase in PHASES:
+        total = sum(units[(w, l)] for a, b, w, l in mims(elements) if phase in (a, b) and a != b)
+        total += sum(element.value for element in elements
+                     if element.name[0].lower() == "c" and phase in element.nodes
+                     and element.nodes[0] != element.nodes[1])
+        totals[phase] = total
+    return totals
 
 
 def worst(values, low=False):
@@ -100,25 +109,35 @@ def worst(values, low=False):
     return min(values) if low else max(values)
 
 
-def clock_generator(folder, header, netlist, loads, totals, vdd):
-    deck = compose(DECKS / "clkgen.sp", folder, [header, netlist, loads], timing())
+def clock_generator(folder, header, netlist, loads, vdd):
+    """Switch resistance and own power of cp_clkgen, each phase on its load,
+    and the end of its sample pulse after phi1's rise."""
+    deck = compose(DECKS / "clkgen.sp", folder, [header, netlist, phase_loads(folder, loads)], timing())
     names = [f"{phase}_{edge}_s" for phase in PHASES for edge in ("rise", "fall")]
-    values = figures(run(deck), names + ["p_total", "phi1_high", "phi2_high"])
+    values = figures(run(deck), names + ["p_total", "phi1_high", "phi2_high", "sample_end_s"])
     # 10 to 90 % of a first-order edge spans ln 9 time constants
-    r_switch = worst(values[f"{phase}_{edge}_s"] / (math.log(9) * totals[phase])
+    r_switch = worst(values[f"{phase}_{edge}_s"] / (math.log(9) * loads[phase])
                      for phase in PHASES for edge in ("rise", "fall"))
-    swing = worst((values[f"{phase}_high"] for phase in PHASES), low=True)
-    p_load = FREQUENCY * vdd * swing * sum(totals.values())
-    return r_switch, values["p_total"] - p_load
+    p_load = FREQUENCY * vdd * sum(values[f"{phase}_high"] * loads[phase] for phase in PHASES)
+    return r_switch, values["p_total"] - p_load, values["sample_end_s"]
 
 
-def diodes(folder, header):
-    deck = compose(DECKS / "drops.sp", folder, [header, LEAVES / "cp_stage_n.spice", LEAVES / "cp_stage_p.spice"])
+def diodes(folder, header, output_diode):
+    """Drop tables of the natives, the PMOS stages and the output diode, this
+    last one at each height of its well above its anode."""
+    folder.mkdir(parents=True, exist_ok=True)
+    device = folder / "output_diode.spice"
+    params = " ".join(f"{key}={value}" for key, value in output_diode.element.params.items())
+    device.write_text(f".subckt output_diode anode cathode well\n"
+                      f"x1 cathode cathode anode well {output_diode.model} {params}\n.ends output_diode\n")
+    deck = compose(DECKS / "drops.sp", folder,
+                   [header, LEAVES / "cp_stage_n.spice", LEAVES / "cp_stage_p.spice", device])
     run(deck)
     curves = {}
-    for kind in ("native", "pmos"):
+    for kind in ("native", "pmos", *(f"well{k}" for k in range(len(WELL_OFFSETS)))):
         columns = table(folder / f"{kind}.txt", 4)
         curves[kind] = Diode.from_sweep(columns[:, 0], columns[:, 1], columns[:, 3])
+    curves["output"] = BodyDiode(WELL_OFFSETS, [curves.pop(f"well{k}") for k in range(len(WELL_OFFSETS))])
     return curves
 
 
@@ -144,70 +163,269 @@ class Parameters:
     r_filter: float
     chain: list
     nodes: list
+    output: str
     loads: object
-    totals: dict
+    grounded: dict
     r_switch: float
     p_clock: float
+    sample_end: float
     curves: dict
     clamp: Clamp
 
 
+def chain_of(netlist):
+    """The core's elements, the net at Rf's far end and the diode chain to it."""
+    text = Path(netlist).read_text()
+    elements = read_subckt(text, "cp_core")
+    output, _ = resistor_path(elements, text, "vout")
+    return elements, output, diode_chain(elements, "vdd", output)
+
+
 def block_parameters(folder, header, netlist, vdd):
-    """Every parameter of the model, from the netlist and the block runs."""
+    """Every parameter of the model but the couplings at the operating point,
+    from the netlist and the block runs."""
     netlist_text = Path(netlist).read_text()
-    elements = read_subckt(netlist_text, "cp_core")
+    elements, output, chain = chain_of(netlist)
     read_subckt(netlist_text, "cp_clkgen")
-    units, r_filter, output = passives(folder / "passives", header, elements, netlist_text)
-    chain = diode_chain(elements, "vdd", output)
-    nodes = [cathode for _, cathode, _ in chain[:-1]]
+    units, r_filter, _ = passives(folder / "passives", header, elements, netlist_text)
+    nodes = [link.cathode for link in chain[:-1]]
     loads = pump_loads(elements, nodes, PHASES, output, "vout", lambda w, l: units[(w, l)])
-    load_path, totals = phase_loads(folder / "clkgen", elements, units)
-    r_switch, p_clock = clock_generator(folder / "clkgen", header, netlist, load_path, totals, vdd)
-    curves = diodes(folder / "drops", header)
+    grounded = grounded_loads(elements, units)
+    r_switch, p_clock, sample_end = clock_generator(folder / "clkgen", header, netlist, grounded, vdd)
+    if kind_of(chain[-1].model) != "pmos" or chain[-1].body in ("vss", "0"):
+        raise RuntimeError("the output diode is not a PMOS in a well of its own")
+    curves = diodes(folder / "drops", header, chain[-1])
     clamp = clamp_curve(folder / "clamp", header)
-    return Parameters(vdd, units, r_filter, chain, nodes, loads, totals, r_switch, p_clock, curves, clamp)
+    return Parameters(vdd, units, r_filter, chain, nodes, output, loads, grounded, r_switch, p_clock, sample_end,
+                      curves, clamp)
 
 
-def predict(p):
-    """The model's figures, in the units that the bench prints."""
-    loads = p.loads
-    v_phase = worst((dickson.phase_swing(p.vdd, p.r_switch, p.totals[phase], FREQUENCY) for phase in PHASES), low=True)
-    node_total = [c + cs for c, cs in zip(loads.pump, loads.stray)]
+# capacitance at the operating point
+
+def held_deck(folder, header, netlist, p, voltages, well):
+    """An AC deck of the core with every pump node and vpump held at
+    VOLTAGES, each driven in turn, and the current of every holding source
+    printed as a capacitance, c_DRIVE_PROBE in farads."""
+    probes = [*p.nodes, p.output]
+    lines = [f"vnode{k} xcore.{net} 0 dc {voltages[net]:.6g}" + (" ac 1" if k == 0 else "")
+             for k, net in enumerate(probes)]
+    if well is not None:
+        lines.append(f"vwell xcore.{well[0]} 0 dc {well[1]:.6g}")
+    omega = 2 * math.pi * AC_FREQUENCY
+    control = [".control"]
+    for drive in range(len(probes)):
+        if drive:
+            control += [f"alter vnode{drive - 1} acmag=0", f"alter vnode{drive} acmag=1"]
+        control.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+        names = []
+        for probe, source in [*((str(k), f"vnode{k}") for k in range(len(probes))),
+                              ("p1", "vphase1"), ("p2", "vphase2")]:
+            control.append(f"let c_{drive}_{probe} = imag(i({source}))/{omega:.9g}")
+            names.append(f"c_{drive}_{probe}")
+        control.append("print " + " ".join(names))
+    control.append(".endc")
+    params = [("phase1", voltages[PHASES[0]]), ("phase2", voltages[PHASES[1]]),
+              ("vout", voltages["vout"])]
+    return compose(DECKS / "couplings.sp", folder, [header, netlist], params, lines + control)
+
+
+def read_held(text, count):
+    """The capacitance matrix of a held deck's log: [drive][probe], the phases
+    last, with each node's total on the diagonal as a positive figure."""
+    names = [f"c_{drive}_{probe}" for drive in range(count)
+             for probe in [*map(str, range(count)), "p1", "p2"]]
+    values = figures(text, names)
+    matrix = []
+    for drive in range(count):
+        row = [values[f"c_{drive}_{probe}"] for probe in [*map(str, range(count)), "p1", "p2"]]
+        row[drive] = -row[drive]
+        matrix.append(row)
+    return matrix
+
+
+def simpson(low, middle, high):
+    return [[(a + 4 * b + c) / 6 for a, b, c in zip(*rows)] for rows in zip(low, middle, high)]
+
+
+def measured_couplings(folder, header, netlist, p, levels, steps, vpump, well_level):
+    """Couplings of the pump nodes and vpump's own capacitance, on the
+    transistors of the extracted core.
+
+    Each node's charge over the half cycle is the integral of its
+    capacitance along its swing, so the core is held at the start of the
+    swing (second phase high), its middle and its end (first phase high),
+    and Simpson's rule weights the three. The transfer devices, their
+    switched wells and the wiring all count. Dout's well stands where its
+    sample left it, at WELL_LEVEL, and vpump and vout stand still.
+    """
+    signs = p.loads.couplings.signs
+    lows = levels[:-1]
+    ends = {}
+    for name, share in (("start", 0.0), ("middle", 0.5), ("end", 1.0)):
+        voltages = {PHASES[0]: share * p.vdd, PHASES[1]: (1 - share) * p.vdd,
+                    p.output: vpump, "vout": vpump - I_LOAD * p.r_filter}
+        for net, low, step, sign in zip(p.nodes, lows, steps, signs):
+            # a node of the first phase rises over this half cycle, one of the second falls
+            voltages[net] = low + (share if sign > 0 else 1 - share) * step
+        ends[name] = voltages
+    well = (p.chain[-1].body, well_level)
+    count = len(p.nodes) + 1
+    decks = [held_deck(folder / name, header, netlist, p, voltages, well) for name, voltages in ends.items()]
+    with ThreadPoolExecutor(len(decks)) as pool:
+        logs = list(pool.map(run, decks))
+    matrix = simpson(*(read_held(text, count) for text in logs))
+    return couplings_from(matrix, signs), matrix[count - 1][count - 1]
+
+
+def couplings_from(matrix, signs):
+    """Couplings of the pump nodes from a held matrix of nodes, vpump and the
+    two phases: each node's own and other phase by its sign, the mean of the
+    two readings between nodes, and the rest of its total as quiet."""
+    n = len(signs)
+    own, other, quiet = [], [], []
+    between = [[0.0] * n for _ in range(n)]
+    for k in range(n):
+        first, second = matrix[k][-2], matrix[k][-1]
+        own.append(first if signs[k] > 0 else second)
+        other.append(second if signs[k] > 0 else first)
+        for j in range(n):
+            if j != k:
+                between[k][j] = (matrix[k][j] + matrix[j][k]) / 2
+        quiet.append(matrix[k][k] - own[k] - other[k] - sum(between[k]))
+        if quiet[k] < 0:
+            raise SimulationError(f"node {k + 1} holds less capacitance than its couplings add up to")
+    return dickson.Couplings(signs, own, other, quiet, between)
+
+
+# the model
+
+def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end):
+    """The model's figures for one set of couplings, in SI units."""
+    node_total = [couplings.total(k) for k in range(len(p.nodes))]
     c_series = [node_total[0]]
     c_series += [dickson.series(a, b) for a, b in zip(node_total, node_total[1:])]
-    c_series.append(dickson.series(node_total[-1], loads.output))
-    kinds = [kind_of(model) for _, _, model in p.chain]
+    c_series.append(dickson.series(node_total[-1], c_out))
+    kinds = [kind_of(link.model) for link in p.chain[:-1]]
     currents = [10e-9] * len(p.chain)
+    slopes = [0.05] * len(p.chain)
+    droop = [0.0]
 
-    def drops(levels):
+    def drops(levels, i_out):
         values = []
+        # the end current depends on the slope only weakly, so a few passes settle it
         for k, (bias, kind) in enumerate(zip(levels, kinds)):
             curve = p.curves[kind]
-            # the end current depends on the slope only weakly, so a few passes settle it
             for _ in range(8):
-                currents[k] = dickson.end_current(c_series[k], curve.slope(bias, currents[k]), FREQUENCY)
+                slopes[k] = curve.slope(bias, currents[k])
+                currents[k] = dickson.end_current(c_series[k], slopes[k], FREQUENCY)
             values.append(curve.drop(bias, currents[k]))
+        # the output diode against its load, its well left at the last node's level when the sample ended
+        bias, curve = levels[-1], p.curves["output"]
+        floor = dickson.floor_current(i_out, node_total[-1], c_out)
+        for _ in range(8):
+            slopes[-1] = curve.slope(bias, currents[-1], droop[0])
+            currents[-1] = dickson.end_current(c_series[-1], slopes[-1], FREQUENCY, floor)
+            droop[0] = dickson.sample_droop(sample_end, i_out, FREQUENCY, node_total[-1], c_out, slopes[-1])
+        values.append(curve.drop(bias, currents[-1], droop[0]))
         return values
 
-    vpump, i_out, drop_values, _levels = dickson.solve_output(
-        p.vdd, v_phase, FREQUENCY, loads.pump, loads.stray, I_LOAD, p.clamp.current, drops, p.clamp.voltage[-1])
-    vout = vpump - I_LOAD * p.r_filter
-    p_in = dickson.input_power(p.vdd, v_phase, FREQUENCY, i_out, loads.pump, loads.stray,
-                               list(loads.bottom.values()), p.p_clock)
-    ripple = dickson.output_ripple(i_out, FREQUENCY, loads.output, p.r_filter, loads.hold)
+    def wave(i_out, vpump):
+        return dickson.output_wave(i_out, FREQUENCY, node_total[-1], c_out, slopes[-1], p.r_filter,
+                                   p.loads.hold, p.clamp.conductance(vpump))
 
-    result = {"vout_model": vout, "vpump_model": vpump, "ripple_mv_model": 1e3 * ripple,
-               "eff_pct_model": 100 * dickson.efficiency(vout, I_LOAD, p_in), "pin_uw_model": 1e6 * p_in,
-               "i_clamp_na_model": 1e9 * (i_out - I_LOAD), "vphi_model": v_phase,
-               "r_switch_kohm": 1e-3 * p.r_switch, "p_clock_uw": 1e6 * p.p_clock,
-               "r_filter_mohm": 1e-6 * p.r_filter}
+    vpump, i_out, steps, drop_values, levels = dickson.solve_output(
+        p.vdd, v_phase, FREQUENCY, couplings, I_LOAD, p.clamp.current, drops, p.clamp.voltage[-1],
+        sag=lambda i_out, vpump: dickson.output_sag(wave(i_out, vpump)[0]))
+    pump_wave, out_wave = wave(i_out, vpump)
+    bottom = [p.loads.bottom[phase] for phase in PHASES]
+    charges = dickson.phase_charge(v_phase, couplings, steps, bottom)
+    p_in = dickson.input_power(p.vdd, FREQUENCY, i_out, charges, p_clock)
+    vout = vpump - I_LOAD * p.r_filter
+    return {"vout": vout, "vpump": vpump, "i_out": i_out, "steps": steps, "drops": drop_values,
+            "levels": levels, "currents": list(currents), "p_in": p_in, "charges": charges,
+            "ripple": dickson.output_ripple(out_wave), "sag": dickson.output_sag(pump_wave),
+            "well": levels[-2] + steps[-1] + droop[0], "droop": droop[0], "totals": node_total}
+
+
+def predict(p, couplings_at, clock_at):
+    """The model's figures, in the units that the bench prints.
+
+    The first pass takes the couplings from the netlist's capacitors alone
+    (the extracted wiring), and runs the clock generator on its pump
+    capacitors as if their far sides were grounded. Each later pass
+    measures the couplings on the transistors at the levels of the pass
+    before, and runs the clock generator on the charge that its phases drew
+    there, as a grounded capacitor of that charge over the swing.
+    COUPLINGS_AT(levels, steps, vpump, well, index) returns the couplings and
+    vpump's capacitance, and CLOCK_AT(loads, index) the switch resistance,
+    the clock generator's own power and the end of its sample pulse.
+    """
+    r_switch, p_clock, sample_end = p.r_switch, p.p_clock, p.sample_end
+    v_phase = worst((dickson.phase_swing(p.vdd, r_switch, p.grounded[phase], FREQUENCY) for phase in PHASES), low=True)
+    point = operating_point(p, p.loads.couplings, p.loads.output, v_phase, p_clock, sample_end)
+    wiring = point["vout"]
+    for index in range(PASSES):
+        loads = {phase: charge / v_phase for phase, charge in zip(PHASES, point["charges"])}
+        r_switch, p_clock, sample_end = clock_at(loads, index)
+        couplings, c_out = couplings_at(point["levels"], point["steps"], point["vpump"], point["well"], index)
+        v_phase = worst((dickson.phase_swing(p.vdd, r_switch, loads[phase], FREQUENCY) for phase in PHASES), low=True)
+        previous = point
+        point = operating_point(p, couplings, c_out, v_phase, p_clock, sample_end)
+
+    stages = len(p.nodes)
+    alpha = sum(p.loads.bottom.values()) / sum(couplings.own)
+    formula = dickson.efficiency_formula(point["vout"] / p.vdd, stages, alpha)
+    result = {"vout_model": point["vout"], "vpump_model": point["vpump"],
+              "vpump_end_model": point["vpump"] + point["sag"],
+              "ripple_mv_model": 1e3 * point["ripple"],
+              "eff_pct_model": 100 * dickson.efficiency(point["vout"], I_LOAD, point["p_in"]),
+              "pin_uw_model": 1e6 * point["p_in"], "i_clamp_na_model": 1e9 * (point["i_out"] - I_LOAD),
+              "eff_formula_pct_model": 100 * formula, "alpha": alpha,
+              "vout_wiring_model": wiring,
+              "pass_shift_mv": 1e3 * max(abs(a - b) for a, b in zip(point["levels"], previous["levels"])),
+              "vphi_model": v_phase, "r_switch_kohm": 1e-3 * r_switch, "p_clock_uw": 1e6 * p_clock,
+              "r_filter_mohm": 1e-6 * p.r_filter, "sample_end_ns": 1e9 * sample_end,
+              "well_droop_mv_model": 1e3 * point["droop"], "c_out_ff": 1e15 * c_out, "c_hold_ff": 1e15 * p.loads.hold}
     names = [f"d{k}" for k in range(len(p.chain) - 1)] + ["dout"]
-    result.update((f"drop_{name}_mv", 1e3 * value) for name, value in zip(names, drop_values))
-    result.update((f"i_end_{name}_na", 1e9 * value) for name, value in zip(names, currents))
+    result.update((f"drop_{name}_mv_model", 1e3 * value) for name, value in zip(names, point["drops"]))
+    result.update((f"i_end_{name}_na_model", 1e9 * value) for name, value in zip(names, point["currents"]))
     # nodes by place in the chain, since a layout that fails LVS loses their names
-    result.update((f"c_pump_n{k}_ff", 1e15 * value) for k, value in enumerate(loads.pump, 1))
-    result.update((f"stray_n{k}_pct", 100 * cs / c) for k, (c, cs) in enumerate(zip(loads.pump, loads.stray), 1))
-    result.update(c_out_ff=1e15 * loads.output, c_hold_ff=1e15 * loads.hold)
+    result.update((f"level_n{k}_model", value) for k, value in enumerate(point["levels"][:-1], 1))
+    result.update((f"step_n{k}_model", value) for k, value in enumerate(point["steps"], 1))
+    result.update((f"c_pump_n{k}_ff", 1e15 * value) for k, value in enumerate(p.loads.couplings.own, 1))
+    result.update((f"c_node_n{k}_ff", 1e15 * value) for k, value in enumerate(point["totals"], 1))
+    return result
+
+
+# the transistors
+
+def circuit_run(folder, header, netlist):
+    """Start the whole circuit in the background, with an ammeter in the
+    clamp's supply."""
+    elements, output, chain = chain_of(netlist)
+    devices = clamp_devices(elements, output, "vss", chain)
+    folder.mkdir(parents=True, exist_ok=True)
+    metered = folder / "cells.spice"
+    metered.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
+    saves = [f".save v(xcore.{link.cathode})" for link in chain]
+    deck = compose(DECKS / "circuit.sp", folder, [header, metered], timing(), saves)
+    return deck, start(deck)
+
+
+def transistor_levels(folder, p):
+    waves = read_waves(folder / "levels.txt")
+    supply = mean(waves["time"], waves["vdd"])
+    nodes = [f"xcore.{net}" for net in p.nodes]
+    lows, highs, end = end_levels(waves, nodes, p.loads.couplings.signs, f"xcore.{p.output}", PHASES, supply)
+    drops = [supply - lows[0]] + [high - low for high, low in zip(highs, [*lows[1:], end])]
+    # the settled window at slow still holds some of the start-up, so the last cycle is given too
+    last = waves["time"] >= waves["time"][-1] - 1 / FREQUENCY
+    result = {"vpump": mean(waves["time"], waves[f"xcore.{p.output}"]), "vpump_end": end,
+              "ripple_cycle_mv": 1e3 * float(np.ptp(waves["rail"][last]))}
+    names = [f"d{k}" for k in range(len(p.chain) - 1)] + ["dout"]
+    result.update((f"drop_{name}_mv", 1e3 * value) for name, value in zip(names, drops))
+    result.update((f"level_n{k}", value) for k, value in enumerate(lows, 1))
+    result.update((f"step_n{k}", high - low) for k, (low, high) in enumerate(zip(lows, highs), 1))
     return result
 
 
@@ -218,21 +436,25 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
 
     # transistors in the background, the block runs beside them
-    circuit_deck = compose(DECKS / "circuit.sp", folder / "circuit", [header, netlist], timing())
-    circuit = start(circuit_deck)
+    deck, circuit = circuit_run(folder / "circuit", header, netlist)
     try:
-        model = predict(block_parameters(folder, header, netlist, vdd))
+        p = block_parameters(folder, header, netlist, vdd)
+        model = predict(p, lambda levels, steps, vpump, well, index: measured_couplings(
+            folder / f"couplings{index + 1}", header, netlist, p, levels, steps, vpump, well),
+            lambda loads, index: clock_generator(folder / f"clkgen{index + 1}", header, netlist, loads, vdd))
     except BaseException:
         circuit.terminate()
         circuit.wait()
         raise
-    measured = figures(finish(circuit, circuit_deck), ["vout", "ripple_mv", "pin_uw", "eff_pct"])
+    measured = figures(finish(circuit, deck), ["vout", "ripple_mv", "pin_uw", "eff_pct", "i_clamp_na"])
+    measured.update(transistor_levels(folder / "circuit", p))
 
     error = 100 * abs(model["vout_model"] - measured["vout"]) / measured["vout"]
     print(f"err_pct = {error:.6g}")
-    for name in ("vout", "ripple_mv", "eff_pct", "pin_uw"):
-        print(f"{name}_model = {model.pop(name + '_model'):.6g}")
-        print(f"{name} = {measured[name]:.6g}")
+    for name, value in measured.items():
+        if f"{name}_model" in model:
+            print(f"{name}_model = {model.pop(name + '_model'):.6g}")
+        print(f"{name} = {value:.6g}")
     for name, value in model.items():
         print(f"{name} = {value:.6g}")
 

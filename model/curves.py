@@ -84,3 +84,34 @@ class Clamp:
         if not self.voltage[0] <= voltage <= self.voltage[-1]:
             raise CurveError(f"{voltage:.3g} V is outside the clamp sweep")
         return float(np.interp(voltage, self.voltage, self.values))
+
+    def conductance(self, voltage, step=0.01):
+        """dI/dV over STEP each side."""
+        return (self.current(voltage + step) - self.current(voltage - step)) / (2 * step)
+
+
+class BodyDiode:
+    """Drop against current, cathode bias and the body's height above the
+    anode, from one Diode a body offset."""
+
+    def __init__(self, offsets, diodes):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.diodes = list(diodes)
+        if len(self.offsets) < 2 or len(self.diodes) != len(self.offsets):
+            raise CurveError("a body sweep needs two offsets, each with its diode")
+        if np.any(np.diff(self.offsets) <= 0):
+            raise CurveError("body offsets are not in rising order")
+
+    def _share(self, offset):
+        if not self.offsets[0] <= offset <= self.offsets[-1]:
+            raise CurveError(f"a body {offset:.3g} V above the anode is outside the sweep")
+        row = min(int(np.searchsorted(self.offsets, offset, side="right")) - 1, len(self.offsets) - 2)
+        return row, (offset - self.offsets[row]) / (self.offsets[row + 1] - self.offsets[row])
+
+    def drop(self, bias, current, offset):
+        row, share = self._share(offset)
+        below, above = (self.diodes[k].drop(bias, current) for k in (row, row + 1))
+        return below + share * (above - below)
+
+    def slope(self, bias, current, offset):
+        return (self.drop(bias, 2 * current, offset) - self.drop(bias, current / 2, offset)) / math.log(4)

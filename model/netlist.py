@@ -1,7 +1,10 @@
 """Capacitors, resistors and transfer diodes read from an extracted SPICE subcircuit."""
 
 import re
+from collections import namedtuple
 from dataclasses import dataclass, field
+
+from .dickson import Couplings
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -12,6 +15,9 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 class NetlistError(ValueError):
     pass
+
+
+Link = namedtuple("Link", "anode cathode model body element")
 
 
 def spice_number(text):
@@ -141,8 +147,8 @@ def resistor_path(elements, text, start):
 def diode_chain(elements, start, end):
     """Walk the diode-connected transistors from START to END.
 
-    Returns a list of (anode, cathode, model) in order. A transistor is a
-    transfer diode when its gate is on one of its channel terminals.
+    Returns a Link a diode, in order. A transistor is a transfer diode when
+    its gate is on one of its channel terminals.
     """
     diodes = []
     for element in elements:
@@ -150,44 +156,82 @@ def diode_chain(elements, start, end):
             continue
         drain, gate, source, _body = element.nodes
         if drain != source and gate in (drain, source):
-            diodes.append((drain, source, element.model))
+            diodes.append(element)
     chain = []
     net = start
     visited = {start}
     while net != end:
-        steps = [(a if b == net else b, model) for a, b, model in diodes
-                 if net in (a, b) and (a if b == net else b) not in visited]
+        steps = [element for element in diodes if net in (element.nodes[0], element.nodes[2])
+                 and sum(element.nodes[place] not in visited for place in (0, 2)) == 1]
         if len(steps) != 1:
             raise NetlistError(f"{len(steps)} diodes lead on from {net}, not one")
-        following, model = steps[0]
-        chain.append((net, following, model))
+        element = steps[0]
+        following = element.nodes[2] if element.nodes[0] == net else element.nodes[0]
+        chain.append(Link(net, following, element.model, element.nodes[3], element))
         visited.add(following)
         net = following
     return chain
 
 
+def clamp_devices(elements, rail, ground, chain):
+    """Names of the transistors through which the clamp draws its current
+    from RAIL: those with a channel terminal on RAIL whose other one reaches
+    GROUND through channels that avoid RAIL and every net of the diode
+    CHAIN, its bodies included. The output diode's well devices end on its
+    well, and the output filter is resistors, so neither counts."""
+    transistors = [element for element in elements
+                   if element.name[0].lower() == "x" and "fet" in element.model.lower() and len(element.nodes) == 4]
+    avoid = ({rail} | {net for link in chain for net in (link.anode, link.cathode, link.body)}) - {ground}
+    links = {}
+    for element in transistors:
+        a, b = element.nodes[0], element.nodes[2]
+        links.setdefault(a, set()).add(b)
+        links.setdefault(b, set()).add(a)
+
+    def grounded(net):
+        seen, queue = {net}, [net]
+        while queue:
+            here = queue.pop()
+            if here == ground:
+                return True
+            for following in links.get(here, ()):
+                if following not in seen and following not in avoid:
+                    seen.add(following)
+                    queue.append(following)
+        return False
+
+    found = []
+    for element in transistors:
+        a, b = element.nodes[0], element.nodes[2]
+        if rail in (a, b) and a != b and grounded(b if a == rail else a):
+            found.append(element.name)
+    if not found:
+        raise NetlistError(f"no clamp draws from {rail}")
+    return found
+
+
 @dataclass
 class Loads:
-    """Capacitance seen by the chain, in farads, node by node."""
+    """Capacitance seen by the chain, in farads: the couplings of each node
+    and the phases' own bottom plates and wiring, vpump's and vout's."""
     nodes: list
     phases: list
-    pump: list
-    stray: list
+    couplings: object
     bottom: dict
     output: float
     hold: float
 
 
 def pump_loads(elements, nodes, phase_nets, output, hold, unit):
-    """Pump and stray capacitance of each node of NODES.
+    """Couplings of each node of NODES from the netlist's capacitors.
 
     UNIT(w, l) gives a MIM's capacitance. The phase of a node is the phase
-    net that its MIM is on. Coupling to its own phase or to a node of the
-    same phase counts as pump capacitance. Coupling to the other phase or
-    to a node of it swings twice the phase against the node, so it counts
-    twice as stray. Every other net is taken as quiet. That holds for the
-    supplies, vpump and vout, but not for the switched wells of the PMOS
-    stages, which move by about 1 V each cycle.
+    net that its MIM is on. Coupling to a phase net or to another node keeps
+    its place in the matrix of dickson.Couplings, and every other net counts
+    as quiet. That holds for the supplies, vpump and vout, but not for the
+    switched wells of the PMOS stages, which follow their higher terminal, and
+    the transfer devices' own capacitance is not in an extracted netlist at
+    all. The model bench measures both on the transistors.
     """
     phase = {}
     pump = {node: 0.0 for node in nodes}
@@ -209,22 +253,58 @@ def pump_loads(elements, nodes, phase_nets, output, hold, unit):
     if missing:
         raise NetlistError(f"no pump capacitor on {', '.join(missing)}")
 
-    stray = {node: 0.0 for node in nodes}
+    index = {node: k for k, node in enumerate(nodes)}
+    other_phase = {node: next(net for net in phase_nets if net != phase[node]) for node in nodes}
+    other = {node: 0.0 for node in nodes}
+    quiet = {node: 0.0 for node in nodes}
+    between = [[0.0] * len(nodes) for _ in nodes]
     for a, b, value in capacitors(elements):
-        for node, other in ((a, b), (b, a)):
+        if a == b:
+            continue
+        for node, far in ((a, b), (b, a)):
             if node in pump:
-                own = phase[node]
-                if other == own or phase.get(other) == own:
+                if far == phase[node]:
                     pump[node] += value
-                elif other in phase_nets or other in phase:
-                    stray[node] += 2 * value
+                elif far == other_phase[node]:
+                    other[node] += value
+                elif far in index:
+                    between[index[node]][index[far]] += value
                 else:
-                    stray[node] += value
-            elif node in bottom and other not in phase:
+                    quiet[node] += value
+            elif node in bottom and far not in phase:
                 bottom[node] += value
-        if output in (a, b) and a != b:
+        if output in (a, b):
             out_total += value
-        if hold in (a, b) and a != b:
+        if hold in (a, b):
             hold_total += value
-    return Loads(list(nodes), [phase[node] for node in nodes], [pump[node] for node in nodes],
-                 [stray[node] for node in nodes], bottom, out_total, hold_total)
+    signs = [1 if phase[node] == phase_nets[0] else -1 for node in nodes]
+    couplings = Couplings(signs, [pump[node] for node in nodes], [other[node] for node in nodes],
+                          [quiet[node] for node in nodes], between)
+    return Loads(list(nodes), [phase[node] for node in nodes], couplings, bottom, out_total, hold_total)
+
+
+def with_meter(text, subckt, devices, net, meter):
+    """TEXT with the channel terminals on NET of the transistors DEVICES in
+    subcircuit SUBCKT moved to a net of their own, and a 0 V source METER
+    from NET to it, whose current is then theirs."""
+    own = f"{meter}_{net}"
+    lines, inside, moved = [], False, set()
+    for line in text.splitlines():
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", subckt.lower()]:
+            inside = True
+            lines += [line, f"v{meter} {net} {own} 0"]
+            continue
+        if inside and lowered[:1] == [".ends"]:
+            inside = False
+        if inside and words and words[0] in devices:
+            if len(words) < 5 or net not in (words[1], words[3]):
+                raise NetlistError(f"{words[0]} has no channel terminal on {net}")
+            words = [own if place in (1, 3) and word == net else word for place, word in enumerate(words)]
+            moved.add(words[0])
+            line = " ".join(words)
+        lines.append(line)
+    if moved != set(devices):
+        raise NetlistError(f"no device {', '.join(sorted(set(devices) - moved))} in {subckt}")
+    return "\n".join(lines) + "\n"

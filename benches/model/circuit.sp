@@ -13,10 +13,10 @@ xcore vdd phi1 phi2 sample_n rail 0 cp_core
 vsense rail load 0
 bload load 0 i={i_load}*min(max(v(load), 0)/0.1, 1)
 
-.save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
+.save v(rail) v(vdd) v(clk_source) v(phi1) v(phi2) i(vsup) i(vclk) i(vsense) i(v.xcore.vclamp)
 
 .control
-tran 2n 1.2m 0 20n
+tran 2n 1.2m 1.12m 20n
 
 * settled over the last 20 cycles
 meas tran vout avg v(rail) from=1.12m to=1.2m
@@ -31,4 +31,14 @@ meas tran pload avg p_load from=1.12m to=1.2m
 let pin_uw = 1e6*pin
 let eff_pct = 100*pload/pin
 print pin_uw eff_pct
+
+meas tran i_clamp avg i(v.xcore.vclamp) from=1.12m to=1.2m
+let i_clamp_na = 1e9*i_clamp
+print i_clamp_na
+
+* the pump nodes, saved by name beside this deck
+linearize
+set wr_vecnames
+set wr_singlescale
+wrdata levels.txt all
 .endc

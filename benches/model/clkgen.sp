@@ -10,7 +10,7 @@ xload1 phi1 phase_load1
 xload2 phi2 phase_load2
 
 .control
-save v(phi1) v(phi2) v(vdd) v(clk_source) i(vsup) i(vclk)
+save v(phi1) v(phi2) v(sample_n) v(vdd) v(clk_source) i(vsup) i(vclk)
 * the generator's own power is a few percent of what it delivers, which the
 * default reltol of 1e-3 misreads
 option reltol=1e-4
@@ -30,4 +30,11 @@ let p_in = -v(vdd)*i(vsup) - v(clk_source)*i(vclk)
 meas tran p_total avg p_in from=19u to=39u
 meas tran phi1_high find v(phi1) at=37.9u
 meas tran phi2_high find v(phi2) at=39.9u
+
+* end of the sample pulse after phi1 passes mid-swing, which sample_n, unloaded here, reaches a few ns early
+let v50 = 0.5*vdd_level
+meas tran phi1_mid when v(phi1)=$&v50 rise=1 td=34u
+meas tran sample_mid when v(sample_n)=$&v50 rise=1 td=$&phi1_mid
+let sample_end_s = sample_mid - phi1_mid
+print sample_end_s
 .endc
