@@ -247,7 +247,7 @@ def simpson(low, middle, high):
     return [[(a + 4 * b + c) / 6 for a, b, c in zip(*rows)] for rows in zip(low, middle, high)]
 
 
-def measured_couplings(folder, header, netlist, p, levels, steps, vpump, well_level):
+def measured_couplings(folder, header, netlist, p, levels, steps, vpump, well_level, i_load):
     """Couplings of the pump nodes and vpump's own capacitance, on the
     transistors of the extracted core.
 
@@ -263,7 +263,7 @@ def measured_couplings(folder, header, netlist, p, levels, steps, vpump, well_le
     ends = {}
     for name, share in (("start", 0.0), ("middle", 0.5), ("end", 1.0)):
         voltages = {PHASES[0]: share * p.vdd, PHASES[1]: (1 - share) * p.vdd,
-                    p.output: vpump, "vout": vpump - I_LOAD * p.r_filter}
+                    p.output: vpump, "vout": vpump - i_load * p.r_filter}
         for net, low, step, sign in zip(p.nodes, lows, steps, signs):
             # a node of the first phase rises over this half cycle, one of the second falls
             voltages[net] = low + (share if sign > 0 else 1 - share) * step
@@ -299,7 +299,7 @@ def couplings_from(matrix, signs):
 
 # the model
 
-def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end):
+def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load):
     """The model's figures for one set of couplings, in SI units."""
     node_total = [couplings.total(k) for k in range(len(p.nodes))]
     c_series = [node_total[0]]
@@ -334,20 +334,20 @@ def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end):
                                    p.loads.hold, p.clamp.conductance(vpump))
 
     vpump, i_out, steps, drop_values, levels = dickson.solve_output(
-        p.vdd, v_phase, FREQUENCY, couplings, I_LOAD, p.clamp.current, drops, p.clamp.voltage[-1],
+        p.vdd, v_phase, FREQUENCY, couplings, i_load, p.clamp.current, drops, p.clamp.voltage[-1],
         sag=lambda i_out, vpump: dickson.output_sag(wave(i_out, vpump)[0]))
     pump_wave, out_wave = wave(i_out, vpump)
     bottom = [p.loads.bottom[phase] for phase in PHASES]
     charges = dickson.phase_charge(v_phase, couplings, steps, bottom)
     p_in = dickson.input_power(p.vdd, FREQUENCY, i_out, charges, p_clock)
-    vout = vpump - I_LOAD * p.r_filter
+    vout = vpump - i_load * p.r_filter
     return {"vout": vout, "vpump": vpump, "i_out": i_out, "steps": steps, "drops": drop_values,
             "levels": levels, "currents": list(currents), "p_in": p_in, "charges": charges,
             "ripple": dickson.output_ripple(out_wave), "sag": dickson.output_sag(pump_wave),
             "well": levels[-2] + steps[-1] + droop[0], "droop": droop[0], "totals": node_total}
 
 
-def predict(p, couplings_at, clock_at):
+def predict(p, couplings_at, clock_at, i_load=I_LOAD):
     """The model's figures, in the units that the bench prints.
 
     The first pass takes the couplings from the netlist's capacitors alone
@@ -362,7 +362,7 @@ def predict(p, couplings_at, clock_at):
     """
     r_switch, p_clock, sample_end = p.r_switch, p.p_clock, p.sample_end
     v_phase = worst((dickson.phase_swing(p.vdd, r_switch, p.grounded[phase], FREQUENCY) for phase in PHASES), low=True)
-    point = operating_point(p, p.loads.couplings, p.loads.output, v_phase, p_clock, sample_end)
+    point = operating_point(p, p.loads.couplings, p.loads.output, v_phase, p_clock, sample_end, i_load)
     wiring = point["vout"]
     for index in range(PASSES):
         loads = {phase: charge / v_phase for phase, charge in zip(PHASES, point["charges"])}
@@ -370,7 +370,7 @@ def predict(p, couplings_at, clock_at):
         couplings, c_out = couplings_at(point["levels"], point["steps"], point["vpump"], point["well"], index)
         v_phase = worst((dickson.phase_swing(p.vdd, r_switch, loads[phase], FREQUENCY) for phase in PHASES), low=True)
         previous = point
-        point = operating_point(p, couplings, c_out, v_phase, p_clock, sample_end)
+        point = operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load)
 
     stages = len(p.nodes)
     alpha = sum(p.loads.bottom.values()) / sum(couplings.own)
@@ -378,8 +378,8 @@ def predict(p, couplings_at, clock_at):
     result = {"vout_model": point["vout"], "vpump_model": point["vpump"],
               "vpump_end_model": point["vpump"] + point["sag"],
               "ripple_mv_model": 1e3 * point["ripple"],
-              "eff_pct_model": 100 * dickson.efficiency(point["vout"], I_LOAD, point["p_in"]),
-              "pin_uw_model": 1e6 * point["p_in"], "i_clamp_na_model": 1e9 * (point["i_out"] - I_LOAD),
+              "eff_pct_model": 100 * dickson.efficiency(point["vout"], i_load, point["p_in"]),
+              "pin_uw_model": 1e6 * point["p_in"], "i_clamp_na_model": 1e9 * (point["i_out"] - i_load),
               "eff_formula_pct_model": 100 * formula, "alpha": alpha,
               "vout_wiring_model": wiring,
               "pass_shift_mv": 1e3 * max(abs(a - b) for a, b in zip(point["levels"], previous["levels"])),
@@ -394,7 +394,18 @@ def predict(p, couplings_at, clock_at):
     result.update((f"step_n{k}_model", value) for k, value in enumerate(point["steps"], 1))
     result.update((f"c_pump_n{k}_ff", 1e15 * value) for k, value in enumerate(p.loads.couplings.own, 1))
     result.update((f"c_node_n{k}_ff", 1e15 * value) for k, value in enumerate(point["totals"], 1))
+    if i_load <= 0:
+        # no output power, so no efficiency
+        del result["eff_pct_model"]
     return result
+
+
+def model_at(folder, header, netlist, vdd, i_load=I_LOAD):
+    """The model's figures at the corner that HEADER sets, from its own block runs in FOLDER."""
+    p = block_parameters(folder, header, netlist, vdd)
+    return p, predict(p, lambda levels, steps, vpump, well, index: measured_couplings(
+        folder / f"couplings{index + 1}", header, netlist, p, levels, steps, vpump, well, i_load),
+        lambda loads, index: clock_generator(folder / f"clkgen{index + 1}", header, netlist, loads, vdd), i_load)
 
 
 # the transistors
@@ -438,10 +449,7 @@ def main():
     # transistors in the background, the block runs beside them
     deck, circuit = circuit_run(folder / "circuit", header, netlist)
     try:
-        p = block_parameters(folder, header, netlist, vdd)
-        model = predict(p, lambda levels, steps, vpump, well, index: measured_couplings(
-            folder / f"couplings{index + 1}", header, netlist, p, levels, steps, vpump, well),
-            lambda loads, index: clock_generator(folder / f"clkgen{index + 1}", header, netlist, loads, vdd))
+        p, model = model_at(folder, header, netlist, vdd)
     except BaseException:
         circuit.terminate()
         circuit.wait()

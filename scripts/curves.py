@@ -18,20 +18,23 @@ from model.netlist import NetlistError, spice_number as netlist_number  # noqa: 
 
 CONFIG = "benches/curves.toml"
 BENCH = "load_sweep"
+MODEL_BENCH = "model_sweep"
 LIMITS = ROOT / "signoff" / "cenboost.limits.toml"
 OUT = ROOT / "build" / "curves"
 DOC = ROOT / "doc"
 TABLE = DOC / "curves.csv"
-SLOTS = 3
+SLOTS = 6
 
 LOADS = ("0", "10n", "25n", "50n", "100n", "200n")
 SUPPLIES = ("1.62", "1.71", "1.8", "1.89", "1.98")
 SWEEPS = {
     "load": (("typical", "slow", "fast"), {"iload": LOADS}),
-    "supply": (("typical",), {"vdd": SUPPLIES, "iload": ("50n",)}),
+    "supply": (("typical", "slow", "fast"), {"vdd": SUPPLIES, "iload": ("50n",)}),
 }
 STARTUP = ("load", "slow", 50e-9)
 FIGURES = ("vout", "ripple_mv", "pin_uw", "eff_pct", "t90_us")
+# the model's figure beside each transistor column that it has
+MODEL_FIGURES = {"vout_model": "vout_model_v", "ripple_mv_model": "ripple_model_mv", "eff_pct_model": "eff_model_pct"}
 
 SETTLED = (1.12e-3, 1.2e-3)
 RISE_FRACTION = 0.9
@@ -39,7 +42,7 @@ VOUT_MIN = 4.0
 EFFICIENCY_MIN = 20.0
 
 COLUMNS = ("sweep", "corner", "process", "vdd_v", "temp_c", "iload_na", "vout_v", "ripple_mv", "pin_uw", "eff_pct",
-           "t90_us", "status", "note", "folder", "commit", "view")
+           "t90_us", "vout_model_v", "ripple_model_mv", "eff_model_pct", "status", "note", "folder", "commit", "view")
 
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 FAILED_TEXT = re.compile(r"^(.*); see (\S+)$")
@@ -69,12 +72,16 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
 
-def command(sweep):
+def out(sweep, bench=BENCH):
+    return OUT / (sweep if bench == BENCH else f"{sweep}_model")
+
+
+def command(sweep, bench=BENCH):
     names, at = SWEEPS[sweep]
-    words = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(names)]
+    words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names)]
     for name, values in at.items():
         words += ["--at", f"{name}={','.join(values)}"]
-    return words + ["--samples", "0", "-j", str(SLOTS), "--out", str((OUT / sweep).relative_to(ROOT))]
+    return words + ["--samples", "0", "-j", str(SLOTS), "--out", str(out(sweep, bench).relative_to(ROOT))]
 
 
 # runs
@@ -91,21 +98,23 @@ def run_all():
 
     codes = {}
     for sweep in SWEEPS:
-        with open(OUT / f"{sweep}.log", "w") as log:
-            done = subprocess.run(command(sweep), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        codes[sweep] = done.returncode
+        for bench in (BENCH, MODEL_BENCH):
+            name = out(sweep, bench).name
+            with open(OUT / f"{name}.log", "w") as log:
+                done = subprocess.run(command(sweep, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            codes[name] = done.returncode
 
     wall = time.time() - started
     with open(OUT / "run.txt", "w") as note:
         note.write(f"command: scripts/curves.py run\nstarted: {stamp}\ncommit: {commit}\n")
         note.write(f"tree: {'modified' if changed else 'clean'}\nwall_s: {wall:.0f}\n")
-        for sweep, code in codes.items():
-            note.write(f"exit {sweep}: {code}\n")
+        for name, code in codes.items():
+            note.write(f"exit {name}: {code}\n")
     if changed:
         (OUT / "tree.txt").write_text(changed + "\n")
     print(f"curves: {len(codes)} signoff calls in {wall:.0f} s")
     # exit 1 is a failed run, which the table then names, and any exit but 0 fails the target
-    return [f"{sweep} (exit {code})" for sweep, code in codes.items() if code != 0]
+    return [f"{name} (exit {code})" for name, code in codes.items() if code != 0]
 
 
 # reading signoff's output
@@ -291,6 +300,19 @@ def find_run(found, corner, values):
     return None
 
 
+def model_figures(found, corner, values):
+    """(the model's columns, or None, and why not) for one point of a model sweep."""
+    result = find_run(found, corner, values)
+    if result is None:
+        return None, "the model printed no line for this point"
+    if result[0] is None:
+        return None, f"the model failed: {result[1]}"
+    wanted = [name for name in MODEL_FIGURES if name != "eff_pct_model" or values["iload"] > 0]
+    if missing := [name for name in wanted if name not in result[0]]:
+        return None, f"the model printed no {', '.join(missing)}"
+    return {column: result[0].get(name) for name, column in MODEL_FIGURES.items()}, ""
+
+
 def number(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
@@ -309,6 +331,13 @@ def table():
         except (CurveError, OSError) as error:
             found, seen, absent = {}, "", f"no readable log: {error}"
             errors.append(f"{sweep}: {error}")
+        model_log = OUT / f"{out(sweep, MODEL_BENCH).name}.log"
+        try:
+            modelled = runs(model_log, MODEL_BENCH)
+            views.add(view(model_log))
+        except (CurveError, OSError) as error:
+            modelled = {}
+            errors.append(f"{sweep} model: {error}")
 
         for corner, values in expected(sweep):
             setting = known[corner]
@@ -316,7 +345,7 @@ def table():
             row = {"sweep": sweep, "corner": corner, "process": setting["process"], "vdd_v": vdd,
                    "temp_c": setting["temp"], "iload_na": values["iload"] * 1e9, "commit": commit, "view": seen,
                    "folder": "", "note": ""}
-            for figure in ("vout_v", *FIGURES[1:]):
+            for figure in ("vout_v", *FIGURES[1:], *MODEL_FIGURES.values()):
                 row[figure] = None
 
             result = find_run(found, corner, values)
@@ -341,6 +370,12 @@ def table():
                 row["folder"] = str((OUT / sweep / "spec" / BENCH / result[2]).relative_to(ROOT))
             if row["status"] != "measured":
                 errors.append(f"{sweep} {corner} {values}: {row['status']}: {row['note']}")
+            model, failure = model_figures(modelled, corner, values)
+            if model is None:
+                row["note"] = "; ".join(part for part in (row["note"], failure) if part)
+                errors.append(f"{sweep} {corner} {values}: {failure}")
+            else:
+                row.update(model)
             rows.append(row)
 
     with open(TABLE, "w", newline="") as handle:
@@ -377,6 +412,12 @@ def shown(row, figure, unit):
     return f"{number(row[figure])} {unit}"
 
 
+def modelled(row, figure, unit):
+    if row[figure] is None:
+        return "undefined" if figure == "eff_model_pct" and row["iload_na"] == 0 else "none"
+    return f"{number(row[figure])} {unit}"
+
+
 def where(row):
     return f"{row['corner']}, {number(row['vdd_v'])} V, {number(row['iload_na'])} nA"
 
@@ -396,10 +437,13 @@ def document(rows, start, note, commit, views):
         "and Rf. The curves below give the settled output, ripple, input power and efficiency of the",
         "whole circuit against load current and supply, and the rail during start-up. Every figure",
         "comes from the whole circuit in ngspice, with cp_ctrl co-simulated in Icarus and with these",
-        f"views: {cells}. No figure is from the model.",
+        f"views: {cells}, except the columns and dashed lines marked model.",
+        "Those come from the Python model, which takes its parameters from its own block runs at the",
+        f"same corner, supply and load, as the model bench does (bench ``{MODEL_BENCH}``).",
         "",
         f"The figures come from one run of ``{note['command']}`` (``make curves``) on commit",
-        f"{note['commit']}, {len(rows)} simulations, three at a time, in {note['wall_s']} s of wall time.",
+        f"{note['commit']}, {len(rows)} simulations of the whole circuit and as many of the model,",
+        f"{SLOTS} at a time, in {note['wall_s']} s of wall time.",
         *tree,
         "The testbench is the load testbench with its sink set by the parameter ``iload``, under",
         f"``{CONFIG}``. Settled figures are taken over the last 20 cycles (1.12 to 1.2 ms).",
@@ -413,6 +457,7 @@ def document(rows, start, note, commit, views):
         "supply and the clock input, so it is undefined at 0 A.",
         "",
         f"    {' '.join(command('load'))}",
+        f"    {' '.join(command('load', MODEL_BENCH))}",
         "",
         ".. image:: vout_vs_load.png",
         "",
@@ -425,30 +470,35 @@ def document(rows, start, note, commit, views):
     except CurveError:
         lines += ["No output up to 50 nA was measured.", ""]
     lines += csv_table(
-        ("Corner", "Load", "Output", "Ripple", "Input power", "Efficiency", "Status"),
-        [(row["corner"], f"{number(row['iload_na'])} nA", shown(row, "vout_v", "V"), shown(row, "ripple_mv", "mV"),
-          shown(row, "pin_uw", "uW"), shown(row, "eff_pct", "%"), row["status"]) for row in load])
+        ("Corner", "Load", "Output", "Output, model", "Ripple", "Ripple, model", "Input power", "Efficiency",
+         "Efficiency, model", "Status"),
+        [(row["corner"], f"{number(row['iload_na'])} nA", shown(row, "vout_v", "V"), modelled(row, "vout_model_v", "V"),
+          shown(row, "ripple_mv", "mV"), modelled(row, "ripple_model_mv", "mV"), shown(row, "pin_uw", "uW"),
+          shown(row, "eff_pct", "%"), modelled(row, "eff_model_pct", "%"), row["status"]) for row in load])
 
     lines += [
         "Output against supply",
         "---------------------",
         "",
-        "Typical transistors at 27 C with a 50 nA load, the supply set by ``--at``.",
+        "Each corner at its own temperature with a 50 nA load, the supply set by ``--at``.",
         "",
         f"    {' '.join(command('supply'))}",
+        f"    {' '.join(command('supply', MODEL_BENCH))}",
         "",
         ".. image:: vout_vs_supply.png",
         "",
     ]
     try:
         least = lowest(supply)
-        lines += [f"The lowest output is {number(least['vout_v'])} V, at {number(least['vdd_v'])} V.", ""]
+        lines += [f"The lowest output is {number(least['vout_v'])} V ({where(least)}).", ""]
     except CurveError:
         lines += ["No output was measured.", ""]
     lines += csv_table(
-        ("Supply", "Output", "Ripple", "Input power", "Efficiency", "Status"),
-        [(f"{number(row['vdd_v'])} V", shown(row, "vout_v", "V"), shown(row, "ripple_mv", "mV"),
-          shown(row, "pin_uw", "uW"), shown(row, "eff_pct", "%"), row["status"]) for row in supply])
+        ("Corner", "Supply", "Output", "Output, model", "Ripple", "Input power", "Efficiency", "Efficiency, model",
+         "Status"),
+        [(row["corner"], f"{number(row['vdd_v'])} V", shown(row, "vout_v", "V"), modelled(row, "vout_model_v", "V"),
+          shown(row, "ripple_mv", "mV"), shown(row, "pin_uw", "uW"), shown(row, "eff_pct", "%"),
+          modelled(row, "eff_model_pct", "%"), row["status"]) for row in supply])
 
     lines += [
         "Start-up",
@@ -472,10 +522,11 @@ def document(rows, start, note, commit, views):
     else:
         lines += [f"No start-up figure is recorded, because {start}.", ""]
 
-    failures = [row for row in rows if row["status"] != "measured"]
+    failures = [row for row in rows if row["status"] != "measured" or row["vout_model_v"] is None]
     lines += ["Failed runs", "-----------", ""]
     if failures:
-        lines += ["The runs below gave no figures and are left out of the plots.", ""]
+        lines += ["The runs below gave no figures, of the circuit or of the model, and are left out of the plots.",
+                  ""]
         lines += csv_table(("Sweep", "Run", "Status", "Reason"),
                            [(row["sweep"], where(row), row["status"], row["note"]) for row in failures])
     else:
@@ -492,7 +543,8 @@ def read_table(path=None):
         for row in csv.DictReader(handle):
             if set(row) != set(COLUMNS):
                 raise CurveError(f"{path}: columns {sorted(row)} are not the table's")
-            for name in ("vdd_v", "temp_c", "iload_na", "vout_v", "ripple_mv", "pin_uw", "eff_pct", "t90_us"):
+            for name in ("vdd_v", "temp_c", "iload_na", "vout_v", "ripple_mv", "pin_uw", "eff_pct", "t90_us",
+                         *MODEL_FIGURES.values()):
                 row[name] = float(row[name]) if row[name] else None
             rows.append(row)
     if not rows:
@@ -507,7 +559,7 @@ def plot():
 
     rows = read_table()
     first = rows[0]
-    source = f"make curves at {first['commit']}, whole circuit in ngspice, {first['view']}"
+    source = f"make curves at {first['commit']}: points whole circuit in ngspice, {first['view']}; lines the model"
 
     def figure():
         fig, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
@@ -528,17 +580,23 @@ def plot():
         return ([row[x_name] for row in chosen],
                 [row[figure_name] if row[figure_name] is not None else math.nan for row in chosen])
 
+    def overlay(axes, sweep, corner, figure_name, model_name, x_name, label, color, skip_zero=False):
+        axes.plot(*series(sweep, corner, figure_name, x_name, skip_zero), marker="o", linestyle="none", color=color,
+                  label=label)
+        axes.plot(*series(sweep, corner, model_name, x_name, skip_zero), linestyle="--", color=color,
+                  label=f"{label}, model")
+
     fig, axes = figure()
-    for corner in SWEEPS["load"][0]:
-        axes.plot(*series("load", corner, "vout_v", "iload_na"), marker="o", label=corner)
+    for index, corner in enumerate(SWEEPS["load"][0]):
+        overlay(axes, "load", corner, "vout_v", "vout_model_v", "iload_na", corner, f"C{index}")
     axes.axhline(VOUT_MIN, color="0.3", linestyle="--", linewidth=1, label="4.0 V minimum at 50 nA")
     axes.set_xlabel("load current (nA)")
     axes.set_ylabel("settled output (V)")
     save(fig, axes, "vout_vs_load.png")
 
     fig, axes = figure()
-    for corner in SWEEPS["load"][0]:
-        axes.plot(*series("load", corner, "eff_pct", "iload_na", skip_zero=True), marker="o", label=corner)
+    for index, corner in enumerate(SWEEPS["load"][0]):
+        overlay(axes, "load", corner, "eff_pct", "eff_model_pct", "iload_na", corner, f"C{index}", skip_zero=True)
     axes.axhline(EFFICIENCY_MIN, color="0.3", linestyle="--", linewidth=1, label="20 % minimum (typical, 50 nA)")
     axes.set_xlabel("load current (nA)")
     axes.set_ylabel("efficiency (%)")
@@ -546,7 +604,8 @@ def plot():
     save(fig, axes, "efficiency_vs_load.png")
 
     fig, axes = figure()
-    axes.plot(*series("supply", "typical", "vout_v", "vdd_v"), marker="o", label="typical, 27 C, 50 nA")
+    for index, corner in enumerate(SWEEPS["supply"][0]):
+        overlay(axes, "supply", corner, "vout_v", "vout_model_v", "vdd_v", f"{corner}, 50 nA", f"C{index}")
     axes.axhline(VOUT_MIN, color="0.3", linestyle="--", linewidth=1, label="4.0 V minimum")
     axes.set_xlabel("supply (V)")
     axes.set_ylabel("settled output (V)")

@@ -178,8 +178,35 @@ def test_sweeps_cover_every_point():
     load, supply = curves.expected("load"), curves.expected("supply")
     assert len(load) == 18 and {corner for corner, _ in load} == {"typical", "slow", "fast"}
     assert sorted({values["iload"] for _, values in load}) == pytest.approx([0, 1e-8, 2.5e-8, 5e-8, 1e-7, 2e-7])
-    assert len(supply) == 5 and all(values["iload"] == pytest.approx(5e-8) for _, values in supply)
-    assert sorted(values["vdd"] for _, values in supply) == pytest.approx([1.62, 1.71, 1.8, 1.89, 1.98])
+    assert len(supply) == 15 and all(values["iload"] == pytest.approx(5e-8) for _, values in supply)
+    assert {corner for corner, _ in supply} == {"typical", "slow", "fast"}
+    assert sorted({values["vdd"] for _, values in supply}) == pytest.approx([1.62, 1.71, 1.8, 1.89, 1.98])
+
+
+# model
+
+def test_model_figures_of_a_point():
+    found = curves.runs(CASES / "model_load.log", curves.MODEL_BENCH)
+    model, failure = curves.model_figures(found, "typical", {"iload": 5e-8})
+    assert model == {"vout_model_v": 5.0691, "ripple_model_mv": 6.4071, "eff_model_pct": 21.371} and failure == ""
+    # no efficiency without a load
+    model, _ = curves.model_figures(found, "typical", {"iload": 0.0})
+    assert model["vout_model_v"] == 5.2512 and model["eff_model_pct"] is None
+
+
+@pytest.mark.parametrize("corner, reason", [("slow", "failed"), ("fast", "printed no ripple_mv_model"),
+                                            ("typical_hot", "printed no line")])
+def test_model_figures_missing_or_failed(corner, reason):
+    found = curves.runs(CASES / "model_load.log", curves.MODEL_BENCH)
+    model, failure = curves.model_figures(found, corner, {"iload": 5e-8})
+    assert model is None and reason in failure
+
+
+def test_model_commands_write_their_own_folder():
+    transistors, model = curves.command("load"), curves.command("load", curves.MODEL_BENCH)
+    assert model[3] == "model_sweep" and transistors[3] == "load_sweep"
+    assert model[model.index("--out") + 1] == "build/curves/load_model"
+    assert transistors[transistors.index("--out") + 1] == "build/curves/load"
 
 
 def test_read_table_refuses_other_columns(tmp_path):
