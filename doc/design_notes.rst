@@ -279,3 +279,53 @@ Dout's sampling switch shares a side of its guard ring with Dout. Placed on the 
 ring contacts fell half a pitch from Dout's and merged with them into a 0.17 by 3.4 um slot,
 which neither Magic's rules nor the kit's KLayout deck flagged. The switch is placed 0.17 um
 lower, so that the contacts of the shared side coincide.
+
+Model: 0.33 V high at slow
+--------------------------
+
+The model read 4.680 V at slow against the transistors' 4.348 V (7.6 %), 5.115 against
+5.055 V at typical and 4.962 against 4.805 V at fast (``signoff sim signoff/cenboost.toml
+model --corner typical,slow,fast`` on commit f25482f). The cause was found node by node in
+scratch runs on copies of that run folder, with the extracted core's pump nodes saved and an
+ammeter in every transfer device, run by hand in ngspice. At slow each diode passed the same
+51.3 nA (205 fC a cycle) and the well switches carried under 1 nA, so no charge leaked back
+down the chain. The drops of D0 to D4 agreed with the model's within 8 mV. The steps did
+not. From n1 to n5 the transistors' nodes rose by 1.345, 1.337, 1.283, 1.226 and 1.285 V,
+the model's by 1.368, 1.363, 1.340, 1.321 and 1.344 V, 261 mV in all. Dout dropped 876 mV
+against the model's 821 mV.
+
+The steps were short by the capacitance of the transfer devices and their well switches,
+which an extraction of capacitance alone leaves out. An AC analysis of the extracted core
+with its nodes held at their settled levels found 28 to 37 fF between n3 and n4 and between
+n4 and n5, where the wiring gives 0.8 to 5 fF. Each of those nodes carries a PMOS stage with
+two W = 10 um well switches, whose gates and junctions couple it to its neighbours, which
+swing the other way. The model now solves the charge balance of every node at once, with the
+capacitance between each pair of nodes, and the bench measures that capacitance on the
+transistors of the extracted core at the model's own levels. Simpson's rule over the start,
+middle and end of the swing stands for the charge along it. Taken at the two ends alone,
+the capacitance left the steps of n3 to n5 22 to 41 mV short, because the junction and gate
+capacitances are larger at the ends of the swing than along it.
+
+Dout's drop was short twice over. Its current at the end of the transfer was taken as
+2 f C S, as if vpump were not drained meanwhile, while the load sets a floor on it (23.4 nA
+at slow, where the old model took 16.0 nA). And its well is held at n5's level when the
+sample pulse ends, which stands above n5 at the end of the transfer by 0.12 V at slow in the
+transistors (0.117 V in the model) and by 0.22 V at fast in the model, so Dout conducts with
+its body above its source. The bench now sweeps Dout's own device with its
+well held 0 to 1.5 V above its anode, and the model takes the drop at the droop that the
+charge passed after the sample gives. Dout's drop is then 872 mV at slow against 876 mV.
+
+The same runs showed the model's input power 8 % high at slow. A phase drew the charge for
+the whole rise of its nodes, while part of that rise happens as the other phase falls, when
+the rising phase is still held at ground and its nodes dip by their coupling to the falling
+ones. That part comes through the buffer's NMOS and costs the supply nothing. The phases drew
+885 and 622 fC a cycle in the transistors, where the model gave 979 and 719 fC. Running the
+clock generator on the charge that its phases really draw, instead of grounded pump
+capacitors, left its own power at 0.096 uW, so that was not the cause.
+
+Two of the bench's own measurements were wrong at first. Node levels taken as a phase passed
+90 % of its fall read every node 0.13 V low, because a node follows its phase at once, so the
+level is now taken 20 ns before the fall's mid-swing. The walk that finds the clamp's
+transistors treated every body of the chain as a net to avoid, and the natives' bodies are on
+vss, so it found the shunt alone and read 13 nA of the clamp's 26 nA at typical. Ground is
+now left open to the walk.
