@@ -322,9 +322,10 @@ slow_passives_low`` on commit e524cc8, whose circuit is that of 1e91e56, extract
 Curves
 ------
 
-The curves come from one run of ``make curves`` on commit e524cc8, whose circuits are those
-of commit 1e91e56. Every point is the whole circuit in ngspice with cp_core extracted and
-cp_clkgen as its schematic, and ``doc/curves.rst`` tables the figures.
+The curves come from one run of ``make curves`` on commit bb0bfd5. Every point is the whole
+circuit in ngspice with cp_core extracted and cp_clkgen as its schematic. Every dashed line
+is the model, with its parameters taken from its own block runs at the same corner, supply
+and load, as the model bench takes them. ``doc/curves.rst`` tables both.
 
 .. image:: vout_vs_load.png
 
@@ -337,8 +338,8 @@ current at lighter loads.
 
 .. image:: vout_vs_supply.png
 
-At typical and 50 nA the output rises from 4.533 V at 1.62 V to 5.139 V at 1.98 V, where
-the clamp holds it.
+At 50 nA the output rises from 4.533 V at 1.62 V to 5.139 V at 1.98 V at typical, from
+4.348 to 5.190 V at slow and from 4.383 to 4.816 V at fast. At 1.98 V the clamp holds it.
 
 .. image:: startup_slow.png
 
@@ -348,59 +349,106 @@ The start-up at slow, 1.62 V and 50 nA. The supply ramps in 10 us, reset is rele
 Model
 -----
 
-The Python model in ``model/`` gives the loaded output, ripple and efficiency of any Dickson
-pump from its stage count, supply, clock frequency, pump and stray capacitances, device
-drops and load. The ``model`` bench takes its parameters from block simulations at the same
-corner: each transfer device's drop at its own bias, the capacitance of each pump node from
-the extracted core, the switch resistance of cp_clkgen, the clamp's I-V and Rf. It compares
-the model with a transistor run of the whole circuit made in the same bench.
+The Python model in ``model/`` gives the loaded output, ripple and efficiency of a Dickson
+pump from its stage count, supply, clock frequency, the capacitance of its nodes, its device
+drops and its load. Each node's step comes from the charge balance of all the nodes over a
+half cycle, so that the capacitance between two nodes of opposite phases counts against the
+steps of both. Each drop is read from a DC sweep of its device at its own cathode bias, at the
+current that ends its transfer. The output diode's current has a floor set by the load that
+drains vpump while it conducts, and its well stands where the sample pulse left it, above n5
+by the droop that the rest of the transfer brings. vpump's average lies under its level at
+the end of the transfer by the sag of its waveform, and the ripple is that waveform through
+the clamp's conductance, Rf and Chold. The input power is the current from vdd into the first
+diode, the charge that each phase draws from its supply while it is up, and the clock
+generator's own power. For ideal diodes and bottom plates of alpha C this reduces to the
+efficiency formula eta = M / (N + 1 + alpha N^2 / (N + 1 - M)), with M = Vout / Vdd, which
+the bench prints beside the model's own figure.
 
-The typical figures below come from the sign-off run on commit 1e91e56, and slow and fast
-from ``signoff sim signoff/cenboost.toml model --corner slow,fast`` on the same commit. The
-row ``model_agreement`` holds the difference in output to 5 % at typical. Slow and fast are
-printed only.
+The ``model`` bench takes every parameter from block simulations at the same corner: the MIM
+unit and Rf, the drop of each transfer device (cp_stage_n, cp_stage_p, and Dout's own device
+with its well 0 to 1.5 V above its anode), the clamp's I-V, and cp_clkgen's switch
+resistance, own power and sample pulse on the charge that its phases draw. The capacitance
+between every pair of pump nodes and to each phase is measured on the transistors of the
+extracted core, by AC analysis with the nodes held at the start, middle and end of the
+model's own swing. It runs the whole circuit as transistors in the same bench, with an
+ammeter in the clamp's supply, and prints the model's and the transistors' figures side by
+side, down to the level and step of each node.
+
+The figures below come from ``signoff sim signoff/cenboost.toml model --corner
+typical,slow,fast`` on commit 8fb8ef2, with cp_core extracted and cp_clkgen as its schematic.
+The row ``model_agreement`` holds the difference in output to 5 % at typical, and the sign-off
+run gives the same figure. Slow and fast are printed only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Figure at 50 nA
      - Typical
      - Slow
      - Fast
-   * - Output, model
-     - 5.115 V
-     - 4.680 V
-     - 4.962 V
-   * - Output, transistors
-     - 5.055 V
-     - 4.348 V
-     - 4.805 V
-   * - Difference
-     - 1.17 %
-     - 7.62 %
-     - 3.28 %
-   * - Ripple, model
-     - 10.5 mV
-     - 4.2 mV
-     - 24.8 mV
-   * - Ripple, transistors
-     - 6.6 mV
-     - 4.3 mV
-     - 17.9 mV
-   * - Efficiency, model
-     - 18.8 %
-     - 30.1 %
-     - 10.6 %
-   * - Efficiency, transistors
-     - 21.1 %
-     - 27.2 %
-     - 11.3 %
+   * - Output, model and transistors
+     - 5.069 and 5.055 V
+     - 4.362 and 4.348 V
+     - 4.811 and 4.804 V
+   * - Output difference
+     - 0.27 %
+     - 0.33 %
+     - 0.13 %
+   * - Ripple, model and transistors
+     - 6.41 and 6.57 mV
+     - 2.78 and 3.04 mV
+     - 17.94 and 17.95 mV
+   * - Efficiency, model and transistors
+     - 21.37 and 21.13 %
+     - 27.80 and 27.18 %
+     - 11.35 and 11.26 %
+   * - Efficiency difference
+     - 1.1 %
+     - 2.3 %
+     - 0.8 %
+   * - Input power, model and transistors
+     - 1.186 and 1.196 uW
+     - 0.784 and 0.800 uW
+     - 2.119 and 2.133 uW
+   * - Clamp current, model and transistors
+     - 28.5 and 26.4 nA
+     - 0.82 and 0.76 nA
+     - 96.7 and 94.4 nA
+   * - Efficiency formula, alpha
+     - 45.8 %, 0.019
+     - 43.9 %, 0.017
+     - 39.5 %, 0.022
 
-The model reads 0.33 V high at slow, and the cause of that difference has not been
-isolated. The bench's own transistor run ties the enable of cp_clkgen high through 10 kohm
-instead of driving it from cp_ctrl, and its output at fast is 11 mV under that of the
-sign-off run.
+The transistors' ripple is taken over the last cycle of the run. Over the last 20 cycles it
+is 4.33 mV at slow, where the rail is still settling, and the same as over one cycle at
+typical and fast. Every node's level agrees within 11 mV at every corner, and the output
+diode's drop within 14 mV. The clamp's current is the difference that is largest in
+proportion (8 % at typical), because the clamp's curve is steep: the model's vpump stands
+13 mV above the transistors'. The efficiency formula ignores the drops, the clamp's current,
+the node strays and the clock generator, so it reads about four times the circuit's loss
+less, and it is printed for reference only. The bench's own transistor run ties the enable of
+cp_clkgen high through 10 kohm instead of driving it from cp_ctrl, so its output at fast is
+11 mV under that of the sign-off run (4.816 V).
+
+Taken with the extracted wiring alone, as the model took it before, the couplings leave the
+output at 5.106, 4.623 and 4.905 V, 0.05 to 0.27 V high. The difference is the capacitance of
+the transfer devices and their well switches between neighbouring nodes, which extraction of
+capacitance alone leaves out, and the design notes give the runs that found it. Two passes of
+the coupling measurement, each at the levels of the one before, leave the levels within 9 mV
+of the pass before.
+
+The curves of the section above carry the model's output and efficiency as dashed lines
+beside the transistor points, at every corner. Over the 33 points of ``make curves`` on
+commit bb0bfd5 the model's output lies within 1.1 % of the transistors' (worst at fast and
+200 nA) and its efficiency within 4.4 % of theirs (worst at slow and 10 nA).
+
+The planted fault ``pump_unit_half_width`` draws C3 at half its width. The model reads it
+from the extracted core: ``c_pump_n3_ff`` falls from 849 to 429 fF and ``step_n3_model``
+from 1.292 to 0.959 V at typical, and the model's output from 5.069 to 4.970 V (transistors
+5.055 to 4.942 V). At slow the model's output falls from 4.362 to 4.117 V (transistors 4.348
+to 4.105 V). These come from ``signoff sim signoff/cenboost.toml model --corner typical,slow``
+on a copy of commit bb0bfd5 with the fault's patch applied.
 
 Control logic
 -------------
@@ -472,8 +520,8 @@ Well connections
    diode-connected PMOS each have their own well.
 
 Stage count
-   Five stages instead of the reference's four. At slow and 7 to 16 nA the 5 V PMOS drops
-   0.80 to 0.82 V where the natives drop 0.26 to 0.49 V (the drops of the model run above).
+   Five stages instead of the reference's four. At slow and 7 to 23 nA the 5 V PMOS drops
+   0.81 to 0.87 V where the natives drop 0.26 to 0.49 V (the drops of the model run above).
    Four stages with a PMOS as D2 gave only 4.0 V at slow, with ideal phases and 2 pF a
    stage, in a scratch deck recorded in the design notes.
 

@@ -26,10 +26,16 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
        5 to 15 % low (4 stages, 0.5 V drops, no load: 6.5 V, not 6.0 V).
      - blocks model_agreement
      - N+1 drops, each at its own bias, and the load term I/(f C) without the paper's 2 pi.
-     - The known-answer test ``test_four_stages_without_load_or_strays`` in
-       ``tests/test_model.py`` (6.5 V), and the ``model_agreement`` row, met at typical
-       with the model's output 1.17 % from the transistors' in ``signoff run
-       signoff/cenboost.toml`` on commit 1e91e56.
+     - The known-answer tests in ``tests/test_model.py``: four stages without load or
+       strays (6.5 V), the load term without 2 pi, the coupling between nodes of opposite
+       phases counted against both steps, the output diode's end current with the load's
+       floor against a stepped transfer, vpump's end level above its mean, the ripple of the
+       half-period transfer against a stepped filter, the phase charge drawn while each
+       phase is up, and the efficiency formula (55 % for six stages from 1.2 to 7.36 V with
+       alpha = 0.1, and the power breakdown reducing to it). The ``model_agreement`` row,
+       met at typical with the model's output 0.27 % from the transistors', and the model
+       printed at slow and fast (0.33 and 0.13 %) by ``signoff sim signoff/cenboost.toml
+       model --corner typical,slow,fast`` on commit 8fb8ef2.
    * - 2
      - A pump sized at typical is about 0.8 V too strong, and the clamp burns the surplus at
        typical (efficiency 12 to 16 %).
@@ -80,7 +86,11 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - Drops taken from DC sweeps of each device at its own source bias and corner.
      - DC sweeps of the stage cells at their source bias (``benches/cells/drops.sp``), at
        the corners and at the crossings, and the drops that the ``model`` bench reads from
-       a sweep of each device over current and cathode bias at the same corner.
+       a sweep of each device over current and cathode bias at the same corner, Dout's also
+       over the height of its well above its anode. The tests
+       ``test_body_diode_between_offsets`` and ``test_sample_droop_against_a_stepped_transfer``
+       in ``tests/test_model.py``. The bench prints each drop of the model beside the
+       transistors' (within 14 mV at every corner on commit 8fb8ef2).
    * - 9
      - A 10 ns dead-time floor built from inverter chains costs more than the clock
        generator's power budget.

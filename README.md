@@ -167,30 +167,44 @@ times the routed result at both with a 5 % derate, as the `flow` bench.
 ## Model
 
 `model/` is a Python model of a Dickson pump. `model/dickson.py` gives the loaded output from
-the Dickson load equation with N+1 drops, each at its own bias, and the load term I/(f C),
-and the efficiency with the stray-capacitance factor. Its functions take the stage count,
-supply, clock frequency, pump and stray capacitances, drops and load as arguments, so they
-serve any Dickson pump. The `model` bench (`python3 -m model.bench`) takes the parameters
-from block simulations at the corner that signoff runs: each transfer device's drop swept
-over current and cathode bias, the capacitance of each pump node from the extracted core, the
-switch resistance of cp_clkgen, the clamp's I-V and Rf. It runs the whole circuit as
-transistors in the same bench and prints the difference in output as `err_pct`, which the
-row `model_agreement` holds to 5 % at typical.
+the Dickson load equation with N+1 drops, each at its own bias, and the load term I/(f C). The
+steps of all the nodes come from one charge balance, so that the capacitance between nodes
+of opposite phases counts against both. The output diode's drop is taken at the floor that
+the load sets on its current and with its well where the sample pulse left it. The ripple
+follows from the same half-period transfer through the output filter, and the efficiency from
+the charge that each phase draws while it is up. `efficiency_formula` gives the textbook
+efficiency with the stray-capacitance factor, eta = M / (N + 1 + alpha N^2 / (N + 1 - M)),
+to which the power breakdown reduces for ideal diodes. The functions take the stage count,
+supply, clock frequency, capacitances, drops and load as arguments, so they serve any Dickson
+pump.
+
+The `model` bench (`python3 -m model.bench`) takes the parameters from block simulations at
+the corner that signoff runs: each transfer device's drop swept over current and cathode bias
+(and Dout's over the height of its well), the clamp's I-V, Rf and the MIM unit, cp_clkgen's
+switch resistance and own power on the charge that its phases draw, and the capacitance
+between the pump nodes, measured by AC analysis on the extracted core's transistors at the
+model's own levels. It runs the whole circuit as transistors in the same bench and prints the
+difference in output as `err_pct`, which the row `model_agreement` holds to 5 % at typical.
 
 | Figure at 50 nA | Typical | Slow | Fast |
 |---|---|---|---|
-| Output, model | 5.115 V | 4.680 V | 4.962 V |
-| Output, transistors | 5.055 V | 4.348 V | 4.805 V |
-| Difference | 1.17 % | 7.62 % | 3.28 % |
-| Ripple, model and transistors | 10.5 and 6.6 mV | 4.2 and 4.3 mV | 24.8 and 17.9 mV |
-| Efficiency, model and transistors | 18.8 and 21.1 % | 30.1 and 27.2 % | 10.6 and 11.3 % |
+| Output, model and transistors | 5.069 and 5.055 V | 4.362 and 4.348 V | 4.811 and 4.804 V |
+| Output difference | 0.27 % | 0.33 % | 0.13 % |
+| Ripple over one cycle, model and transistors | 6.41 and 6.57 mV | 2.78 and 3.04 mV | 17.94 and 17.95 mV |
+| Efficiency, model and transistors | 21.37 and 21.13 % | 27.80 and 27.18 % | 11.35 and 11.26 % |
+| Clamp current, model and transistors | 28.5 and 26.4 nA | 0.82 and 0.76 nA | 96.7 and 94.4 nA |
 
-The typical figures come from the sign-off run on commit 1e91e56, and slow and fast from
-`signoff sim signoff/cenboost.toml model --corner slow,fast` on the same commit, with cp_core
-extracted and cp_clkgen as its schematic. Only typical is held by a row. At slow the model
-reads 0.33 V high, and the cause has not been isolated.
-`tests/test_model.py` checks the model and the measurements against known answers, among
-them four stages with 0.5 V drops at 1.8 V and no load, which give 6.5 V.
+The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast` on
+commit 8fb8ef2, with cp_core extracted and cp_clkgen as its schematic. The bench's own
+transistor run ties cp_clkgen's enable high instead of driving it from cp_ctrl, so its
+transistor figures differ slightly from the sign-off rows (4.804 against 4.816 V at fast, for
+example). Only typical is held by a row. The model once read 0.33 V high at slow, because the
+extracted netlist holds no capacitance of the transfer devices and their well switches, and
+the design notes give the cause and the fix. `make curves` draws the model beside the
+transistors against load and supply at every corner, and over those 33 points its output
+lies within 1.1 % of theirs. `tests/test_model.py` checks the model and the measurements
+against known answers, among them four stages with 0.5 V drops at 1.8 V and no load, which
+give 6.5 V, and six stages from 1.2 V to 7.36 V with alpha = 0.1, which give 55 %.
 
 ## Use
 
