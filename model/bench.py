@@ -204,13 +204,13 @@ def block_parameters(folder, header, netlist, vdd):
 
 def held_deck(folder, header, netlist, p, voltages, well):
     """An AC deck of the core with every pump node and vpump held at
-    VOLTAGES, each driven in turn, and the current of every holding source
-    printed as a capacitance, c_DRIVE_PROBE in farads."""
+    VOLTAGES and the output diode's well at WELL (net, level), each node
+    driven in turn, and the current of every holding source printed as a
+    capacitance, c_DRIVE_PROBE in farads."""
     probes = [*p.nodes, p.output]
     lines = [f"vnode{k} xcore.{net} 0 dc {voltages[net]:.6g}" + (" ac 1" if k == 0 else "")
              for k, net in enumerate(probes)]
-    if well is not None:
-        lines.append(f"vwell xcore.{well[0]} 0 dc {well[1]:.6g}")
+    lines.append(f"vwell xcore.{well[0]} 0 dc {well[1]:.6g}")
     omega = 2 * math.pi * AC_FREQUENCY
     control = [".control"]
     for drive in range(len(probes)):

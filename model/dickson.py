@@ -245,6 +245,9 @@ def output_wave(i_out, frequency, c_node, c_out, slope, r_filter, c_hold, g_clam
 
         vpump = I / (j w C_out + g_clamp + 1 / (Rf + 1 / (j w Chold)))
         vout = vpump / (1 + j w Rf Chold)
+
+    vpump steps at the edge, and the samples next to the step ring; the sag
+    is read half a cycle away from it, and vout has no step.
     """
     period = 1 / frequency
     edges = np.linspace(0, period, points + 1)
