@@ -27,9 +27,11 @@ Every figure below is from one run of `signoff run signoff/cenboost.toml` (the r
 `make test` starts in CI) on commit 1e91e56. That run simulates cp_core as extracted from its
 layout by Magic, with wiring capacitance, cp_clkgen as its xschem schematic with estimated
 wire loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
-model's own in `model_agreement`. The schematic column comes from `signoff sim
-signoff/cenboost.toml load noload --corner typical,slow,fast --schematic --samples 10` on the
-same commit, at the same place, and is given only where it differs from the extracted figure
+model's own in `model_agreement`, which comes from the CI run of the same command on commit
+3d56191, after the model changed. That run matched every other figure of the table, since
+the circuit did not change. The schematic column comes from `signoff sim
+signoff/cenboost.toml load noload --corner typical,slow,fast --schematic --samples 10` on
+commit 1e91e56, at the same place, and is given only where it differs from the extracted figure
 by more than 2 %. The leaves of cp_core carry no estimated wire loads there, since the
 extracted core holds the drawn ones. The load testbench runs 1.2 ms at 50 nA, and settled
 figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss,
@@ -50,7 +52,7 @@ figure at every corner.
 | junction_forward | at most 100 mV | 72.7 mV | typical, D4's well | 46.2 mV (112.9 mV at fast) | met |
 | device_stress, least margin | at least 0 V | 0.115 V | slow, 1.98 V | 0.174 V | met |
 | clamp_settled, unloaded ripple | at most 30 mV | 15.7 mV | fast, 1.98 V | 18.5 mV | met |
-| model_agreement | at most 5 % | 1.17 % | typical | | met |
+| model_agreement | at most 5 % | 0.27 % | typical | | met |
 | logic_bench, failures | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
 | flow_setup_slack | at least 0 ns | 9.337 ns | slow | | met |
