@@ -59,7 +59,7 @@ def timing():
 
 
 def passives(folder, header, elements, netlist_text):
-    """Capacitance of each MIM size in the core, Rf, and the net at Rf's far end."""
+    """Capacitance of each MIM size in the core, and Rf."""
     output, lines = resistor_path(elements, netlist_text, "vout")
     chain = folder / "rf_chain.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,7 +72,7 @@ def passives(folder, header, elements, netlist_text):
         values = figures(run(deck), ["c_unit_ff", "r_filter_mohm"])
         units[(w, l)] = values["c_unit_ff"] * 1e-15
         r_filter = values["r_filter_mohm"] * 1e6
-    return units, r_filter, output
+    return units, r_filter
 
 
 def phase_loads(folder, loads):
@@ -86,15 +86,15 @@ def phase_loads(folder, loads):
     return path
 
 
-def grounded_loads(elements, units):
-    """Every MIM and wiring capacitor on each phase, as if its far side were grounded."""
+def grounded_loads(loads):
+    """Each phase's bottom plates and wiring, and every capacitor between it
+    and a pump node, as if the node were grounded."""
+    couplings = loads.couplings
     totals = {}
-    for phase in PHASES:
-        total = sum(units[(w, l)] for a, b, w, l in mims(elements) if phase in (a, b) and a != b)
-        total += sum(element.value for element in elements
-                     if element.name[0].lower() == "c" and phase in element.nodes
-                     and element.nodes[0] != element.nodes[1])
-        totals[phase] = total
+    for phase, sign in zip(PHASES, (1, -1)):
+        totals[phase] = loads.bottom[phase] + sum(
+            own if node_sign == sign else other
+            for own, other, node_sign in zip(couplings.own, couplings.other, couplings.signs))
     return totals
 
 
@@ -187,10 +187,10 @@ def block_parameters(folder, header, netlist, vdd):
     netlist_text = Path(netlist).read_text()
     elements, output, chain = chain_of(netlist)
     read_subckt(netlist_text, "cp_clkgen")
-    units, r_filter, _ = passives(folder / "passives", header, elements, netlist_text)
+    units, r_filter = passives(folder / "passives", header, elements, netlist_text)
     nodes = [link.cathode for link in chain[:-1]]
     loads = pump_loads(elements, nodes, PHASES, output, "vout", lambda w, l: units[(w, l)])
-    grounded = grounded_loads(elements, units)
+    grounded = grounded_loads(loads)
     r_switch, p_clock, sample_end = clock_generator(folder / "clkgen", header, netlist, grounded, vdd)
     if kind_of(chain[-1].model) != "pmos" or chain[-1].body in ("vss", "0"):
         raise RuntimeError("the output diode is not a PMOS in a well of its own")

@@ -419,6 +419,13 @@ def test_pump_loads_by_hand():
     assert loads.hold == near(1621 * F)
 
 
+def test_grounded_loads_of_each_phase():
+    elements = read_subckt(chain_text(), "core")
+    loads = pump_loads(elements, ["n1", "n2"], ("phi1", "phi2"), "pump", "vout", lambda w, l: 2 * F * w * l)
+    # phi1: bottom 11, n1's 830; phi2: bottom 9, n2's 420 and the 2 from n1
+    assert bench.grounded_loads(loads) == {"phi1": near(841 * F), "phi2": near(431 * F)}
+
+
 def test_clamp_devices_by_their_path_to_ground():
     elements = read_subckt(chain_text(), "core")
     chain = diode_chain(elements, "vdd", "pump")
