@@ -70,6 +70,9 @@ test: netlist layout rtl
 	  signoff run $$config | tee build/$$name.signoff.log; \
 	  tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
 	done
+	echo "== signoff run signoff/cenboost.toml -D mode=regulated"
+	signoff run signoff/cenboost.toml -D mode=regulated | tee build/cenboost-regulated.signoff.log
+	tail -n 1 build/cenboost-regulated.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '
 
 clean:
 	rm -rf build

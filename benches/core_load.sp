@@ -14,7 +14,7 @@ ren vdd en 10k
 xclkgen clk en phi1 phi2 sample_n vdd 0 cp_clkgen
 
 * the output node is not called vout, whose name the measure below takes
-xdut vdd phi1 phi2 sample_n rail 0 cp_core
+xdut vdd phi1 phi2 sample_n rail 0 vpump cp_core
 
 * 50 nA sink that fades out below 0.1 V
 bload rail 0 i=50n*min(max(v(rail), 0)/0.1, 1)

@@ -1,25 +1,28 @@
 cenboost with a 50 nA load
 
 .include ../cells/cenboost.spice
+.include ../cells/cp_flop_input.spice
 .param vdd=1.8
 
-* supply, clock, reset and enable
+* supply, clock, reset, enable and mode
 vsup vdd 0 pwl(0 0 10u {vdd})
 vclk clk_source 0 pulse(0 {vdd} 10u 5n 5n 1.995u 4u)
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 12u 0 12.005u {vdd})
 rrst rst_source rst_n 10k
 ren vdd en 10k
+vreg reg_source 0 pwl(0 0 10u {regulated*vdd})
+rreg reg_source reg 10k
 crdy rdy 0 2f
 
-xdut vdd 0 clk en rst_n rail rdy cenboost
+xdut vdd 0 clk en rst_n rail rdy reg cenboost
 
 * 50 nA sink that fades out below 0.1 V
 vsense rail load 0
 bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 
 .save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
-.save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) v(xdut.xcore.n5) v(xdut.xcore.vpump)
+.save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) v(xdut.xcore.n5) v(xdut.vpump)
 * wells and clamp nets under both names: the schematic's (xd3.well) and the flat extracted core's (xd3_well);
 * ngspice drops the names that the view does not have, and devices.py fails on any device net left unsaved
 .save v(xdut.xcore.xd3.well) v(xdut.xcore.xd4.well) v(xdut.xcore.xout.well)
@@ -53,12 +56,12 @@ meas tran t90 when v(rail)=$&target cross=1
 let t90_us = 1e6*t90
 print t90_us
 
-* phase dead time, both edges of the last cycle
+* phase dead time at the last edges of each phase, which a skipped cycle can move earlier
 meas tran vsupply avg v(vdd) from=1.12m to=1.2m
 let half = vsupply/2
-meas tran phi1_fall when v(xdut.phi1)=$&half fall=1 td=1.192m
+meas tran phi1_fall when v(xdut.phi1)=$&half fall=last
 meas tran phi2_rise when v(xdut.phi2)=$&half rise=1 td=$&phi1_fall
-meas tran phi2_fall when v(xdut.phi2)=$&half fall=1 td=$&phi2_rise
+meas tran phi2_fall when v(xdut.phi2)=$&half fall=last
 meas tran phi1_rise when v(xdut.phi1)=$&half rise=1 td=$&phi2_fall
 let dead12 = phi2_rise - phi1_fall
 let dead21 = phi1_rise - phi2_fall
@@ -75,6 +78,11 @@ let pulse_width_ns = 1e9*(sample_rise - sample_fall)
 let n5_peak_ns = 1e9*(n5_peak_at - phi1_rise)
 let pulse_margin_ns = 1e9*(sample_rise - n5_peak_at)
 print pulse_delay_ns pulse_width_ns n5_peak_ns pulse_margin_ns
+
+* share of the last 20 cycles pumped, all of them in the clamp mode
+meas tran pumped avg v(xdut.pump_en) from=1.12m to=1.2m
+let pumped_pct = 100*pumped/vsupply
+print pumped_pct
 
 write devices.raw
 .endc

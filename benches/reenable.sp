@@ -1,6 +1,7 @@
 cenboost re-enabled from a discharged rail, 50 nA load
 
 .include ../cells/cenboost.spice
+.include ../cells/cp_flop_input.spice
 .param vdd=1.8
 
 * supply, clock, reset, and en on, off for 1 ms, on again
@@ -11,9 +12,11 @@ vrst rst_source 0 pwl(0 0 12u 0 12.005u {vdd})
 rrst rst_source rst_n 10k
 ven en_source 0 pwl(0 0 10u {vdd} 1.1m {vdd} 1.10001m 0 2.1m 0 2.10001m {vdd})
 ren en_source en 10k
+vreg reg_source 0 pwl(0 0 10u {regulated*vdd})
+rreg reg_source reg 10k
 crdy rdy 0 2f
 
-xdut vdd 0 clk en rst_n rail rdy cenboost
+xdut vdd 0 clk en rst_n rail rdy reg cenboost
 
 vsense rail load 0
 bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)

@@ -1,12 +1,16 @@
-* cenboost: control logic, clock generator and pump core
+* cenboost: control logic, clock generator, pump core and skip comparator
 
-.subckt cenboost vdd vss clk en rst_n vout rdy
+.subckt cenboost vdd vss clk en rst_n vout rdy reg
 xclkgen clk pump_en phi1 phi2 sample_n vdd vss cp_clkgen
-xcore vdd phi1 phi2 sample_n vout vss cp_core
+xcore vdd phi1 phi2 sample_n vout vss vpump cp_core
+xskip vpump clk skip vdd vss cp_skip
+
+* skip drives a flip-flop's input stage, whose crowbar current the bridge below would hide
+xskip_load skip vdd vss cp_flop_input
 
 * cp_ctrl, simulated by Icarus
-actrl_in [clk rst_n en] [clk_d rst_n_d en_d] ctrl_in
-actrl [clk_d rst_n_d en_d] [pump_en_d rdy_d] cp_ctrl_logic
+actrl_in [clk rst_n en reg skip] [clk_d rst_n_d en_d reg_d skip_d] ctrl_in
+actrl [clk_d rst_n_d en_d reg_d skip_d] [pump_en_d rdy_d] cp_ctrl_logic
 actrl_out [pump_en_d rdy_d] [pump_en_q rdy_q] ctrl_out
 rpump_en pump_en_q pump_en 7k
 rrdy rdy_q rdy 7k
@@ -16,6 +20,7 @@ rrdy rdy_q rdy 7k
 cclk_pin clk vss 2f
 cen_pin en vss 2f
 crst_pin rst_n vss 2f
+creg_pin reg vss 2f
 
 * one threshold at half the supply, since a band between two would hand Icarus
 * an unknown clock whose edges count twice

@@ -89,7 +89,7 @@ C {lab_pin.sym} 480 -700 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 520 -670 0 1 {name=l15 lab=clkb}
 C {lab_pin.sym} 520 -700 0 1 {name=l16 lab=vdd}
 T {drives one nor input} 440 -655 0 0 0.2 0.2 {}
-T {phase 1 nor3 of clk, d2 and enb, minimum size} -460 -420 0 0 0.3 0.3 {}
+T {phase 1 and-or-invert of clk and en, and d2, minimum size} -460 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 -300 0 0 {name=MN1A
 W=0.42
 L=0.5
@@ -106,10 +106,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} -380 -330 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} -420 -300 0 0 {name=l18 lab=clk}
-C {lab_pin.sym} -380 -270 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -380 -270 0 1 {name=l19 lab=e1}
 C {lab_pin.sym} -380 -300 0 1 {name=l20 lab=vss}
-T {minimum: 1 fF load} -460 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -300 0 0 {name=MN1B
+T {minimum, 1 fF load} -460 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -300 0 0 {name=MN1C
 W=0.42
 L=0.5
 nf=1
@@ -123,12 +123,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -330 0 1 {name=l21 lab=n1}
-C {lab_pin.sym} -120 -300 0 0 {name=l22 lab=d2}
+C {lab_pin.sym} -80 -330 0 1 {name=l21 lab=e1}
+C {lab_pin.sym} -120 -300 0 0 {name=l22 lab=en}
 C {lab_pin.sym} -80 -270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -80 -300 0 1 {name=l24 lab=vss}
-T {minimum: 1 fF load} -160 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=MN1C
+T {en low holds phi1 high} -160 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -300 0 0 {name=MN1B
 W=0.42
 L=0.5
 nf=1
@@ -143,11 +143,11 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -330 0 1 {name=l25 lab=n1}
-C {lab_pin.sym} 180 -300 0 0 {name=l26 lab=enb}
+C {lab_pin.sym} 180 -300 0 0 {name=l26 lab=d2}
 C {lab_pin.sym} 220 -270 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 -300 0 1 {name=l28 lab=vss}
-T {en low holds n low} 140 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -300 0 0 {name=MP1C
+T {minimum, 1 fF load} 140 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -300 0 0 {name=MP1A
 W=0.42
 L=0.5
 nf=1
@@ -162,11 +162,11 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -330 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 480 -300 0 0 {name=l30 lab=enb}
-C {lab_pin.sym} 520 -270 0 1 {name=l31 lab=a1}
+C {lab_pin.sym} 480 -300 0 0 {name=l30 lab=clk}
+C {lab_pin.sym} 520 -270 0 1 {name=l31 lab=c1}
 C {lab_pin.sym} 520 -300 0 1 {name=l32 lab=vdd}
-T {static input at the rail end} 440 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -140 0 0 {name=MP1A
+T {minimum, n rises in 2 ns at ss} 440 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -140 0 0 {name=MP1C
 W=0.42
 L=0.5
 nf=1
@@ -180,11 +180,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -380 -170 0 1 {name=l33 lab=a1}
-C {lab_pin.sym} -420 -140 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} -380 -170 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} -420 -140 0 0 {name=l34 lab=en}
 C {lab_pin.sym} -380 -110 0 1 {name=l35 lab=c1}
 C {lab_pin.sym} -380 -140 0 1 {name=l36 lab=vdd}
-T {minimum: n rises in 2 ns at ss} -460 -95 0 0 0.2 0.2 {}
+T {static while pumping} -460 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -140 0 0 {name=MP1B
 W=0.42
 L=0.5
@@ -280,8 +280,8 @@ C {lab_pin.sym} 520 170 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 480 200 0 0 {name=l54 lab=b1}
 C {lab_pin.sym} 520 230 0 1 {name=l55 lab=phi1}
 C {lab_pin.sym} 520 200 0 1 {name=l56 lab=vdd}
-T {2 pF rise, kept slow so that the well switches of D3 and D4 keep up; two fingers share the drain} 440 245 0 0 0.2 0.2 {}
-T {phase 1 dead time: when phi1 falls, x1 rises slowly through the starved stage, then d1 releases the other nor} -460 380 0 0 0.3 0.3 {}
+T {2 pF rise, slow enough for the well switches of D3 and D4} 440 245 0 0 0.2 0.2 {}
+T {phase 1 dead time, a starved stage after each phi1 fall} -460 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 500 0 0 {name=MN1S
 W=0.42
 L=0.5
@@ -300,7 +300,7 @@ C {lab_pin.sym} -380 470 0 1 {name=l57 lab=x1}
 C {lab_pin.sym} -420 500 0 0 {name=l58 lab=phi1}
 C {lab_pin.sym} -380 530 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} -380 500 0 1 {name=l60 lab=vss}
-T {minimum: resets x at once} -460 545 0 0 0.2 0.2 {}
+T {minimum, resets x at once} -460 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 500 0 0 {name=MP1S
 W=0.42
 L=0.5
@@ -338,7 +338,7 @@ C {lab_pin.sym} 220 470 0 1 {name=l65 lab=s1}
 C {lab_pin.sym} 180 500 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 220 530 0 1 {name=l67 lab=x1}
 C {lab_pin.sym} 220 500 0 1 {name=l68 lab=vdd}
-T {gate at vss, never switches: 8 um adds 3 ns at ff} 140 545 0 0 0.2 0.2 {}
+T {never switches, 8 um adds 3 ns at ff} 140 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 500 0 0 {name=MN1E
 W=0.42
 L=0.5
@@ -357,7 +357,7 @@ C {lab_pin.sym} 520 470 0 1 {name=l69 lab=d1}
 C {lab_pin.sym} 480 500 0 0 {name=l70 lab=x1}
 C {lab_pin.sym} 520 530 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l72 lab=vss}
-T {minimum: squares the slow edge} 440 545 0 0 0.2 0.2 {}
+T {minimum, squares the slow edge} 440 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 660 0 0 {name=MP1E
 W=0.42
 L=0.5
@@ -376,7 +376,7 @@ C {lab_pin.sym} -380 630 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} -420 660 0 0 {name=l74 lab=x1}
 C {lab_pin.sym} -380 690 0 1 {name=l75 lab=d1}
 C {lab_pin.sym} -380 660 0 1 {name=l76 lab=vdd}
-T {minimum: 2 fF on x} -460 705 0 0 0.2 0.2 {}
+T {minimum, 2 fF on x} -460 705 0 0 0.2 0.2 {}
 T {phase 2 nor3 of clkb, d1 and enb, minimum size} 940 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MN2A
 W=0.42
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l77 lab=n2}
 C {lab_pin.sym} 980 -300 0 0 {name=l78 lab=clkb}
 C {lab_pin.sym} 1020 -270 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1020 -300 0 1 {name=l80 lab=vss}
-T {minimum: 1 fF load} 940 -255 0 0 0.2 0.2 {}
+T {minimum, 1 fF load} 940 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -300 0 0 {name=MN2B
 W=0.42
 L=0.5
@@ -415,7 +415,7 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l81 lab=n2}
 C {lab_pin.sym} 1280 -300 0 0 {name=l82 lab=d1}
 C {lab_pin.sym} 1320 -270 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1320 -300 0 1 {name=l84 lab=vss}
-T {minimum: 1 fF load} 1240 -255 0 0 0.2 0.2 {}
+T {minimum, 1 fF load} 1240 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -300 0 0 {name=MN2C
 W=0.42
 L=0.5
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l93 lab=a2}
 C {lab_pin.sym} 980 -140 0 0 {name=l94 lab=clkb}
 C {lab_pin.sym} 1020 -110 0 1 {name=l95 lab=c2}
 C {lab_pin.sym} 1020 -140 0 1 {name=l96 lab=vdd}
-T {minimum: n rises in 2 ns at ss} 940 -95 0 0 0.2 0.2 {}
+T {minimum, n rises in 2 ns at ss} 940 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -140 0 0 {name=MP2B
 W=0.42
 L=0.5
@@ -568,8 +568,8 @@ C {lab_pin.sym} 1920 170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1880 200 0 0 {name=l114 lab=b2}
 C {lab_pin.sym} 1920 230 0 1 {name=l115 lab=phi2}
 C {lab_pin.sym} 1920 200 0 1 {name=l116 lab=vdd}
-T {1.4 pF rise, slowed as for phase 1; two fingers share the drain} 1840 245 0 0 0.2 0.2 {}
-T {phase 2 dead time: when phi2 falls, x2 rises slowly through the starved stage, then d2 releases the other nor} 940 380 0 0 0.3 0.3 {}
+T {1.4 pF rise, slowed as in phase 1} 1840 245 0 0 0.2 0.2 {}
+T {phase 2 dead time, a starved stage after each phi2 fall} 940 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 500 0 0 {name=MN2S
 W=0.42
 L=0.5
@@ -588,7 +588,7 @@ C {lab_pin.sym} 1020 470 0 1 {name=l117 lab=x2}
 C {lab_pin.sym} 980 500 0 0 {name=l118 lab=phi2}
 C {lab_pin.sym} 1020 530 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1020 500 0 1 {name=l120 lab=vss}
-T {minimum: resets x at once} 940 545 0 0 0.2 0.2 {}
+T {minimum, resets x at once} 940 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 500 0 0 {name=MP2S
 W=0.42
 L=0.5
@@ -626,7 +626,7 @@ C {lab_pin.sym} 1620 470 0 1 {name=l125 lab=s2}
 C {lab_pin.sym} 1580 500 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1620 530 0 1 {name=l127 lab=x2}
 C {lab_pin.sym} 1620 500 0 1 {name=l128 lab=vdd}
-T {gate at vss, never switches: 8 um adds 3 ns at ff} 1540 545 0 0 0.2 0.2 {}
+T {never switches, 8 um adds 3 ns at ff} 1540 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MN2E
 W=0.42
 L=0.5
@@ -645,7 +645,7 @@ C {lab_pin.sym} 1920 470 0 1 {name=l129 lab=d2}
 C {lab_pin.sym} 1880 500 0 0 {name=l130 lab=x2}
 C {lab_pin.sym} 1920 530 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1920 500 0 1 {name=l132 lab=vss}
-T {minimum: squares the slow edge} 1840 545 0 0 0.2 0.2 {}
+T {minimum, squares the slow edge} 1840 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 660 0 0 {name=MP2E
 W=0.42
 L=0.5
@@ -664,8 +664,8 @@ C {lab_pin.sym} 1020 630 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 980 660 0 0 {name=l134 lab=x2}
 C {lab_pin.sym} 1020 690 0 1 {name=l135 lab=d2}
 C {lab_pin.sym} 1020 660 0 1 {name=l136 lab=vdd}
-T {minimum: 2 fF on x} 940 705 0 0 0.2 0.2 {}
-T {sample pulse: sample_n falls as phi1 rises and stays low until the starved stage has discharged px} 2340 -420 0 0 0.3 0.3 {}
+T {minimum, 2 fF on x} 940 705 0 0 0.2 0.2 {}
+T {sample pulse timer, started by each phi1 rise} 2340 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MPSR
 W=0.42
 L=0.5
@@ -741,7 +741,7 @@ C {lab_pin.sym} 3320 -330 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 3280 -300 0 0 {name=l150 lab=px}
 C {lab_pin.sym} 3320 -270 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 3320 -300 0 1 {name=l152 lab=vss}
-T {gate capacitor: 25 ns at ff, 61 ns at ss} 3240 -255 0 0 0.2 0.2 {}
+T {gate capacitor, 25 ns at ff and 61 ns at ss} 3240 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -140 0 0 {name=MNSA
 W=0.42
 L=0.5
@@ -760,7 +760,7 @@ C {lab_pin.sym} 2420 -170 0 1 {name=l153 lab=py}
 C {lab_pin.sym} 2380 -140 0 0 {name=l154 lab=px}
 C {lab_pin.sym} 2420 -110 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2420 -140 0 1 {name=l156 lab=vss}
-T {minimum: squares the slow edge} 2340 -95 0 0 0.2 0.2 {}
+T {minimum, squares the slow edge} 2340 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -140 0 0 {name=MPSA
 W=0.42
 L=0.5
@@ -818,7 +818,7 @@ C {lab_pin.sym} 3280 -140 0 0 {name=l166 lab=py}
 C {lab_pin.sym} 3320 -110 0 1 {name=l167 lab=pz}
 C {lab_pin.sym} 3320 -140 0 1 {name=l168 lab=vdd}
 T {minimum} 3240 -95 0 0 0.2 0.2 {}
-T {sample pulse: nand of phi1 and pz, and the driver of the series capacitors in cp_outdiode} 2340 80 0 0 0.3 0.3 {}
+T {sample pulse gate and line driver} 2340 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 200 0 0 {name=MPNA
 W=0.42
 L=0.5
@@ -989,8 +989,8 @@ C {lab_pin.sym} 2420 490 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 2380 520 0 0 {name=l202 lab=sample_n}
 C {lab_pin.sym} 2420 550 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2420 520 0 1 {name=l204 lab=vss}
-T {line capacitor of 27 fF: the series capacitors leave the line a few fF, and without it the driver's gate coupling lifts the gate of Dout's sampling switch by up to 90 mV} 2340 565 0 0 0.2 0.2 {}
-T {estimated wire loads: 1 fF a short inner net, 2 fF on each output stage's gate, 5 fF on each line to cp_core} 2340 580 0 0 0.3 0.3 {}
+T {27 fF line capacitor, keeps the driver's kick off the gate of Dout's sampling switch} 2340 565 0 0 0.2 0.2 {}
+T {estimated wire loads} 2340 580 0 0 0.3 0.3 {}
 C {capa.sym} 2400 700 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="phase 1 line to cp_core"}
 C {lab_pin.sym} 2400 670 0 1 {name=l205 lab=phi1}
 C {lab_pin.sym} 2400 730 0 1 {name=l206 lab=vss}
@@ -1012,10 +1012,10 @@ C {lab_pin.sym} 3150 730 0 1 {name=l216 lab=vss}
 C {capa.sym} 3300 700 0 0 {name=Cwire7 m=1 value=1f footprint=1206 device="dead-time node"}
 C {lab_pin.sym} 3300 670 0 1 {name=l217 lab=x2}
 C {lab_pin.sym} 3300 730 0 1 {name=l218 lab=vss}
-C {capa.sym} 3450 700 0 0 {name=Cwire8 m=1 value=1f footprint=1206 device="nor output"}
+C {capa.sym} 3450 700 0 0 {name=Cwire8 m=1 value=1f footprint=1206 device="phase gate output"}
 C {lab_pin.sym} 3450 670 0 1 {name=l219 lab=n1}
 C {lab_pin.sym} 3450 730 0 1 {name=l220 lab=vss}
-C {capa.sym} 3600 700 0 0 {name=Cwire9 m=1 value=1f footprint=1206 device="nor output"}
+C {capa.sym} 3600 700 0 0 {name=Cwire9 m=1 value=1f footprint=1206 device="phase gate output"}
 C {lab_pin.sym} 3600 670 0 1 {name=l221 lab=n2}
 C {lab_pin.sym} 3600 730 0 1 {name=l222 lab=vss}
 C {capa.sym} 3750 700 0 0 {name=Cwire10 m=1 value=1f footprint=1206 device="pulse delay node"}

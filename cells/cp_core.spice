@@ -1,6 +1,6 @@
 * cp_core: five-stage dickson chain, output diode and clamp
 
-.subckt cp_core vdd phi1 phi2 sample_n vout vss
+.subckt cp_core vdd phi1 phi2 sample_n vout vss vpump
 
 * natives while their nodes stay under 5.5 V at 1.98 V without load
 xd0 vdd n1 phi1 vss cp_stage_n

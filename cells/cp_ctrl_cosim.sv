@@ -5,16 +5,18 @@
 `timescale 1us / 100ns
 
 module cp_ctrl_cosim (
-    input  logic [2:0] inputs,
+    input  logic [4:0] inputs,
     output logic [1:0] outputs
 );
 
   cp_ctrl control (
-      .clk    (inputs[2]),
-      .rst_n  (inputs[1]),
-      .en     (inputs[0]),
-      .pump_en(outputs[1]),
-      .rdy    (outputs[0])
+      .clk     (inputs[4]),
+      .rst_n   (inputs[3]),
+      .en      (inputs[2]),
+      .regulate(inputs[1]),
+      .skip    (inputs[0]),
+      .pump_en (outputs[1]),
+      .rdy     (outputs[0])
   );
 
 endmodule

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {native transfer diode, gate on the anode, body on the substrate} 120 -120 0 0 0.3 0.3 {}
-T {W=10 L=1: 0.3 to 0.7 V at 100 nA from n1 to n3 (dc sweep at ss, 0 C)} 120 -90 0 0 0.25 0.25 {}
-T {one 0.82 pF unit: Rout = 5/(f C) of 24 Mohm, sized on the extracted core for 4.1 V at ss, 1.62 V, 0 C with low capacitors} 420 -90 0 0 0.25 0.25 {}
+T {0.3 to 0.7 V at 100 nA from n1 to n3} 120 -90 0 0 0.25 0.25 {}
+T {one 0.82 pF unit, sized for 4.1 V with slow transistors and low capacitors} 420 -90 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}
 C {iopin.sym} -100 -60 0 0 {name=p3 lab=phi}

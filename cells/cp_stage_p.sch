@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {5 V PMOS transfer diode in its own n-well, gate on the cathode} 120 -150 0 0 0.3 0.3 {}
-T {W=10 L=0.5: 0.8 to 0.95 V at 100 nA, no body effect} 120 -120 0 0 0.25 0.25 {}
-T {well switches: tie the well to whichever of in and out is higher} 320 -150 0 0 0.25 0.25 {}
-T {W=10 L=0.5: as wide as the diode, so the well keeps up with the phase edges} 320 -120 0 0 0.25 0.25 {}
+T {0.8 to 0.95 V at 100 nA} 120 -120 0 0 0.25 0.25 {}
+T {well switches, the well on the higher of in and out} 320 -150 0 0 0.25 0.25 {}
+T {as wide as the diode, so that the well keeps up with the edges} 320 -120 0 0 0.25 0.25 {}
 T {one 0.82 pF unit, as in cp_stage_n} 660 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -120 0 0 {name=p1 lab=in}
 C {iopin.sym} -100 -90 0 0 {name=p2 lab=out}

@@ -329,3 +329,83 @@ level is now taken 20 ns before the fall's mid-swing. The walk that finds the cl
 transistors treated every body of the chain as a net to avoid, and the natives' bodies are on
 vss, so it found the shunt alone and read 13 nA of the clamp's 26 nA at typical. Ground is
 now left open to the walk.
+
+Clamp: a soft load below its knee
+---------------------------------
+
+With a native leaker of W = 2, L = 1 the clamp's node g stood at 0.45 V at typical with 50 nA,
+under the shunt's threshold, so the 26 nA that the clamp took ran through the diode stack and
+the saturated leaker. A skip of the pump saves nothing while that current flows. DC sweeps of
+the clamp alone (scratch decks run by hand in ngspice, not kept) put the 1 nA point of the old
+clamp at 4.03 V at typical and 3.5 V at fast, 1.1 to 1.5 V under its knee. A leaker of
+W = 0.42, L = 8 carries 10 pA at ss and 0 C and about 1 nA at ff and 70 C, and with it five
+diodes of W = 1, L = 4 held only 4.8 to 5.0 V at 200 nA. Six diodes of W = 1, L = 4 to 16 spread
+by 0.2 to 0.3 V between ss at 0 C and tt at 27 C, while six of W = 0.5, L = 20 gave 5.18 V at
+25 nA at typical, 5.26 V at 100 nA at ss and 0 C and 5.12 V at 25 nA at ff and 70 C. The narrow
+devices hold the knee nearly flat from the cold slow corner to typical, and that stack is
+built.
+
+Skipped bursts through the output filter
+----------------------------------------
+
+Scratch runs on the schematic (a comparator built from an XSPICE flip-flop sampled vpump at
+each clk rise and drove the clock generator's enable, not kept) gave 80 mV of ripple at fast
+with Rf of 2 Mohm, Cp of three units and Chold of four. At fast the pump delivers about three
+times the load, so each burst carries three cycles of load charge. The ripple falls roughly
+with Rf Cp Chold. Ten units with 3 Mohm gave 38 mV, and twelve or thirteen units with 3 Mohm
+gave 18 to 25 mV. More output capacitance slows the start-up at slow, and with thirteen units
+the rail still rose by about 18 mV over the settled window there. Cp is seven units and Chold
+six. With 3 Mohm the core's output at slow transistors and low capacitors read 3.998 V on the
+extracted core, so Rf is 2.5 Mohm, which gives 4.019 V.
+
+Wells of D3 and D4 after a skipped cycle
+----------------------------------------
+
+With both phases held low through a skip, the regulated load testbench at typical
+(extracted core) gave 265 mV at D3's source junction and 187 mV at D4's drain junction, at the
+first phi1 rise after a skip. During the skip n3 sat at 3.13 V and D3's well followed n4 down
+to 3.85 V through the switch that ties it to n4. phi1 then took n3 to 4.79 V in a few ns while
+the other switch, gated by n4 at 3.97 V, had under a threshold of drive. In continuous pumping
+phi1 rises 13 ns after phi2 falls, and the well has no time to follow n4 down. Phase 1 of
+cp_clkgen is now an and-or-invert gate that holds phi1 high while the enable is low, so a
+skip stretches a phi1-high half cycle and ends with the usual phi1 fall and phi2 rise. The
+same run then gave 72.6 mV.
+
+cp_skip: a leaker weaker than the clamp's
+-----------------------------------------
+
+cp_skip copies the clamp's six diodes, so that its trip point follows the clamp's knee over
+process and temperature. With the clamp's own leaker its sense node equals the clamp's g,
+0.2 to 0.45 V at the knee, where the sense transistor cannot pass enough current to trip
+under the knee. A leaker of W = 0.42, L = 20 carries 0.37 to 0.40 times the clamp's, and the
+trip then stands 0.07 to 0.25 V under the clamp's 2 nA point (cp_skip's testbench at the three
+corners and four crossings). The sense node is restored only by that leaker, so it follows
+vpump with a time constant of about 3 us at fast, 28 us at typical and 250 us at ss and 0 C.
+With ngspice's default step control the testbench stepped across latch decisions and settled
+some the wrong way, so it sets reltol = 1e-4 and trtol = 1.
+
+Regulated ripple at fast
+------------------------
+
+The regulated load testbench at fast (extracted core, cp_skip and cp_clkgen as schematics)
+gives 71 mV of ripple against the specification's 30 mV, with 30 % of cycles pumped in bursts
+of two or three deliveries and four or five skips. Two delays make each burst longer than the
+one cycle that the filter was sized for. cp_skip decides at a clk rise, cp_ctrl moves pump_en
+at the next fall, and by then the rise has already started the refill for one more delivery.
+And the sense node lags vpump by about one cycle at fast, so the decision that stops a burst
+comes a cycle late again. At typical, where the pump delivers less surplus, the same bench
+gives 24 mV. The row stays on the pending list with its attempts. Two remedies are open. The
+skip decision can be taken inside the clk-low half, after the delivery, and gate the clock
+generator's enable before the next rise, which the and-or-invert gate allows at any time while
+clk is low. And the sense path can carry more current at its trip point, up to the 2 nA that
+its budget allows, with wider diodes to keep the trip under the clamp's knee. A first try of
+the second (diodes of W = 1 to 2.5 with leakers of L = 4 to 8) moved the trip to 5.08 V at
+typical, where the clamp already takes 4.9 nA, or out of the testbench's range.
+
+Load testbench: phase edges after a skip
+----------------------------------------
+
+The load testbench measured the dead time and the sample pulse at the phase edges after
+1.192 ms. In the regulated mode at fast the pump skipped those cycles and the measures found
+no edge, which voided the run. The testbench now takes the last fall of each phase and the
+rise of the other after it.

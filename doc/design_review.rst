@@ -78,8 +78,9 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
      - n4 is pulled below ground on the first phi2 edges, forward-biasing D3's junctions.
      - risks junction_forward
      - Cp and Chold are returned to vdd, so vout follows the supply ramp.
-     - ``junction_forward`` row on the extracted core (still open, see finding 12) and the
-       printed start-up figure ``junction_fwd_startup_mv``.
+     - ``junction_forward`` row on the extracted core, met at every corner since Dout's
+       well is sampled (finding 12), and the printed start-up figure
+       ``junction_fwd_startup_mv``.
    * - 8
      - The native threshold under body bias was understated by up to 0.25 V a stage.
      - risks budgets, model_agreement
@@ -173,14 +174,16 @@ run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches r
    * - 17
      - Whole-cycle bursts of the regulated mode pass the output filter (39 to 95 mV).
      - blocks the regulated mode's ripple
-     - A filter time constant about four times longer, with t90 at slow rechecked.
-     - Not built yet. The regulated mode goes beyond the specification and is later work.
+     - Cp of seven units, Chold of six and Rf of 2.5 Mohm, 2.6 times the product of the three
+       before, split as finding 27 asks. Still missed at fast, see finding 29.
+     - ``ripple`` in ``signoff run signoff/cenboost.toml -D mode=regulated``, on the
+       pending list at fast.
    * - 18
      - With reg low the stretch row is judged in the clamp mode, which cannot reach it.
      - cosmetic
-     - The regulated variant is to be judged against every locked row, the stretch row
-       included.
-     - Not built yet, as finding 17.
+     - The regulated variant is judged against every locked row, the stretch row included,
+       and has its own efficiency row of at least 30 %.
+     - ``efficiency_stretch`` and ``efficiency_regulated`` in the regulated variant.
 
 Review of the change to the plan
 --------------------------------

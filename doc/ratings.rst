@@ -53,6 +53,7 @@ written down as an accepted exception, and these cells are not held to the 1.95 
 the ``noload`` testbench. The microcontroller's own logic on that supply is under the same
 exception. The clock generator does not share it, because it uses 5 V devices only.
 
-The table does not list ``nfet_01v8`` and ``pfet_01v8`` because no such device is part of the
-analog circuit. The control logic acts in the transistor testbenches as its SystemVerilog,
-co-simulated by Icarus, so its cells are not in the stress check at all.
+The control logic acts in the transistor testbenches as its SystemVerilog, co-simulated by
+Icarus. Only the input stage of the flip-flop that reads skip is drawn as transistors there
+(``nfet_01v8`` and ``pfet_01v8_hvt``, from the cell's netlist), so that its supply current
+counts. Its pairs are listed with no rating, under this exception.

@@ -1,4 +1,3 @@
-# cp_core drawn from the kit's device generators; writes cp_core.gds into the working folder
 drc off
 snap internal
 cellname create cp_core
@@ -56,7 +55,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# mim array: 6 x 5 units of 20 um, one orientation, a ring of dummies
+# mim array: 7 x 6 units of 20 um, one orientation, a ring of dummies
 set unit 20.0
 set plate [expr {$unit / 2.0}]
 set pitch_x 26.0
@@ -64,17 +63,18 @@ set pitch_y 25.0
 proc unit_x {i} { expr {$::plate + 0.93 + $::pitch_x * $i} }
 proc unit_y {j} { expr {$::plate + 0.2 + $::pitch_y * $j} }
 proc gap_x {i} { expr {[unit_x $i] + $::pitch_x / 2.0} }
-set array_top [expr {[unit_y 4] + $plate + 0.2}]
-set array_east [expr {[unit_x 5] + $plate + 0.93}]
+set array_top [expr {[unit_y 5] + $plate + 0.2}]
+set array_east [expr {[unit_x 6] + $plate + 0.93}]
 
 array set plates {
-    1,3 {n1 phi1}   2,3 {n2 phi2}    3,3 {n3 phi1}    4,3 {n4 phi2}
-    1,2 {n5 phi1}   2,2 {vpump vdd}  3,2 {vpump vdd}  4,2 {vpump vdd}
-    1,1 {vout vdd}  2,1 {vout vdd}   3,1 {vout vdd}   4,1 {vout vdd}
+    1,4 {n1 phi1}    2,4 {n2 phi2}    3,4 {n3 phi1}   4,4 {n4 phi2}   5,4 {n5 phi1}
+    1,3 {vpump vdd}  2,3 {vpump vdd}  3,3 {vpump vdd} 4,3 {vpump vdd} 5,3 {vpump vdd}
+    1,2 {vpump vdd}  2,2 {vpump vdd}  3,2 {vout vdd}  4,2 {vout vdd}  5,2 {vout vdd}
+                                      3,1 {vout vdd}  4,1 {vout vdd}  5,1 {vout vdd}
 }
 
-for {set i 0} {$i < 6} {incr i} {
-    for {set j 0} {$j < 5} {incr j} {
+for {set i 0} {$i < 7} {incr i} {
+    for {set j 0} {$j < 6} {incr j} {
         set x [unit_x $i]
         set y [unit_y $j]
         device cap_mim_m3_1 c_${i}_$j $x $y w $unit l $unit
@@ -95,29 +95,30 @@ proc join_y {i j} {
     rect m3 [expr {$x - 2.0}] [expr {[unit_y $j] + $::plate + 0.1}] [expr {$x + 2.0}] [expr {[unit_y [expr {$j + 1}]] - $::plate - 0.1}]
 }
 
-# dummy ring on vss
-for {set i 0} {$i < 5} {incr i} { join_x $i 0; join_x $i 4 }
-for {set j 0} {$j < 4} {incr j} { join_y 0 $j; join_y 5 $j }
+# dummy ring on vss, with the two inner dummies of row 1
+for {set i 0} {$i < 6} {incr i} { join_x $i 0; join_x $i 5 }
+for {set j 0} {$j < 5} {incr j} { join_y 0 $j; join_y 6 $j }
+foreach i {0 1} { join_x $i 1 }
 
-# cp and chold bottom plates on vdd, c5 with c1 on phi1
-foreach i {1 2 3} { join_x $i 1 }
-foreach i {2 3} { join_x $i 2 }
-foreach i {2 3 4} { join_y $i 1 }
-join_y 1 2
+# cp and chold bottom plates on vdd
+foreach i {1 2 3 4} { join_x $i 3; join_x $i 2 }
+foreach i {3 4} { join_x $i 1 }
+foreach i {1 3 5} { join_y $i 2 }
+foreach i {3 5} { join_y $i 1 }
 
-# phases west along the gap above row 3: phi2 low, phi1 high
-set gap3 [expr {[unit_y 3] + $plate + 0.2}]
-set phi2_y [expr {$gap3 + 0.9}]
-set phi1_y [expr {$gap3 + 2.8}]
+# phases west along the gap above row 4: phi2 low, phi1 high
+set gap4 [expr {[unit_y 4] + $plate + 0.2}]
+set phi2_y [expr {$gap4 + 0.9}]
+set phi1_y [expr {$gap4 + 2.8}]
 rect m4 -6.0 [expr {$phi2_y - 0.6}] [expr {[unit_x 4] + $plate + 0.91}] [expr {$phi2_y + 0.6}]
-rect m4 -6.0 [expr {$phi1_y - 0.6}] [expr {[unit_x 3] + 6.0}] [expr {$phi1_y + 0.6}]
+rect m4 -6.0 [expr {$phi1_y - 0.6}] [expr {[unit_x 5] + 6.0}] [expr {$phi1_y + 0.6}]
 foreach i {2 4} {
     set x [unit_x $i]
-    rect m4 [expr {$x + $plate + 0.43}] [expr {[unit_y 3] + $plate - 0.1}] [expr {$x + $plate + 0.91}] [expr {$phi2_y + 0.6}]
+    rect m4 [expr {$x + $plate + 0.43}] [expr {[unit_y 4] + $plate - 0.1}] [expr {$x + $plate + 0.91}] [expr {$phi2_y + 0.6}]
 }
-foreach i {1 3} {
+foreach i {1 3 5} {
     set x [expr {[unit_x $i] + 5.0}]
-    rect m3 [expr {$x - 1.0}] [expr {$gap3 - 0.3}] [expr {$x + 1.0}] [expr {$phi1_y + 0.25}]
+    rect m3 [expr {$x - 1.0}] [expr {$gap4 - 0.3}] [expr {$x + 1.0}] [expr {$phi1_y + 0.25}]
     via via3 $x $phi1_y
 }
 pin phi1 m4 -6.0 [expr {$phi1_y - 0.6}] -5.0 [expr {$phi1_y + 0.6}] 2
@@ -126,9 +127,9 @@ pin phi2 m4 -6.0 [expr {$phi2_y - 0.6}] -5.0 [expr {$phi2_y + 0.6}] 3
 # vdd west along the gap under row 1, then up the west side on met5
 set gap0 [expr {[unit_y 0] + $plate + 0.2}]
 set vdd_y [expr {$gap0 + 2.4}]
-rect m4 -6.0 [expr {$vdd_y - 1.6}] [expr {[unit_x 1] + 6.0}] [expr {$vdd_y + 1.6}]
-rect m3 [expr {[unit_x 1] + 4.0}] [expr {$vdd_y - 0.25}] [expr {[unit_x 1] + 6.0}] [expr {[unit_y 1] - $plate}]
-via via3 [expr {[unit_x 1] + 5.0}] $vdd_y
+rect m4 -6.0 [expr {$vdd_y - 1.6}] [expr {[unit_x 3] + 6.0}] [expr {$vdd_y + 1.6}]
+rect m3 [expr {[unit_x 3] + 4.0}] [expr {$vdd_y - 0.25}] [expr {[unit_x 3] + 6.0}] [expr {[unit_y 1] - $plate}]
+via via3 [expr {[unit_x 3] + 5.0}] $vdd_y
 via via4 -4.5 $vdd_y
 
 # transistor row above the array, tracks on met3 between
@@ -157,14 +158,19 @@ proc riser {net x y up_x} {
 
 # pump nodes up the gaps between columns, because a riser over a dummy couples to vss
 set out_x [expr {$array_east + 2.82}]
-riser n1 [expr {[unit_x 1] - 4.0}] [unit_y 3] [gap_x 0]
-riser n5 [expr {[unit_x 1] + 4.0}] [unit_y 2] [gap_x 1]
-riser n2 [expr {[unit_x 2] + 4.0}] [unit_y 3] [gap_x 2]
-riser n3 [expr {[unit_x 3] + 4.0}] [unit_y 3] [gap_x 3]
-riser n4 [expr {[unit_x 4] + 4.0}] [unit_y 3] [gap_x 4]
-foreach i {2 3} { via via4 [unit_x $i] [unit_y 2] }
-rect m5 [expr {[unit_x 2] - 1.0}] [expr {[unit_y 2] - 1.0}] [unit_x 4] [expr {[unit_y 2] + 1.0}]
-riser vpump [unit_x 4] [unit_y 2] $out_x
+riser n1 [expr {[unit_x 1] - 4.0}] [unit_y 4] [gap_x 0]
+riser n2 [expr {[unit_x 2] + 4.0}] [unit_y 4] [gap_x 2]
+riser n3 [expr {[unit_x 3] + 4.0}] [unit_y 4] [gap_x 3]
+riser n4 [expr {[unit_x 4] + 4.0}] [unit_y 4] [gap_x 4]
+riser n5 [expr {[unit_x 5] + 4.0}] [unit_y 4] [gap_x 5]
+
+# vpump: row 3 and the two cp units of row 2
+foreach i {1 2 3 4} { via via4 [unit_x $i] [unit_y 3] }
+foreach i {1 2} { via via4 [unit_x $i] [unit_y 2] }
+rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 3] - 1.0}] [unit_x 5] [expr {[unit_y 3] + 1.0}]
+rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 2] - 1.0}] [expr {[unit_x 2] + 1.0}] [expr {[unit_y 2] + 1.0}]
+rect m5 [expr {[unit_x 1] - 1.0}] [unit_y 2] [expr {[unit_x 1] + 1.0}] [unit_y 3]
+riser vpump [unit_x 5] [unit_y 3] $out_x
 rect m5 -6.0 $vdd_y -3.0 [track_y vdd]
 via via4 -4.5 [track_y vdd]
 via via3 -4.5 [track_y vdd]
@@ -319,53 +325,82 @@ rect m4 70.3 [expr {$strap - 0.6}] 74.5 [expr {$strap + 0.6}]
 rect m3 81.0 [track_y vdd] 82.0 [expr {$well_cap_y - 7.2}]
 lappend reach(vdd) 81.5
 
-# clamp: five pmos diodes, each in its own well tied to its source
-set clamp_x {95.0 105.0 115.0 125.0 135.0}
-set chain_lo [expr {$row_y - 0.2}]
-set chain_hi [expr {$row_y + 0.2}]
-foreach x $clamp_x k {1 2 3 4 5} {
-    device pfet_g5v0d10v5 clamp_p$k $x $row_y w 1 l 4 nf 1 guard 1
-    rect m1 [expr {$x + 1.7}] [expr {$row_y + 0.3}] [expr {$x + 2.26}] [expr {$row_y + 0.935}]
-    rect mcon [expr {$x - 2.9}] [expr {$row_y - 0.15}] [expr {$x - 2.73}] [expr {$row_y + 0.15}]
-    rect m1 [expr {$x - 2.96}] $chain_lo [expr {$x - 2.03}] $chain_hi
-    if {$k < 5} {
-        rect m1 [expr {$x + 2.03}] $chain_lo [expr {$x + 10.0 - 2.03}] $chain_hi
-    }
-    tap_ring [expr {$x - 4.69}] [expr {$row_y - 3.385}] [expr {$x + 4.69}] [expr {$row_y + 3.385}]
-    to_vss $x [expr {$row_y + 3.385}] 0.8
+# clamp diodes, each in its own well tied to its source.
+# p1 to p3 run west from vpump on the upper line and p4 to p6 back east on the
+# lower, so that g ends beside the leaker and the shunt
+set clamp_x {103.5 129.5 155.5}
+set upper [expr {$row_y + 3.5}]
+set lower [expr {$row_y - 4.0}]
+proc clamp_diode {name x y flow} {
+    device pfet_g5v0d10v5 $name $x $y w 0.5 l 20 nf 1 guard 1
+    set drain [expr {$x + 10.0 * $flow}]
+    set source [expr {$x - 10.0 * $flow}]
+    rect m1 [expr {$drain - 0.3 * $flow}] [expr {$y + 0.1}] [expr {$drain + 0.26 * $flow}] [expr {$y + 0.685}]
+    rect mcon [expr {$source - 0.9 * $flow}] [expr {$y - 0.15}] [expr {$source - 0.73 * $flow}] [expr {$y + 0.15}]
+    rect m1 [expr {$source - 0.96 * $flow}] [expr {$y - 0.2}] [expr {$source - 0.03 * $flow}] [expr {$y + 0.2}]
+    tap_ring [expr {$x - 12.69}] [expr {$y - 3.135}] [expr {$x + 12.69}] [expr {$y + 3.135}]
 }
-drop vpump [column [expr {95.0 - 2.145}] $row_y -1] $row_y
+foreach x [lreverse $clamp_x] k {1 2 3} {
+    clamp_diode clamp_p$k $x $upper -1
+    to_vss $x [expr {$upper + 3.135}] 0.6
+}
+foreach x $clamp_x k {4 5 6} {
+    clamp_diode clamp_p$k $x $lower 1
+
+    # lower rings reach vss through the upper ones
+    foreach y [list [expr {$lower + 3.135}] [expr {$upper - 3.135}]] {
+        rect mcon [expr {$x - 0.6}] [expr {$y - 0.085}] [expr {$x + 0.6}] [expr {$y + 0.085}]
+    }
+    rect m1 [expr {$x - 0.66}] [expr {$lower + 2.99}] [expr {$x + 0.66}] [expr {$upper - 2.99}]
+}
+foreach west [lrange $clamp_x 0 1] east [lrange $clamp_x 1 2] {
+    foreach y [list $upper $lower] {
+        rect m1 [expr {$west + 10.03}] [expr {$y - 0.2}] [expr {$east - 10.03}] [expr {$y + 0.2}]
+    }
+}
+
+# k3 down at the west end
+set x [expr {[lindex $clamp_x 0] - 10.03}]
+rect m1 [expr {$x - 1.37}] [expr {$upper - 0.2}] $x [expr {$upper + 0.2}]
+rect m1 [expr {$x - 1.37}] [expr {$lower - 0.2}] [expr {$x - 0.93}] [expr {$upper + 0.2}]
 
 # native leaker from g to vss, gate on vss
-set x 143.0
-device nfet_05v0_nvt clamp_leak $x $row_y w 2 l 1 nf 1 guard 1
-rect m1 [expr {135.0 + 2.03}] $chain_lo [expr {$x - 0.53}] $chain_hi
-set g_x [column [expr {$x - 0.645}] $row_y -1]
-rect m1 [expr {$x + 0.53}] [expr {$row_y - 0.4}] [expr {$x + 1.46}] [expr {$row_y + 0.4}]
-rect mcon [expr {$x + 1.23}] [expr {$row_y - 0.3}] [expr {$x + 1.4}] [expr {$row_y + 0.3}]
-rect m1 [expr {$x - 0.4}] [expr {$row_y + 1.16}] [expr {$x + 0.4}] [expr {$row_y + 2.11}]
-to_vss $x [expr {$row_y + 1.965}] 0.4
+set x 175.0
+device nfet_05v0_nvt clamp_leak $x $lower w 0.42 l 8 nf 1 guard 1
+rect m1 [expr {[lindex $clamp_x end] + 10.03}] [expr {$lower - 0.2}] [expr {$x - 4.03}] [expr {$lower + 0.2}]
+set g_x [column [expr {$x - 4.145}] $lower -1]
+rect m1 [expr {$x + 4.03}] [expr {$lower - 0.21}] [expr {$x + 4.96}] [expr {$lower + 0.21}]
+rect mcon [expr {$x + 4.73}] [expr {$lower - 0.15}] [expr {$x + 4.9}] [expr {$lower + 0.15}]
+rect m1 [expr {$x - 0.4}] [expr {$lower + 0.37}] [expr {$x + 0.4}] [expr {$lower + 1.32}]
+to_vss $x [expr {$lower + 1.175}] 0.4
 
-# shunt from vpump to vss, gate on g
-set x 149.0
-device nfet_g5v0d10v5 clamp_shunt $x $row_y w 1 l 0.5 nf 1 guard 1
-drop vpump [column [expr {$x - 0.395}] $row_y -1] $row_y
-rect m1 [expr {$x + 0.28}] [expr {$row_y - 0.3}] [expr {$x + 1.21}] [expr {$row_y + 0.3}]
-rect mcon [expr {$x + 0.98}] [expr {$row_y - 0.2}] [expr {$x + 1.15}] [expr {$row_y + 0.2}]
-rect m1 [expr {$x + 0.9}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$row_y + 0.145}]
-rect m1 [expr {$x + 1.2}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$vss_y + 0.5}]
-set gate_y [expr {$row_y + 2.6}]
-rect m1 [expr {$x - 0.23}] [expr {$row_y + 0.66}] [expr {$x + 0.23}] [expr {$gate_y + 0.18}]
+# shunt from vpump to vss, its gate straight above the leaker's drain
+set x $g_x
+device nfet_g5v0d10v5 clamp_shunt $x $upper w 1 l 0.5 nf 1 guard 1
+rect m1 [expr {[lindex $clamp_x end] + 10.03}] [expr {$upper - 0.2}] [expr {$x - 0.28}] [expr {$upper + 0.2}]
+rect m1 [expr {$x + 0.28}] [expr {$upper - 0.3}] [expr {$x + 1.21}] [expr {$upper + 0.3}]
+rect mcon [expr {$x + 0.98}] [expr {$upper - 0.2}] [expr {$x + 1.15}] [expr {$upper + 0.2}]
+rect m1 [expr {$x + 0.9}] [expr {$upper - 0.145}] [expr {$x + 1.5}] [expr {$upper + 0.145}]
+rect m1 [expr {$x + 1.2}] [expr {$upper - 0.145}] [expr {$x + 1.5}] [expr {$vss_y + 0.5}]
+set gate_y [expr {$upper - 2.6}]
+rect m1 [expr {$x - 0.23}] [expr {$gate_y - 0.18}] [expr {$x + 0.23}] [expr {$upper - 0.66}]
 via via1 $x $gate_y
-rect m2 [expr {$g_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.15}]
-rect m2 [expr {$g_x - 0.15}] $row_y [expr {$g_x + 0.15}] [expr {$gate_y + 0.15}]
+rect m2 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $gate_y
 
-# filter resistor rf: 19 high_po bars in series east of the array
-set bars 19
+# vpump from p1 down to its track and up to a pin on the north edge
+set x 167.3
+stack $x $upper 1 4
+rect m4 [expr {$x - 0.5}] [track_y vpump] [expr {$x + 0.5}] [expr {$vss_y + 0.5}]
+via via3 $x [track_y vpump]
+lappend reach(vpump) $x
+pin vpump m4 [expr {$x - 0.5}] [expr {$vss_y - 0.5}] [expr {$x + 0.5}] [expr {$vss_y + 0.5}] 7
+
+# filter resistor rf: 21 high_po bars in series east of the array
+set bars 21
 set middle [expr {($bars - 1) / 2}]
 set rf_x [expr {$out_x + 3.23 + $middle * 0.83}]
 set rf_y [expr {$array_top / 2.0}]
-set bar_l 105.26
+set bar_l 119.05
 device res_high_po_0p35 rf $rf_x $rf_y w 0.35 l $bar_l nx $bars guard 1
 set bar_top [expr {$rf_y + $bar_l / 2.0}]
 set bar_bottom [expr {$rf_y - $bar_l / 2.0}]
@@ -384,9 +419,11 @@ set first [expr {$rf_x - $middle * 0.83}]
 set last [expr {$rf_x + $middle * 0.83}]
 rect m1 [expr {$out_x - 0.2}] [expr {$bar_bottom - 1.3}] [expr {$first + 0.125}] [expr {$bar_bottom - 0.7}]
 stack $out_x [expr {$bar_bottom - 1.0}] 1 5
-foreach i {1 2 3 4} { via via4 [unit_x $i] [unit_y 1] }
-rect m5 [expr {[unit_x 1] - 1.0}] [expr {[unit_y 1] - 1.0}] [expr {$out_x + 1.0}] [expr {[unit_y 1] + 1.0}]
-rect m5 [expr {$out_x - 1.0}] [expr {$bar_bottom - 1.8}] [expr {$out_x + 1.0}] [expr {[unit_y 1] + 1.0}]
+foreach j {1 2} {
+    foreach i {3 4 5} { via via4 [unit_x $i] [unit_y $j] }
+    rect m5 [expr {[unit_x 3] - 1.0}] [expr {[unit_y $j] - 1.0}] [expr {$out_x + 1.0}] [expr {[unit_y $j] + 1.0}]
+}
+rect m5 [expr {$out_x - 1.0}] [expr {$bar_bottom - 1.8}] [expr {$out_x + 1.0}] [expr {[unit_y 2] + 1.0}]
 pin vout m5 [expr {$out_x - 1.0}] 10.0 [expr {$out_x + 1.0}] 12.0 4
 rect m1 [expr {$last - 0.17}] [expr {$bar_top + 1.0}] [expr {$last + 0.17}] [expr {$bar_top + 4.3}]
 via via1 $last [expr {$bar_top + 4.1}]
@@ -396,7 +433,7 @@ drop vpump $last [expr {$bar_top + 4.1}]
 set vss_east [expr {$last + 3.23}]
 rect m1 -1.0 [expr {$vss_y - 0.5}] $vss_east [expr {$vss_y + 0.5}]
 pin vss m1 -1.0 [expr {$vss_y - 0.5}] 0.0 [expr {$vss_y + 0.5}] 5
-rect m4 2.0 [expr {[unit_y 4] + 6.0}] 4.0 $vss_y
+rect m4 2.0 [expr {[unit_y 5] + 6.0}] 4.0 $vss_y
 stack 3.0 $vss_y 1 4
 to_vss [expr {$first + 0.27}] [expr {$bar_top + 2.645}] 0.5
 

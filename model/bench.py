@@ -4,10 +4,10 @@ transistor run of the whole circuit to compare it with.
 signoff runs it once a corner as `python3 -m model.bench` from the project's
 root. It runs by hand the same way, after `make netlist layout` and one
 `signoff sim signoff/cenboost.toml model --corner CORNER`, whose run folder
-build/signoff/cenboost.sim.model/spec/model/CORNER keeps the header and the
+build/signoff/cenboost-clamp.sim.model/spec/model/CORNER keeps the header and the
 netlist:
 
-    run=build/signoff/cenboost.sim.model/spec/model/typical
+    run=build/signoff/cenboost-clamp.sim.model/spec/model/typical
     SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice \\
     SIGNOFF_VDD=1.8 SIGNOFF_DIR=/tmp/model_typical python3 -m model.bench
 
@@ -39,6 +39,8 @@ FREQUENCY = 250e3
 I_LOAD = 50e-9
 DECKS = Path("benches/model")
 LEAVES = Path("build/netlist")
+CELLS = Path("cells")
+ROOT = Path(__file__).resolve().parent.parent
 PHASES = ("phi1", "phi2")
 # passes of the coupling measurement, each at the levels of the one before
 PASSES = 2
@@ -148,6 +150,27 @@ def clamp_curve(folder, header):
     return Clamp(columns[:, 0], columns[:, 1])
 
 
+def skip_comparator(folder, header):
+    """cp_skip's trip point on its own testbench, its sense current there, and
+    its supply with the flip-flop input that it drives, in SI units."""
+    deck = compose(Path("benches/cells/skip.sp"), folder,
+                   [header, LEAVES / "cp_skip.spice", LEAVES / "cp_clamp.spice", CELLS / "cp_flop_input.spice"])
+    found = figures(run(deck), ["trip_up_v", "trip_down_v", "sense_na", "supply_na", "flop_input_na"])
+    return {"trip": 0.5 * (found["trip_up_v"] + found["trip_down_v"]), "sense": 1e-9 * found["sense_na"],
+            "supply": 1e-9 * (found["supply_na"] + found["flop_input_na"])}
+
+
+def regulated(header):
+    """True when the corner's header selects the regulated mode (reg high)."""
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1].strip('"')).parent.name == "modes":
+            for text in Path(words[1].strip('"')).read_text().splitlines():
+                if text.replace(" ", "").lower().startswith(".paramregulated="):
+                    return text.split("=")[1].strip() == "1"
+    raise SimulationError(f"{header} includes no mode file with .param regulated")
+
+
 def kind_of(model):
     if "nfet_05v0_nvt" in model:
         return "native"
@@ -202,13 +225,18 @@ def block_parameters(folder, header, netlist, vdd):
 
 # capacitance at the operating point
 
+def deck_net(net, p):
+    """A net of the core as the decks name it: vpump is a port of cp_core, wired to vpump."""
+    return net if net == p.output else f"xcore.{net}"
+
+
 def held_deck(folder, header, netlist, p, voltages, well):
     """An AC deck of the core with every pump node and vpump held at
     VOLTAGES and the output diode's well at WELL (net, level), each node
     driven in turn, and the current of every holding source printed as a
     capacitance, c_DRIVE_PROBE in farads."""
     probes = [*p.nodes, p.output]
-    lines = [f"vnode{k} xcore.{net} 0 dc {voltages[net]:.6g}" + (" ac 1" if k == 0 else "")
+    lines = [f"vnode{k} {deck_net(net, p)} 0 dc {voltages[net]:.6g}" + (" ac 1" if k == 0 else "")
              for k, net in enumerate(probes)]
     lines.append(f"vwell xcore.{well[0]} 0 dc {well[1]:.6g}")
     omega = 2 * math.pi * AC_FREQUENCY
@@ -299,8 +327,10 @@ def couplings_from(matrix, signs):
 
 # the model
 
-def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load):
-    """The model's figures for one set of couplings, in SI units."""
+def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load, clamp=None):
+    """The model's figures for one set of couplings, in SI units. CLAMP(v) is
+    the current that vpump sheds besides the load, the clamp's own curve unless given."""
+    clamp = clamp or p.clamp.current
     node_total = [couplings.total(k) for k in range(len(p.nodes))]
     c_series = [node_total[0]]
     c_series += [dickson.series(a, b) for a, b in zip(node_total, node_total[1:])]
@@ -334,7 +364,7 @@ def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load):
                                    p.loads.hold, p.clamp.conductance(vpump))
 
     vpump, i_out, steps, drop_values, levels = dickson.solve_output(
-        p.vdd, v_phase, FREQUENCY, couplings, i_load, p.clamp.current, drops, p.clamp.voltage[-1],
+        p.vdd, v_phase, FREQUENCY, couplings, i_load, clamp, drops, p.clamp.voltage[-1],
         sag=lambda i_out, vpump: dickson.output_sag(wave(i_out, vpump)[0]))
     pump_wave, out_wave = wave(i_out, vpump)
     bottom = [p.loads.bottom[phase] for phase in PHASES]
@@ -347,7 +377,33 @@ def operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load):
             "well": levels[-2] + steps[-1] + droop[0], "droop": droop[0], "totals": node_total}
 
 
-def predict(p, couplings_at, clock_at, i_load=I_LOAD):
+def regulated_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load, skip):
+    """The regulated mode's figures, in SI units.
+
+    cp_skip samples vpump as a pumped cycle ends and skips the next cycle
+    while vpump stands above its trip point. A pumped cycle costs what a
+    cycle at full rate costs with vpump held there, so the pump runs at full
+    rate for the share of cycles that the load, the sense path and the
+    clamp's standing current need, and cp_skip's latch and the flip-flop it
+    drives draw their own supply every cycle.
+    """
+    trip, held = skip["trip"], skip["trip"]
+    for _ in range(2):
+        # vpump ends each burst at the trip point, so its average lies a sag under it
+        def stiff(v, held=held):
+            return p.clamp.current(v) + max(0.0, v - held) * 1e-3
+        full = operating_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load, stiff)
+        held = trip - full["sag"]
+    i_clamp = p.clamp.current(full["vpump"])
+    i_pump = i_load + skip["sense"] + i_clamp
+    share = i_pump / full["i_out"]
+    p_in = share * full["p_in"] + skip["supply"] * p.vdd
+    vout = full["vpump"] - i_load * p.r_filter
+    return {"vout": vout, "vpump": full["vpump"], "share": share, "i_full": full["i_out"],
+            "i_clamp": i_clamp, "p_in": p_in}
+
+
+def predict(p, couplings_at, clock_at, i_load=I_LOAD, skip=None):
     """The model's figures, in the units that the bench prints.
 
     The first pass takes the couplings from the netlist's capacitors alone
@@ -394,18 +450,29 @@ def predict(p, couplings_at, clock_at, i_load=I_LOAD):
     result.update((f"step_n{k}_model", value) for k, value in enumerate(point["steps"], 1))
     result.update((f"c_pump_n{k}_ff", 1e15 * value) for k, value in enumerate(p.loads.couplings.own, 1))
     result.update((f"c_node_n{k}_ff", 1e15 * value) for k, value in enumerate(point["totals"], 1))
+    if skip:
+        point = regulated_point(p, couplings, c_out, v_phase, p_clock, sample_end, i_load, skip)
+        result.update({"vout_regulated_model": point["vout"], "vpump_regulated_model": point["vpump"],
+                       "eff_pct_regulated_model": 100 * dickson.efficiency(point["vout"], i_load, point["p_in"]),
+                       "pin_uw_regulated_model": 1e6 * point["p_in"],
+                       "i_clamp_na_regulated_model": 1e9 * point["i_clamp"],
+                       "pumped_pct_regulated_model": 100 * point["share"],
+                       "i_full_na_model": 1e9 * point["i_full"], "trip_v": skip["trip"],
+                       "i_sense_na": 1e9 * skip["sense"], "i_skip_supply_na": 1e9 * skip["supply"]})
     if i_load <= 0:
         # no output power, so no efficiency
         del result["eff_pct_model"]
     return result
 
 
-def model_at(folder, header, netlist, vdd, i_load=I_LOAD):
+def model_at(folder, header, netlist, vdd, i_load=I_LOAD, mode_regulated=False):
     """The model's figures at the corner that HEADER sets, from its own block runs in FOLDER."""
     p = block_parameters(folder, header, netlist, vdd)
+    skip = skip_comparator(folder / "skip", header) if mode_regulated else None
     return p, predict(p, lambda levels, steps, vpump, well, index: measured_couplings(
         folder / f"couplings{index + 1}", header, netlist, p, levels, steps, vpump, well, i_load),
-        lambda loads, index: clock_generator(folder / f"clkgen{index + 1}", header, netlist, loads, vdd), i_load)
+        lambda loads, index: clock_generator(folder / f"clkgen{index + 1}", header, netlist, loads, vdd), i_load,
+        skip)
 
 
 # the transistors
@@ -418,8 +485,24 @@ def circuit_run(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     metered = folder / "cells.spice"
     metered.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
-    saves = [f".save v(xcore.{link.cathode})" for link in chain]
+    saves = [f".save v({link.cathode if link.cathode == output else 'xcore.' + link.cathode})" for link in chain]
     deck = compose(DECKS / "circuit.sp", folder, [header, metered], timing(), saves)
+    return deck, start(deck)
+
+
+def regulated_run(folder, header, netlist):
+    """Start the whole circuit with cp_skip and cp_ctrl in the regulated mode,
+    the same ammeter in the clamp's supply."""
+    elements, output, chain = chain_of(netlist)
+    devices = clamp_devices(elements, output, "vss", chain)
+    folder.mkdir(parents=True, exist_ok=True)
+    metered = folder / "cells.spice"
+    metered.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
+    logic = ROOT / "build" / "rtl" / "cp_ctrl.vvp"
+    if not logic.is_file():
+        raise SimulationError(f"{logic} is not built (make rtl)")
+    lines = [f'.model cp_ctrl_logic d_cosim simulation="ivlng" sim_args=["{logic}"]']
+    deck = compose(DECKS / "regulated.sp", folder, [header, metered, CELLS / "cp_flop_input.spice"], timing(), lines)
     return deck, start(deck)
 
 
@@ -427,11 +510,11 @@ def transistor_levels(folder, p):
     waves = read_waves(folder / "levels.txt")
     supply = mean(waves["time"], waves["vdd"])
     nodes = [f"xcore.{net}" for net in p.nodes]
-    lows, highs, end = end_levels(waves, nodes, p.loads.couplings.signs, f"xcore.{p.output}", PHASES, supply)
+    lows, highs, end = end_levels(waves, nodes, p.loads.couplings.signs, deck_net(p.output, p), PHASES, supply)
     drops = [supply - lows[0]] + [high - low for high, low in zip(highs, [*lows[1:], end])]
     # the settled window at slow still holds some of the start-up, so the last cycle is given too
     last = waves["time"] >= waves["time"][-1] - 1 / FREQUENCY
-    result = {"vpump": mean(waves["time"], waves[f"xcore.{p.output}"]), "vpump_end": end,
+    result = {"vpump": mean(waves["time"], waves[deck_net(p.output, p)]), "vpump_end": end,
               "ripple_cycle_mv": 1e3 * float(np.ptp(waves["rail"][last]))}
     names = [f"d{k}" for k in range(len(p.chain) - 1)] + ["dout"]
     result.update((f"drop_{name}_mv", 1e3 * value) for name, value in zip(names, drops))
@@ -446,16 +529,24 @@ def main():
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
 
+    mode_regulated = regulated(header)
+
     # transistors in the background, the block runs beside them
-    deck, circuit = circuit_run(folder / "circuit", header, netlist)
+    runs = [circuit_run(folder / "circuit", header, netlist)]
+    if mode_regulated:
+        runs.append(regulated_run(folder / "regulated", header, netlist))
     try:
-        p, model = model_at(folder, header, netlist, vdd)
+        p, model = model_at(folder, header, netlist, vdd, mode_regulated=mode_regulated)
     except BaseException:
-        circuit.terminate()
-        circuit.wait()
+        for _, process in runs:
+            process.terminate()
+            process.wait()
         raise
-    measured = figures(finish(circuit, deck), ["vout", "ripple_mv", "pin_uw", "eff_pct", "i_clamp_na"])
+    measured = figures(finish(runs[0][1], runs[0][0]), ["vout", "ripple_mv", "pin_uw", "eff_pct", "i_clamp_na"])
     measured.update(transistor_levels(folder / "circuit", p))
+    if mode_regulated:
+        found = figures(finish(runs[1][1], runs[1][0]), ["vout", "pin_uw", "eff_pct", "i_clamp_na", "pumped_pct"])
+        measured.update((f"{name}_regulated", value) for name, value in found.items())
 
     error = 100 * abs(model["vout_model"] - measured["vout"]) / measured["vout"]
     print(f"err_pct = {error:.6g}")

@@ -4,6 +4,8 @@ module cp_ctrl #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic regulate,
+    input  logic skip,
     output logic pump_en,
     output logic rdy
 );
@@ -11,27 +13,45 @@ module cp_ctrl #(
   localparam int unsigned COUNT_BITS = $clog2(READY_CYCLES + 1);
 
   logic [1:0] en_sync;
+  logic [1:0] regulate_sync;
+  logic run;
   logic [COUNT_BITS-1:0] count;
 
-  // en synchroniser
+  // synchronisers
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) en_sync <= 2'b00;
-    else en_sync <= {en_sync[0], en};
+    if (!rst_n) begin
+      en_sync       <= 2'b00;
+      regulate_sync <= 2'b00;
+    end else begin
+      en_sync       <= {en_sync[0], en};
+      regulate_sync <= {regulate_sync[0], regulate};
+    end
   end
 
-  // pump_en moves on the falling edge, so the clock generator sees it change
-  // only while clk is low and never cuts a phase short
+  // run and pump_en move on the falling edge, so the clock generator sees
+  // pump_en change only while clk is low and never cuts a phase short.
+  // skip needs no synchroniser, because the comparator latches it on the
+  // rising edge and holds it through the falling edge. pump_en is a flop of
+  // its own, since an AND of run and a registered skip could glitch when
+  // both switch on the same edge.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) pump_en <= 1'b0;
-    else pump_en <= en_sync[1];
+    if (!rst_n) begin
+      run     <= 1'b0;
+      pump_en <= 1'b0;
+    end else begin
+      run     <= en_sync[1];
+      pump_en <= en_sync[1] && !(regulate_sync[1] && skip);
+    end
   end
 
-  // ready count of enabled cycles
+  // ready count of running cycles
+  // A skipped cycle counts as well, and only run clears the count, so that
+  // rdy stays up while the regulator holds the pump off.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= '0;
       rdy   <= 1'b0;
-    end else if (!pump_en) begin
+    end else if (!run) begin
       count <= '0;
       rdy   <= 1'b0;
     end else if (!rdy) begin

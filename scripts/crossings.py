@@ -32,12 +32,16 @@ LEAF_FIGURES = [
      ("pulse_delay_ns", "pulse_width_ns"), "ns"),
     ("cp_outdiode", "outdiode", "forward bias of Dout's well to n5 / vpump / gs",
      ("fwd_n5_mv", "fwd_vpump_mv", "fwd_gs_mv"), "mV"),
+    ("cp_skip", "skip", "trip point rising / falling",
+     ("trip_up_v", "trip_down_v"), "V"),
+    ("cp_skip", "skip", "clamp / sense current at the rising trip",
+     ("clamp_na", "sense_na"), "nA"),
 ]
 DEAD_TIME = "dead_ns"
 ROW_LINE = re.compile(r"^row (\w[\w.+-]*), (met|missed|measured|not measured)( on the schematic)?: (.*)$")
 FIGURE_TEXT = re.compile(r"^(\S+) ?(\S*) \(([^)]*)\) at (.*?)(?:; .*)?$")
 VIEW_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*); runs in ")
-WHOLE_CELLS = ("cp_clkgen", "cp_core")
+WHOLE_CELLS = ("cp_clkgen", "cp_core", "cp_skip")
 LEAF_VIEW = "schematic"
 
 

@@ -30,7 +30,10 @@ SUPPLIES = ("1.62", "1.71", "1.8", "1.89", "1.98")
 SWEEPS = {
     "load": (("typical", "slow", "fast"), {"iload": LOADS}),
     "supply": (("typical", "slow", "fast"), {"vdd": SUPPLIES, "iload": ("50n",)}),
+    "load_regulated": (("typical", "slow", "fast"), {"iload": LOADS}),
 }
+# sweeps in the regulated mode, which the model does not follow along a sweep
+REGULATED = ("load_regulated",)
 STARTUP = ("load", "slow", 50e-9)
 FIGURES = ("vout", "ripple_mv", "pin_uw", "eff_pct", "t90_us")
 # the model's figure beside each transistor column that it has
@@ -79,6 +82,8 @@ def out(sweep, bench=BENCH):
 def command(sweep, bench=BENCH):
     names, at = SWEEPS[sweep]
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names)]
+    if sweep in REGULATED:
+        words += ["-D", "mode=regulated"]
     for name, values in at.items():
         words += ["--at", f"{name}={','.join(values)}"]
     return words + ["--samples", "0", "-j", str(SLOTS), "--out", str(out(sweep, bench).relative_to(ROOT))]
@@ -98,7 +103,7 @@ def run_all():
 
     codes = {}
     for sweep in SWEEPS:
-        for bench in (BENCH, MODEL_BENCH):
+        for bench in (BENCH,) if sweep in REGULATED else (BENCH, MODEL_BENCH):
             name = out(sweep, bench).name
             with open(OUT / f"{name}.log", "w") as log:
                 done = subprocess.run(command(sweep, bench), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
@@ -332,12 +337,13 @@ def table():
             found, seen, absent = {}, "", f"no readable log: {error}"
             errors.append(f"{sweep}: {error}")
         model_log = OUT / f"{out(sweep, MODEL_BENCH).name}.log"
-        try:
-            modelled = runs(model_log, MODEL_BENCH)
-            views.add(view(model_log))
-        except (CurveError, OSError) as error:
-            modelled = {}
-            errors.append(f"{sweep} model: {error}")
+        modelled = {}
+        if sweep not in REGULATED:
+            try:
+                modelled = runs(model_log, MODEL_BENCH)
+                views.add(view(model_log))
+            except (CurveError, OSError) as error:
+                errors.append(f"{sweep} model: {error}")
 
         for corner, values in expected(sweep):
             setting = known[corner]
@@ -370,7 +376,7 @@ def table():
                 row["folder"] = str((OUT / sweep / "spec" / BENCH / result[2]).relative_to(ROOT))
             if row["status"] != "measured":
                 errors.append(f"{sweep} {corner} {values}: {row['status']}: {row['note']}")
-            model, failure = model_figures(modelled, corner, values)
+            model, failure = model_figures(modelled, corner, values) if sweep not in REGULATED else ({}, "")
             if model is None:
                 row["note"] = "; ".join(part for part in (row["note"], failure) if part)
                 errors.append(f"{sweep} {corner} {values}: {failure}")
@@ -425,6 +431,7 @@ def where(row):
 def document(rows, start, note, commit, views):
     load = [row for row in rows if row["sweep"] == "load"]
     supply = [row for row in rows if row["sweep"] == "supply"]
+    regulated = [row for row in rows if row["sweep"] in REGULATED]
     tree = (["Tracked files held uncommitted changes at the time of the run (build/curves/tree.txt lists them)."]
             if note["tree"] == "modified" else [])
     cells = "; ".join(sorted(views)) if views else "unknown, because signoff named no view"
@@ -442,7 +449,7 @@ def document(rows, start, note, commit, views):
         f"same corner, supply and load, as the model bench does (bench ``{MODEL_BENCH}``).",
         "",
         f"The figures come from one run of ``{note['command']}`` (``make curves``) on commit",
-        f"{note['commit']}, {len(rows)} simulations of the whole circuit and as many of the model,",
+        f"{note['commit']}, {len(rows)} simulations of the whole circuit and {len(rows) - len(regulated)} of the model,",
         f"{SLOTS} at a time, in {note['wall_s']} s of wall time.",
         *tree,
         "The testbench is the load testbench with its sink set by the parameter ``iload``, under",
@@ -454,10 +461,12 @@ def document(rows, start, note, commit, views):
         "",
         "Each corner runs at its own supply: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and",
         "fast (ff, 1.98 V, 70 C). Efficiency is the power into the load over the power drawn from the",
-        "supply and the clock input, so it is undefined at 0 A.",
+        "supply and the clock input, so it is undefined at 0 A. The efficiency plot also shows the",
+        "regulated mode (reg high), whose figures are tabled under their own heading below.",
         "",
         f"    {' '.join(command('load'))}",
         f"    {' '.join(command('load', MODEL_BENCH))}",
+        f"    {' '.join(command('load_regulated'))}",
         "",
         ".. image:: vout_vs_load.png",
         "",
@@ -475,6 +484,19 @@ def document(rows, start, note, commit, views):
         [(row["corner"], f"{number(row['iload_na'])} nA", shown(row, "vout_v", "V"), modelled(row, "vout_model_v", "V"),
           shown(row, "ripple_mv", "mV"), modelled(row, "ripple_model_mv", "mV"), shown(row, "pin_uw", "uW"),
           shown(row, "eff_pct", "%"), modelled(row, "eff_model_pct", "%"), row["status"]) for row in load])
+
+    lines += [
+        "Regulated mode against load",
+        "---------------------------",
+        "",
+        "The same sweep with reg high, so that the pump skips cycles while vpump stands above",
+        "cp_skip's trip point. The model is not run along this sweep.",
+        "",
+    ]
+    lines += csv_table(
+        ("Corner", "Load", "Output", "Ripple", "Input power", "Efficiency", "Status"),
+        [(row["corner"], f"{number(row['iload_na'])} nA", shown(row, "vout_v", "V"), shown(row, "ripple_mv", "mV"),
+          shown(row, "pin_uw", "uW"), shown(row, "eff_pct", "%"), row["status"]) for row in regulated])
 
     lines += [
         "Output against supply",
@@ -522,7 +544,8 @@ def document(rows, start, note, commit, views):
     else:
         lines += [f"No start-up figure is recorded, because {start}.", ""]
 
-    failures = [row for row in rows if row["status"] != "measured" or row["vout_model_v"] is None]
+    failures = [row for row in rows if row["status"] != "measured"
+                or (row["sweep"] not in REGULATED and row["vout_model_v"] is None)]
     lines += ["Failed runs", "-----------", ""]
     if failures:
         lines += ["The runs below gave no figures, of the circuit or of the model, and are left out of the plots.",
@@ -596,7 +619,10 @@ def plot():
 
     fig, axes = figure()
     for index, corner in enumerate(SWEEPS["load"][0]):
-        overlay(axes, "load", corner, "eff_pct", "eff_model_pct", "iload_na", corner, f"C{index}", skip_zero=True)
+        overlay(axes, "load", corner, "eff_pct", "eff_model_pct", "iload_na", f"{corner}, clamp mode", f"C{index}",
+                skip_zero=True)
+        axes.plot(*series("load_regulated", corner, "eff_pct", "iload_na", skip_zero=True), marker="s",
+                  linestyle=":", color=f"C{index}", label=f"{corner}, regulated")
     axes.axhline(EFFICIENCY_MIN, color="0.3", linestyle="--", linewidth=1, label="20 % minimum (typical, 50 nA)")
     axes.set_xlabel("load current (nA)")
     axes.set_ylabel("efficiency (%)")

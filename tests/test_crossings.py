@@ -55,8 +55,8 @@ def test_verdicts_read_a_row_with_no_schematic_note(tmp_path):
 
 
 @pytest.mark.parametrize("schematic, named", [
-    ("cp_clkgen, cp_core", "cp_clkgen, cp_core schematic"),
-    ("cp_clkgen", "cp_core extracted; cp_clkgen schematic"),
+    ("cp_clkgen, cp_core, cp_skip", "cp_clkgen, cp_core, cp_skip schematic"),
+    ("cp_clkgen, cp_skip", "cp_core extracted; cp_clkgen, cp_skip schematic"),
 ])
 def test_view_names_extracted_and_schematic_cells(tmp_path, schematic, named):
     path = tmp_path / "signoff.log"

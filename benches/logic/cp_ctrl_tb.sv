@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// en and rst_n move on 100 ns steps after an edge, and checks look 1 ns after an edge or
-// 50 ns into a step, so no check races the logic
+// en, regulate, skip and rst_n move on 100 ns steps after an edge, and checks look 1 ns after
+// an edge or 50 ns into a step, so no check races the logic
 
 module cp_ctrl_tb;
 
@@ -9,10 +9,14 @@ module cp_ctrl_tb;
   localparam int MAX_SHOWN = 40;  // failure messages printed; all are counted
   localparam int RANDOM_STEPS = 300;
   localparam int SEED = 1307;
+  localparam int SKIP_STEPS = 600;
+  localparam int SKIP_SEED = 2411;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic en = 1'b0;
+  logic regulate = 1'b0;
+  logic skip = 1'b0;
   logic pump_en;
   logic rdy;
 
@@ -20,6 +24,8 @@ module cp_ctrl_tb;
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .regulate(regulate),
+      .skip(skip),
       .pump_en(pump_en),
       .rdy(rdy)
   );
@@ -30,6 +36,9 @@ module cp_ctrl_tb;
   int failures = 0;
   int checks = 0;
   int rdy_rises = 0;
+  int pump_en_changes = 0;
+  int skipped_counting = 0;  // falling edges with run high and pump_en low, before rdy
+  int skipped_ready = 0;  // the same with rdy high
   bit reset_seen = 1'b0;  // reset has been asserted once: outputs must be known
   bit model_on = 1'b1;  // the reference model is compared at every sample
   bit finished = 1'b0;
@@ -48,7 +57,8 @@ module cp_ctrl_tb;
   task automatic finish_run();
     if (!finished) begin
       finished = 1'b1;
-      $display("ran %0d checks; rdy rose %0d times", checks, rdy_rises);
+      $display("ran %0d checks; rdy rose %0d times; %0d periods skipped in counts, %0d while ready",
+               checks, rdy_rises, skipped_counting, skipped_ready);
       $display("failures = %0d", failures);
       $finish;
     end
@@ -64,6 +74,7 @@ module cp_ctrl_tb;
   // clear it at another time.
   always @(pump_en) begin
     if (reset_seen && rst_n === 1'b1) begin
+      pump_en_changes++;
       check(clk === 1'b0, "pump_en changed while clk was not low");
       check($realtime == last_fall_time, "pump_en changed away from a falling edge of clk");
     end
@@ -90,23 +101,30 @@ module cp_ctrl_tb;
   always @(posedge rdy) if (reset_seen) rdy_rises++;
 
   // reference model
-  // en goes through two rising-edge flops, then to pump_en at the next
-  // falling edge; rdy rises at the READY_CYCLES-th rising edge that finds
-  // pump_en high, and the first rising edge that finds pump_en low clears it.
+  // en and regulate go through two rising-edge flops each. At the next
+  // falling edge en reaches run, and skip, taken only while regulate is high,
+  // reaches skip_q. pump_en is run and not skip_q. rdy rises at the
+  // READY_CYCLES-th rising edge that finds run high, and the first rising
+  // edge that finds run low clears it.
 
   logic [1:0] m_sync;
+  logic [1:0] m_regulate_sync;
+  logic m_run;
+  logic m_skip_q;
   logic m_pump_en;
   logic m_rdy;
   int unsigned m_count;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      m_sync  <= 2'b00;
-      m_count <= 0;
-      m_rdy   <= 1'b0;
+      m_sync          <= 2'b00;
+      m_regulate_sync <= 2'b00;
+      m_count         <= 0;
+      m_rdy           <= 1'b0;
     end else begin
-      m_sync <= {m_sync[0], en};
-      if (m_pump_en !== 1'b1) begin
+      m_sync          <= {m_sync[0], en};
+      m_regulate_sync <= {m_regulate_sync[0], regulate};
+      if (m_run !== 1'b1) begin
         m_count <= 0;
         m_rdy   <= 1'b0;
       end else if (m_count < ready_cycles) begin
@@ -117,8 +135,24 @@ module cp_ctrl_tb;
   end
 
   always @(negedge clk or negedge rst_n) begin
-    if (!rst_n) m_pump_en <= 1'b0;
-    else m_pump_en <= m_sync[1];
+    if (!rst_n) begin
+      m_run    <= 1'b0;
+      m_skip_q <= 1'b0;
+    end else begin
+      m_run    <= m_sync[1];
+      m_skip_q <= skip && m_regulate_sync[1];
+    end
+  end
+
+  assign m_pump_en = m_run && !m_skip_q;
+
+  // skipped cycles, to show that the skip tests reached both states
+  always @(negedge clk) begin
+    #1;
+    if (reset_seen && m_run === 1'b1 && pump_en === 1'b0) begin
+      if (rdy === 1'b1) skipped_ready++;
+      else skipped_counting++;
+    end
   end
 
   // sampler: from the first reset on, no output may be X or Z, and both
@@ -155,15 +189,16 @@ module cp_ctrl_tb;
     end
   endtask
 
-  // called right after en has changed to value between two edges. The two
+  // called right after the input named source (en or regulate) has changed
+  // between two edges, in a way that takes pump_en to value. The two
   // synchroniser flops take one rising edge each and pump_en follows at the
   // falling edge after the second: not sooner (a lost synchroniser flop), not
   // at a rising edge (a swapped clock edge), not later. rdy holds want_rdy
   // until then.
-  task automatic expect_pump_en_follows(input logic value, input logic want_rdy);
-    @(posedge clk) #1 expect_outputs(~value, want_rdy, "after the first rising edge past en");
+  task automatic expect_pump_en_follows(input logic value, input logic want_rdy, input string source);
+    @(posedge clk) #1 expect_outputs(~value, want_rdy, {"after the first rising edge past ", source});
     @(negedge clk) #1 expect_outputs(~value, want_rdy, "after the falling edge past one synchroniser flop");
-    @(posedge clk) #1 expect_outputs(~value, want_rdy, "after the second rising edge past en");
+    @(posedge clk) #1 expect_outputs(~value, want_rdy, {"after the second rising edge past ", source});
     @(negedge clk) #1 expect_outputs(value, want_rdy, "after the falling edge past both synchroniser flops");
   endtask
 
@@ -185,10 +220,43 @@ module cp_ctrl_tb;
     end
   endtask
 
+  // rdy alone, after each of the next n rising edges of a count that has
+  // counted edges behind it, for checks that leave pump_en to the model.
+  task automatic expect_ready_after(input int unsigned n, input int unsigned counted);
+    for (int unsigned k = 1; k <= n; k++) begin
+      @(posedge clk) #1;
+      check(rdy === (counted + k >= ready_cycles),
+            $sformatf("rdy is %b after %0d running rising edges, READY_CYCLES is %0d", rdy, counted + k,
+                      ready_cycles));
+    end
+  endtask
+
+  // called right after a falling edge with run high and counted rising edges
+  // of the count behind it. skip is driven in the high phase of each of the
+  // next n periods, numbered from 1, high in periods first to last and low in
+  // the others. pump_en must be low from the falling edge of every skipped
+  // period to the next falling edge when regulated, and high otherwise. rdy
+  // goes by the count alone.
+  task automatic skip_periods(input int unsigned n, input int unsigned first, input int unsigned last,
+                              input int unsigned counted, input bit regulated);
+    logic want_pump_en;
+    logic want_rdy;
+    want_pump_en = pump_en;
+    for (int unsigned k = 1; k <= n; k++) begin
+      want_rdy = counted + k >= ready_cycles;
+      @(posedge clk) #1;
+      expect_outputs(want_pump_en, want_rdy, $sformatf("after rising edge %0d of a skip pattern", k));
+      #(100.0 * (2 + k % 17) - 1.0) skip = k >= first && k <= last;
+      want_pump_en = !(regulated && skip);
+      @(negedge clk) #1;
+      expect_outputs(want_pump_en, want_rdy, $sformatf("after falling edge %0d of a skip pattern", k));
+    end
+  endtask
+
   // en falls between edges while the pump is ready: pump_en falls first, at
   // the falling edge after the second rising edge, rdy at the next rising edge.
   task automatic expect_disable_from_ready();
-    expect_pump_en_follows(1'b0, 1'b1);
+    expect_pump_en_follows(1'b0, 1'b1, "en");
     @(posedge clk) #1 expect_outputs(1'b0, 1'b0, "at the rising edge after pump_en fell");
   endtask
 
@@ -221,8 +289,12 @@ module cp_ctrl_tb;
   // the run
 
   initial begin
-    realtime limit;
     int seed;
+    int skip_seed;
+    int rises_before;
+    int skipped_counting_before;
+    int skipped_ready_before;
+    bit events_done;
     $timeformat(-9, 0, " ns", 12);
     ready_cycles = dut.READY_CYCLES;
     $display("cp_ctrl READY_CYCLES = %0d", ready_cycles);
@@ -238,8 +310,12 @@ module cp_ctrl_tb;
     rst_n = 1'b0;
     #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was asserted");
     @(posedge clk) #700 en = 1'b1;
-    expect_steady(1'b0, 1'b0, 4, "in reset with en high");
+    regulate = 1'b1;
+    skip = 1'b1;
+    expect_steady(1'b0, 1'b0, 4, "in reset with en, regulate and skip high");
     @(posedge clk) #900 en = 1'b0;
+    regulate = 1'b0;
+    skip = 1'b0;
     expect_steady(1'b0, 1'b0, 2, "in reset with en low");
     @(negedge clk) #900 rst_n = 1'b1;
     #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was released");
@@ -249,7 +325,7 @@ module cp_ctrl_tb;
     // the low phase
     $display("test: enable, count and disable");
     @(posedge clk) #1000 en = 1'b1;
-    expect_pump_en_follows(1'b1, 1'b0);
+    expect_pump_en_follows(1'b1, 1'b0, "en");
     expect_full_count();
     expect_steady(1'b1, 1'b1, 8, "while enabled and ready");
     @(negedge clk) #1300 en = 1'b0;
@@ -259,7 +335,7 @@ module cp_ctrl_tb;
     // enable during the low phase: a re-enable counts in full again
     $display("test: re-enable after ready");
     @(negedge clk) #700 en = 1'b1;
-    expect_pump_en_follows(1'b1, 1'b0);
+    expect_pump_en_follows(1'b1, 1'b0, "en");
     expect_full_count();
     expect_steady(1'b1, 1'b1, 2, "while enabled and ready");
 
@@ -285,15 +361,15 @@ module cp_ctrl_tb;
       expect_disable_from_ready();
       expect_steady(1'b0, 1'b0, 2, "after disable");
       @(posedge clk) #1000 en = 1'b1;
-      expect_pump_en_follows(1'b1, 1'b0);
+      expect_pump_en_follows(1'b1, 1'b0, "en");
       // en falls after the (READY_CYCLES - 3)-th enabled edge: the
       // synchroniser adds two more, one short of READY_CYCLES
       repeat (ready_cycles - 3) @(posedge clk);
       #1000 en = 1'b0;
-      expect_pump_en_follows(1'b0, 1'b0);
+      expect_pump_en_follows(1'b0, 1'b0, "en");
       @(posedge clk) #1 expect_outputs(1'b0, 1'b0, "after a disable one edge short of ready");
       @(posedge clk) #1000 en = 1'b1;
-      expect_pump_en_follows(1'b1, 1'b0);
+      expect_pump_en_follows(1'b1, 1'b0, "en");
       expect_full_count();
     end else begin
       $display("test: disable before ready skipped, READY_CYCLES below 4 leaves no room");
@@ -306,14 +382,14 @@ module cp_ctrl_tb;
     @(posedge clk) #1000 en = 1'b0;
     expect_disable_from_ready();
     @(posedge clk) #1000 en = 1'b1;
-    expect_pump_en_follows(1'b1, 1'b0);
+    expect_pump_en_follows(1'b1, 1'b0, "en");
     repeat ((ready_cycles + 1) / 2) @(posedge clk);
     #1500 rst_n = 1'b0;
     #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was asserted during a count");
     expect_steady(1'b0, 1'b0, 3, "in reset with en high");
     @(negedge clk) #700 rst_n = 1'b1;
     #1 expect_outputs(1'b0, 1'b0, "1 ns after reset was released with en high");
-    expect_pump_en_follows(1'b1, 1'b0);
+    expect_pump_en_follows(1'b1, 1'b0, "en");
     expect_full_count();
 
     // reset while ready, asserted during the low phase
@@ -357,6 +433,163 @@ module cp_ctrl_tb;
     end
     en = 1'b0;
     expect_steady(1'b0, 1'b0, 4, "after the random test");
+
+    if (ready_cycles >= 16) begin
+      int changes_before;
+
+      // skips during the count: pump_en drops for exactly the skipped
+      // periods, including those around the edge that raises rdy, and the
+      // count is not disturbed
+      $display("test: skips during the count");
+      @(posedge clk) #300 regulate = 1'b1;
+      expect_steady(1'b0, 1'b0, 3, "after regulate rose with en low");
+      @(posedge clk) #1000 en = 1'b1;
+      expect_pump_en_follows(1'b1, 1'b0, "en");
+      skip_periods(ready_cycles - 3, 3, 7, 0, 1'b1);
+      skip_periods(6, 2, 5, ready_cycles - 3, 1'b1);
+
+      // en rises while skip is high: pump_en stays low, but run rises and
+      // the count starts all the same
+      $display("test: enable while skip is high");
+      @(posedge clk) #1000 en = 1'b0;
+      expect_disable_from_ready();
+      @(posedge clk) #500 skip = 1'b1;
+      @(posedge clk) #1000 en = 1'b1;
+      expect_steady(1'b0, 1'b0, 2, "with skip high, up to the falling edge at which run rises");
+      skip_periods(ready_cycles + 2, 1, 4, 0, 1'b1);
+
+      // skips while ready: rdy stays high, also through a skip longer than
+      // a count
+      $display("test: skips while ready");
+      skip_periods(4, 2, 2, ready_cycles, 1'b1);
+      skip_periods(10, 3, 8, ready_cycles, 1'b1);
+      repeat (6) skip_periods(2, 1, 1, ready_cycles, 1'b1);
+      skip_periods(ready_cycles + 8, 1, ready_cycles + 6, ready_cycles, 1'b1);
+
+      // regulate low: skip is ignored, during a count as well
+      $display("test: skip ignored with regulate low");
+      @(posedge clk) #900 regulate = 1'b0;
+      expect_steady(1'b1, 1'b1, 3, "after regulate fell");
+      skip_periods(6, 2, 2, ready_cycles, 1'b0);
+      skip_periods(12, 2, 9, ready_cycles, 1'b0);
+      repeat (4) skip_periods(2, 1, 1, ready_cycles, 1'b0);
+      @(posedge clk) #500 skip = 1'b1;
+      @(negedge clk) #1300 en = 1'b0;
+      expect_disable_from_ready();
+      expect_steady(1'b0, 1'b0, 2, "after disable with skip high");
+      @(posedge clk) #1000 en = 1'b1;
+      expect_pump_en_follows(1'b1, 1'b0, "en");
+      expect_full_count();
+
+      // regulate toggled while pumping and ready: with skip high it moves
+      // pump_en through its synchroniser, with skip low it changes nothing,
+      // and rdy stays high throughout
+      $display("test: regulate toggled while pumping");
+      changes_before = pump_en_changes;
+      @(posedge clk) #700 regulate = 1'b1;
+      expect_pump_en_follows(1'b0, 1'b1, "regulate");
+      expect_steady(1'b0, 1'b1, 3, "while regulate and skip hold pump_en off");
+      @(negedge clk) #900 regulate = 1'b0;
+      expect_pump_en_follows(1'b1, 1'b1, "regulate");
+      @(negedge clk) #100 regulate = 1'b1;
+      expect_pump_en_follows(1'b0, 1'b1, "regulate");
+      @(posedge clk) #1900 regulate = 1'b0;
+      expect_pump_en_follows(1'b1, 1'b1, "regulate");
+      @(posedge clk) #500 skip = 1'b0;
+      for (int i = 0; i < 8; i++) begin
+        @(posedge clk) #(100.0 + (600 * i) % 3800) regulate = ~regulate;
+      end
+      expect_steady(1'b1, 1'b1, 3, "after regulate toggled with skip low");
+      check(pump_en_changes - changes_before == 4,
+            $sformatf("pump_en changed %0d times while regulate was toggled, expected 4",
+                      pump_en_changes - changes_before));
+
+      // regulate toggled during a count with skip high: pump_en starts and
+      // stops, the model follows it, and rdy rises on time
+      $display("test: regulate toggled during a count");
+      @(negedge clk) #1300 en = 1'b0;
+      expect_disable_from_ready();
+      @(posedge clk) #500 skip = 1'b1;
+      @(posedge clk) #1000 en = 1'b1;
+      expect_pump_en_follows(1'b1, 1'b0, "en");
+      changes_before = pump_en_changes;
+      fork
+        expect_ready_after(ready_cycles + 2, 0);
+        for (int i = 0; i < 10; i++) begin
+          repeat (i % 3) @(posedge clk);
+          @(posedge clk) #(100.0 + (600 * i) % 3800) regulate = ~regulate;
+        end
+      join
+      check(pump_en_changes - changes_before >= 6,
+            $sformatf("pump_en changed only %0d times while regulate was toggled during a count",
+                      pump_en_changes - changes_before));
+      @(posedge clk) #500 skip = 1'b0;
+      expect_steady(1'b1, 1'b1, 2, "after the toggled count");
+    end else begin
+      check(1'b0, $sformatf("READY_CYCLES is %0d, below the 16 that the skip tests need", ready_cycles));
+    end
+
+    // random skip within the high phase of clk, where the comparator leaves
+    // it, against random regulate, en and reset, checked by the model
+    $display("test: random skip, regulate, en and reset, seed %0d", SKIP_SEED);
+    @(posedge clk) #1000 en = 1'b0;
+    regulate = 1'b0;
+    expect_disable_from_ready();
+    seed = SKIP_SEED;
+    skip_seed = SKIP_SEED + 1;
+    rises_before = rdy_rises;
+    skipped_counting_before = skipped_counting;
+    skipped_ready_before = skipped_ready;
+    events_done = 1'b0;
+    fork
+      while (!events_done) begin
+        int unsigned first;
+        @(posedge clk);
+        first = 1 + $unsigned($random(skip_seed)) % 18;
+        #(100.0 * first);
+        if ($unsigned($random(skip_seed)) % 100 < 35) skip = ~skip;
+        if ($unsigned($random(skip_seed)) % 100 < 20) begin
+          #(100.0 * (1 + $unsigned($random(skip_seed)) % (19 - first)));
+          skip = ~skip;
+        end
+      end
+      begin
+        @(posedge clk) #730;
+        for (int i = 0; i < SKIP_STEPS; i++) begin
+          int unsigned pick;
+          int unsigned steps;
+          pick = $unsigned($random(seed)) % 100;
+          if (pick < 2) begin
+            rst_n = 1'b0;
+            #(100.0 * (1 + $unsigned($random(seed)) % 80));
+            rst_n = 1'b1;
+          end else if (pick < (en ? 10 : 50)) begin
+            en = ~en;
+          end else begin
+            regulate = ~regulate;
+          end
+          pick = $unsigned($random(seed)) % 100;
+          if (pick < 45) steps = 1 + $unsigned($random(seed)) % 40;
+          else if (pick < 85) steps = 1 + $unsigned($random(seed)) % 200;
+          else steps = 20 * ready_cycles + $unsigned($random(seed)) % 400;
+          #(100.0 * steps);
+        end
+        events_done = 1'b1;
+      end
+    join
+    @(posedge clk) #500 skip = 1'b0;
+    en = 1'b0;
+    regulate = 1'b0;
+    repeat (3) @(posedge clk);
+    expect_steady(1'b0, 1'b0, 4, "after the random skip test");
+    check(rdy_rises - rises_before >= 6,
+          $sformatf("rdy rose only %0d times in the random skip test", rdy_rises - rises_before));
+    check(skipped_counting - skipped_counting_before >= 50,
+          $sformatf("only %0d skipped periods during a count in the random skip test",
+                    skipped_counting - skipped_counting_before));
+    check(skipped_ready - skipped_ready_before >= 50,
+          $sformatf("only %0d skipped periods while ready in the random skip test",
+                    skipped_ready - skipped_ready_before));
 
     // a run that never exercised the outputs proves nothing
     check(rdy_rises >= 6, $sformatf("rdy rose only %0d times in the whole run", rdy_rises));

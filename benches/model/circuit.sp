@@ -7,7 +7,7 @@ rclk clk_source clk 1k
 ren vdd en 10k
 
 xclkgen clk en phi1 phi2 sample_n vdd 0 cp_clkgen
-xcore vdd phi1 phi2 sample_n rail 0 cp_core
+xcore vdd phi1 phi2 sample_n rail 0 vpump cp_core
 
 * load sink that fades out below 0.1 V
 vsense rail load 0

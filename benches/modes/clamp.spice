@@ -1,0 +1,2 @@
+* clamp mode: reg held low, the clamp burns the surplus
+.param regulated=0

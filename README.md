@@ -8,9 +8,13 @@ pump of "Design Analysis of Dickson Charge Pump in 90nm Technology" (Singh, Kuma
 SKY130.
 
 ```
- clk --> cp_clkgen --phi1-----------------+-------------------------+
- en  -->  (NOR non-overlap, buffers)      |      phi2 --------------|-----------+
-                                          |        |                |           |
+ clk ---+--------------------------------------> cp_clkgen --phi1, phi2, sample_n--> cp_core --+--> vout
+        |                                           ^ pump_en                                  |
+        +--> cp_ctrl --pump_en----------------------+                                          | vpump
+ en  ------>  (synchronisers, run,  --rdy--> rdy                                               |
+ reg ------>   skip on clk's fall)  <--skip-- cp_skip (sense path, latch on clk's rise) <-------+
+ rst_n ---->                                    ^ clk
+
  vdd --D0--> n1 --D1--> n2 --D2--> n3 --D3--> n4 --D4--> n5 --Dout--> vpump --Rf--> vout
              |          |          |          |          |             |   |          |
              C1 (phi1)  C2 (phi2)  C3 (phi1)  C4 (phi2)  C5 (phi1)  clamp  Cp (vdd)   Chold (vdd)
@@ -18,7 +22,7 @@ SKY130.
  D0 to D2     native 5 V NMOS, gate on the anode, body on the substrate
  D3, D4       5 V PMOS, each in its own n-well switched to its higher terminal
  Dout         5 V PMOS, its n-well sampled from n5 by a pulse of cp_clkgen at each phi1 rise
- clamp        five 5 V PMOS diodes and a native leaker driving a shunt 5 V NMOS
+ clamp        six 5 V PMOS diodes and a weak native leaker driving a shunt 5 V NMOS
 ```
 
 ## Results
@@ -125,26 +129,39 @@ core, sign-off run on commit 1e91e56).
 
 ## Control logic
 
-cp_ctrl passes the microcontroller's enable to the clock generator and tells it when the rail
-is ready. en is synchronised to clk by two flops. pump_en is taken from the second of them on
-the falling edge of clk, so it changes only while clk is low and the clock generator never cuts
-a phase short. rdy rises at the 256th rising edge of clk that finds pump_en high, and pump_en
-low clears the count and rdy. rst_n clears every flop at once.
+cp_ctrl passes the microcontroller's enable to the clock generator, gates it with cp_skip's
+decision in the regulated mode, and tells the microcontroller when the rail is ready. en and
+reg are each synchronised to clk by two flops. A registered run signal follows the
+synchronised en on the falling edge of clk. pump_en is a flop on the falling edge too, set to
+run and not skip, where skip counts only in the regulated mode, so pump_en changes only while
+clk is low and the clock generator never cuts a phase short. rdy rises at the 256th rising
+edge of clk after run rises, and only run and rst_n clear the count and rdy, so a skipped
+cycle never clears rdy. rst_n clears every flop at once. The mode input is called regulate
+inside the SystemVerilog, because reg is a keyword there, and the net reg of cenboost drives
+it.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | in | 250 kHz clock, the same that drives cp_clkgen |
+| clk | in | 250 kHz clock, the same that drives cp_clkgen and cp_skip |
 | rst_n | in | asynchronous reset, active low |
 | en | in | pump request, asynchronous to clk |
+| reg (regulate) | in | mode, high for the regulated mode, asynchronous to clk |
+| skip | in | cp_skip's decision, latched on the rising edge of clk and read on the falling edge |
 | pump_en | out | enable of cp_clkgen, changes on the falling edge of clk |
 | rdy | out | rail ready, changes on the rising edge of clk |
 
 | Event | Response |
 |---|---|
-| en rises or falls | pump_en follows at the falling edge after the second rising edge, 1.5 to 2.5 periods (6 to 10 us) |
-| pump_en rises | rdy rises 255.5 periods later (1.022 ms) |
-| pump_en falls | rdy falls at the next rising edge (2 us) |
+| en rises or falls | run follows at the falling edge after the second rising edge, 1.5 to 2.5 periods (6 to 10 us), and pump_en with it unless a skip holds it low |
+| run rises | rdy rises 255.5 periods later (1.022 ms), whatever skip does |
+| run falls | pump_en falls with it, and rdy falls at the next rising edge (2 us) |
+| skip latched high at a rising edge, regulated mode | pump_en falls at the next falling edge (2 us later) and stays low one period for each skipped cycle, and rdy does not change |
+| skip latched low again | pump_en rises at the next falling edge (2 us) |
+| reg rises or falls | the mode changes at the falling edge after the second rising edge, 1.5 to 2.5 periods, and rdy does not change |
 | rst_n falls | pump_en and rdy fall at once |
+
+While pump_en is low, cp_clkgen holds phi1 high and phi2 low. A skipped cycle therefore
+stretches a phi1-high half cycle, and pumping resumes with the usual phi1 fall and phi2 rise.
 
 A slow transistor run shows that a count of 256 cycles is long enough. The `reenable`
 testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA load, which takes the
