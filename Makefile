@@ -8,6 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= typical
 BENCH ?= load
+MODE ?= clamp
 
 TABLES := $(wildcard cells/tables/*.json)
 
@@ -49,7 +50,7 @@ schematics:
 	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
 
 sim: netlist layout rtl
-	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0 -D mode=$(MODE)
 
 cellsim: netlist
 	scripts/cellsim $(BENCH) $(CORNER)

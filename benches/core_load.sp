@@ -20,7 +20,8 @@ xdut vdd phi1 phi2 sample_n rail 0 vpump cp_core
 bload rail 0 i=50n*min(max(v(rail), 0)/0.1, 1)
 
 .control
-tran 2n 1.2m 0 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 1.2m 0 20n uic
 
 * settled over the last 20 cycles
 meas tran vout avg v(rail) from=1.12m to=1.2m

@@ -35,7 +35,8 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.sample_n) v(xdut.pump_en) v(rdy)
 
 .control
-tran 2n 1.2m 0 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 1.2m 0 20n uic
 
 * settled over the last 20 cycles
 meas tran vout avg v(rail) from=1.12m to=1.2m

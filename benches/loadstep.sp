@@ -33,7 +33,8 @@ bload load 0 i=v(step)*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.xcore.xout.gs) v(xdut.xcore.xout.mid) v(xdut.xcore.xout_gs) v(xdut.xcore.xout_mid)
 
 .control
-tran 2n 1.3m 0 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 1.3m 0 20n uic
 
 * the rail before the step, through the light load, and settled after the return
 meas tran vout_before avg v(rail) from=620u to=700u

@@ -21,7 +21,8 @@ xdut vdd 0 clk en rst_n rail rdy reg cenboost
 .save all
 
 .control
-tran 2n 1.2m 0 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 1.2m 0 20n uic
 meas tran vout avg v(rail) from=1.12m to=1.2m
 
 * an oscillating clamp loop shows as ripple without load

@@ -24,7 +24,8 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 .save v(rail) v(rdy) v(en) v(vdd)
 
 .control
-tran 2n 3.3m 0 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 3.3m 0 20n uic
 
 * rail and rdy after the re-enable at 2.1 ms
 meas tran vout_off min v(rail) from=1.1m to=2.1m

@@ -10,7 +10,7 @@ C {ipin.sym} -400 -960 0 0 {name=p2 lab=clk}
 C {opin.sym} -250 -920 0 0 {name=p3 lab=skip}
 C {iopin.sym} -400 -880 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -840 0 0 {name=p5 lab=vss}
-T {sense stack of six 5 V PMOS diodes, copies of the clamp's, each in its own n-well tied to its source} 40 -420 0 0 0.3 0.3 {}
+T {sense stack of six 5 V PMOS diodes, each in its own n-well tied to its source} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 0 {name=MS1
 W=0.5
 L=20
@@ -29,7 +29,7 @@ C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=vpump}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=k1}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=k1}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=vpump}
-T {the clamp's diode, so that sense follows the clamp's g over process and temperature} 40 -255 0 0 0.2 0.2 {}
+T {narrow and long, about 0.85 V at 1 nA, nearly flat from ss at 0 C to tt at 27 C} 40 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=MS2
 W=0.5
 L=20
@@ -125,7 +125,7 @@ C {lab_pin.sym} 380 -140 0 0 {name=l22 lab=sense}
 C {lab_pin.sym} 420 -110 0 1 {name=l23 lab=sense}
 C {lab_pin.sym} 420 -140 0 1 {name=l24 lab=k5}
 T {as MS1} 340 -95 0 0 0.2 0.2 {}
-T {leaker, weaker than the clamp's} 40 -20 0 0 0.3 0.3 {}
+T {weak native leaker} 40 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 100 100 0 0 {name=ML
 W=0.42
 L=20
@@ -144,7 +144,7 @@ C {lab_pin.sym} 120 70 0 1 {name=l25 lab=sense}
 C {lab_pin.sym} 80 100 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 120 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l28 lab=vss}
-T {gate on its source: 0.37 to 0.40 times the clamp's leaker (L 8), 3.6 pA at ss and 0 C, 0.37 nA at ff and 70 C, so sense stands 0.25 to 0.33 V above the clamp's g} 40 145 0 0 0.2 0.2 {}
+T {gate on its source, 3.6 pA at ss and 0 C and 0.37 nA at ff and 70 C, which sets the trip under the clamp's knee} 40 145 0 0 0.2 0.2 {}
 T {integrator: a is precharged once the latch has decided and discharged through MNI until it decides again} 1340 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -300 0 0 {name=MNI
 W=0.42

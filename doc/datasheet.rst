@@ -9,18 +9,21 @@ single-clock Dickson pump of "Design Analysis of Dickson Charge Pump in 90nm Tec
 (Singh, Kumar, Kaur), carried to SKY130 with the changes listed under "Changes for this
 kit".
 
-The IP contains four blocks. cp_ctrl synchronises the enable and reports when the rail is
-ready. cp_clkgen makes two non-overlapping phases from the clock, and a pulse at each rise of
-the first that samples the output diode's anode into its n-well. cp_core holds five pump
-stages, the output diode, the clamp, the filter resistor Rf and the hold capacitor.
+The IP contains five blocks. cp_ctrl synchronises the enable and the mode input and reports
+when the rail is ready. cp_clkgen makes two non-overlapping phases from the clock, and a pulse
+at each rise of the first that samples the output diode's anode into its n-well. cp_core
+holds five pump stages, the output diode, the clamp, the filter resistor Rf and the hold
+capacitor. cp_skip compares vpump, ahead of Rf, with a trip point under the clamp's knee once
+a cycle, and in the regulated mode cp_ctrl skips the next cycle while vpump stands above it.
 
 ::
 
-    clk   --+----------------------> cp_clkgen --phi1, phi2, sample_n--> cp_core ---> vout
-            |                          ^
-            +--> cp_ctrl --pump_en-----+
-    en    ----->         |
-    rst_n ----->         +--> rdy
+    clk   --+-------------------------> cp_clkgen --phi1, phi2, sample_n--> cp_core --+--> vout
+            |                             ^ pump_en                                   | vpump
+            +--> cp_ctrl --pump_en--------+                                           |
+    en    ----->         <--skip-- cp_skip (sense stack, latch on clk's rise) <-------+
+    reg   ----->         +--> rdy
+    rst_n ----->
 
     vdd --D0--> n1 --D1--> n2 --D2--> n3 --D3--> n4 --D4--> n5 --Dout--> vpump --Rf--> vout
                 |          |          |          |          |             |   |          |
@@ -51,6 +54,9 @@ Pins
    * - rst_n
      - input
      - reset, active low, asynchronous
+   * - reg
+     - input
+     - mode, high for the regulated mode and low for the clamp mode, asynchronous to clk
    * - vout
      - output
      - boosted rail, 4.0 to 5.5 V at loads up to 50 nA
@@ -61,8 +67,11 @@ Pins
 
 The pump starts at the falling clock edge that follows the second rising edge after en rises
 (6 to 10 us at 250 kHz), and stops in the same way after en falls. rst_n low stops the pump
-and clears rdy at once. The README, section "Control logic", gives the full timing of
-cp_ctrl.
+and clears rdy at once. reg is synchronised like en, so the mode changes 1.5 to 2.5 periods
+after reg moves, and rdy does not change with it. In the regulated mode pump_en falls at the
+falling edge after a rising edge at which cp_skip found vpump above its trip point, and a
+skipped cycle never clears rdy. While pump_en is low phi1 stands high and phi2 low. The
+README, section "Control logic", gives the full timing of cp_ctrl.
 
 Operating conditions
 --------------------

@@ -330,20 +330,29 @@ transistors treated every body of the chain as a net to avoid, and the natives' 
 vss, so it found the shunt alone and read 13 nA of the clamp's 26 nA at typical. Ground is
 now left open to the walk.
 
-Clamp: a soft load below its knee
----------------------------------
+Clamp: a sharp knee that settled too slowly at slow
+---------------------------------------------------
 
 With a native leaker of W = 2, L = 1 the clamp's node g stood at 0.45 V at typical with 50 nA,
 under the shunt's threshold, so the 26 nA that the clamp took ran through the diode stack and
 the saturated leaker. A skip of the pump saves nothing while that current flows. DC sweeps of
-the clamp alone (scratch decks run by hand in ngspice, not kept) put the 1 nA point of the old
+the clamp alone (scratch decks run by hand in ngspice, not kept) put the 1 nA point of that
 clamp at 4.03 V at typical and 3.5 V at fast, 1.1 to 1.5 V under its knee. A leaker of
-W = 0.42, L = 8 carries 10 pA at ss and 0 C and about 1 nA at ff and 70 C, and with it five
-diodes of W = 1, L = 4 held only 4.8 to 5.0 V at 200 nA. Six diodes of W = 1, L = 4 to 16 spread
-by 0.2 to 0.3 V between ss at 0 C and tt at 27 C, while six of W = 0.5, L = 20 gave 5.18 V at
-25 nA at typical, 5.26 V at 100 nA at ss and 0 C and 5.12 V at 25 nA at ff and 70 C. The narrow
-devices hold the knee nearly flat from the cold slow corner to typical, and that stack is
-built.
+W = 0.42, L = 8 carries 10 pA at ss and 0 C and about 1 nA at ff and 70 C, and six narrow
+diodes (W = 0.5, L = 20) above it gave 5.26 V at 100 nA at typical, 5.26 V at ss and 0 C and
+5.22 V at ff and 70 C, with under 1 nA below the knee.
+
+That clamp was drawn and extracted (commit f336d39), and without load at slow and 1.98 V its
+rail was still rising by 0.55 mV/us at the end of the run, 43.8 mV over the settled window
+against the 30 mV of ``clamp_settled``. The shunt takes the surplus from vpump directly, so
+the stack carries only the leaker's 10 pA at slow, and each node of the stack carries its
+diode's n-well, 12 to 60 fF to the substrate in the extraction. With 10 pA the stack follows
+vpump with a time constant of milliseconds. The schematic has no well capacitance and gave
+3.0 mV. A leaker of L = 4 raised the knee to 5.51 V at typical and 5.54 V at fast, over the
+5.5 V of ``vout_unloaded``. A capacitor from vpump to g coupled the start-up ramp into g at
+slow, where the leaker cannot hold it, and the shunt held the rail at 1.94 V. The clamp of
+five diodes (W = 1, L = 4) over the native of W = 2, L = 1 is built again. It settles within
+1.7 mV at slow, and the regulated mode's saving is limited by its current below the knee.
 
 Skipped bursts through the output filter
 ----------------------------------------
@@ -374,13 +383,15 @@ same run then gave 72.6 mV.
 cp_skip: a leaker weaker than the clamp's
 -----------------------------------------
 
-cp_skip copies the clamp's six diodes, so that its trip point follows the clamp's knee over
-process and temperature. With the clamp's own leaker its sense node equals the clamp's g,
-0.2 to 0.45 V at the knee, where the sense transistor cannot pass enough current to trip
-under the knee. A leaker of W = 0.42, L = 20 carries 0.37 to 0.40 times the clamp's, and the
+cp_skip was designed beside the sharp clamp of the note above, with a copy of its six narrow
+diodes, so that its trip point follows that clamp's knee over process and temperature. With
+that clamp's leaker its sense node equals the clamp's g, 0.2 to 0.45 V at the knee, where the
+sense transistor cannot pass enough current to trip under the knee. A leaker of W = 0.42, L = 20 carries 0.37 to 0.40 times the clamp's, and the
 trip then stands 0.07 to 0.25 V under the clamp's 2 nA point (cp_skip's testbench at the three
 corners and four crossings). The sense node is restored only by that leaker, so it follows
 vpump with a time constant of about 3 us at fast, 28 us at typical and 250 us at ss and 0 C.
+The clamp built in the end is the soft one, whose current at cp_skip's trip point is 10 to
+20 nA at typical, so the regulated mode saves only the surplus above it.
 With ngspice's default step control the testbench stepped across latch decisions and settled
 some the wrong way, so it sets reltol = 1e-4 and trtol = 1.
 
@@ -409,3 +420,17 @@ The load testbench measured the dead time and the sample pulse at the phase edge
 1.192 ms. In the regulated mode at fast the pump skipped those cycles and the measures found
 no edge, which voided the run. The testbench now takes the last fall of each phase and the
 rise of the other after it.
+
+A shunt on every node moved the clamp's knee
+--------------------------------------------
+
+The configurations set ngspice's ``rshunt=1e12``, a 1 Tohm resistor from every node to ground,
+so that the middle of cp_outdiode's series pair had a DC path for the operating point. With
+the narrow clamp diodes and their 10 pA leaker at slow, the sign-off run on commit f336d39
+gave 5.609 V without load at slow and 1.98 V, against 5.5 V, and a stress margin of -0.148 V.
+The clamp's own testbench with the sign-off run's header put its 100 nA point at 5.640 V with
+the option and 5.257 V without it at slow, 5.353 and 5.260 V at typical, and 5.229 and
+5.217 V at fast. cp_skip's trip point moved the same way, from 4.81 to 4.99 V at typical.
+The whole-circuit testbenches now start every node at 0 V with ``uic``, as the supply does, so
+that no operating point is needed, and only the model's AC decks, which hold the core at one
+point of its cycle, keep the option.

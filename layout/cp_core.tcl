@@ -325,71 +325,49 @@ rect m4 70.3 [expr {$strap - 0.6}] 74.5 [expr {$strap + 0.6}]
 rect m3 81.0 [track_y vdd] 82.0 [expr {$well_cap_y - 7.2}]
 lappend reach(vdd) 81.5
 
-# clamp diodes, each in its own well tied to its source.
-# p1 to p3 run west from vpump on the upper line and p4 to p6 back east on the
-# lower, so that g ends beside the leaker and the shunt
-set clamp_x {103.5 129.5 155.5}
-set upper [expr {$row_y + 3.5}]
-set lower [expr {$row_y - 4.0}]
-proc clamp_diode {name x y flow} {
-    device pfet_g5v0d10v5 $name $x $y w 0.5 l 20 nf 1 guard 1
-    set drain [expr {$x + 10.0 * $flow}]
-    set source [expr {$x - 10.0 * $flow}]
-    rect m1 [expr {$drain - 0.3 * $flow}] [expr {$y + 0.1}] [expr {$drain + 0.26 * $flow}] [expr {$y + 0.685}]
-    rect mcon [expr {$source - 0.9 * $flow}] [expr {$y - 0.15}] [expr {$source - 0.73 * $flow}] [expr {$y + 0.15}]
-    rect m1 [expr {$source - 0.96 * $flow}] [expr {$y - 0.2}] [expr {$source - 0.03 * $flow}] [expr {$y + 0.2}]
-    tap_ring [expr {$x - 12.69}] [expr {$y - 3.135}] [expr {$x + 12.69}] [expr {$y + 3.135}]
-}
-foreach x [lreverse $clamp_x] k {1 2 3} {
-    clamp_diode clamp_p$k $x $upper -1
-    to_vss $x [expr {$upper + 3.135}] 0.6
-}
-foreach x $clamp_x k {4 5 6} {
-    clamp_diode clamp_p$k $x $lower 1
-
-    # lower rings reach vss through the upper ones
-    foreach y [list [expr {$lower + 3.135}] [expr {$upper - 3.135}]] {
-        rect mcon [expr {$x - 0.6}] [expr {$y - 0.085}] [expr {$x + 0.6}] [expr {$y + 0.085}]
+# clamp: five pmos diodes, each in its own well tied to its source
+set clamp_x {95.0 105.0 115.0 125.0 135.0}
+set chain_lo [expr {$row_y - 0.2}]
+set chain_hi [expr {$row_y + 0.2}]
+foreach x $clamp_x k {1 2 3 4 5} {
+    device pfet_g5v0d10v5 clamp_p$k $x $row_y w 1 l 4 nf 1 guard 1
+    rect m1 [expr {$x + 1.7}] [expr {$row_y + 0.3}] [expr {$x + 2.26}] [expr {$row_y + 0.935}]
+    rect mcon [expr {$x - 2.9}] [expr {$row_y - 0.15}] [expr {$x - 2.73}] [expr {$row_y + 0.15}]
+    rect m1 [expr {$x - 2.96}] $chain_lo [expr {$x - 2.03}] $chain_hi
+    if {$k < 5} {
+        rect m1 [expr {$x + 2.03}] $chain_lo [expr {$x + 10.0 - 2.03}] $chain_hi
     }
-    rect m1 [expr {$x - 0.66}] [expr {$lower + 2.99}] [expr {$x + 0.66}] [expr {$upper - 2.99}]
+    tap_ring [expr {$x - 4.69}] [expr {$row_y - 3.385}] [expr {$x + 4.69}] [expr {$row_y + 3.385}]
+    to_vss $x [expr {$row_y + 3.385}] 0.8
 }
-foreach west [lrange $clamp_x 0 1] east [lrange $clamp_x 1 2] {
-    foreach y [list $upper $lower] {
-        rect m1 [expr {$west + 10.03}] [expr {$y - 0.2}] [expr {$east - 10.03}] [expr {$y + 0.2}]
-    }
-}
-
-# k3 down at the west end
-set x [expr {[lindex $clamp_x 0] - 10.03}]
-rect m1 [expr {$x - 1.37}] [expr {$upper - 0.2}] $x [expr {$upper + 0.2}]
-rect m1 [expr {$x - 1.37}] [expr {$lower - 0.2}] [expr {$x - 0.93}] [expr {$upper + 0.2}]
+drop vpump [column [expr {95.0 - 2.145}] $row_y -1] $row_y
 
 # native leaker from g to vss, gate on vss
-set x 175.0
-device nfet_05v0_nvt clamp_leak $x $lower w 0.42 l 8 nf 1 guard 1
-rect m1 [expr {[lindex $clamp_x end] + 10.03}] [expr {$lower - 0.2}] [expr {$x - 4.03}] [expr {$lower + 0.2}]
-set g_x [column [expr {$x - 4.145}] $lower -1]
-rect m1 [expr {$x + 4.03}] [expr {$lower - 0.21}] [expr {$x + 4.96}] [expr {$lower + 0.21}]
-rect mcon [expr {$x + 4.73}] [expr {$lower - 0.15}] [expr {$x + 4.9}] [expr {$lower + 0.15}]
-rect m1 [expr {$x - 0.4}] [expr {$lower + 0.37}] [expr {$x + 0.4}] [expr {$lower + 1.32}]
-to_vss $x [expr {$lower + 1.175}] 0.4
+set x 143.0
+device nfet_05v0_nvt clamp_leak $x $row_y w 2 l 1 nf 1 guard 1
+rect m1 [expr {135.0 + 2.03}] $chain_lo [expr {$x - 0.53}] $chain_hi
+set g_x [column [expr {$x - 0.645}] $row_y -1]
+rect m1 [expr {$x + 0.53}] [expr {$row_y - 0.4}] [expr {$x + 1.46}] [expr {$row_y + 0.4}]
+rect mcon [expr {$x + 1.23}] [expr {$row_y - 0.3}] [expr {$x + 1.4}] [expr {$row_y + 0.3}]
+rect m1 [expr {$x - 0.4}] [expr {$row_y + 1.16}] [expr {$x + 0.4}] [expr {$row_y + 2.11}]
+to_vss $x [expr {$row_y + 1.965}] 0.4
 
-# shunt from vpump to vss, its gate straight above the leaker's drain
-set x $g_x
-device nfet_g5v0d10v5 clamp_shunt $x $upper w 1 l 0.5 nf 1 guard 1
-rect m1 [expr {[lindex $clamp_x end] + 10.03}] [expr {$upper - 0.2}] [expr {$x - 0.28}] [expr {$upper + 0.2}]
-rect m1 [expr {$x + 0.28}] [expr {$upper - 0.3}] [expr {$x + 1.21}] [expr {$upper + 0.3}]
-rect mcon [expr {$x + 0.98}] [expr {$upper - 0.2}] [expr {$x + 1.15}] [expr {$upper + 0.2}]
-rect m1 [expr {$x + 0.9}] [expr {$upper - 0.145}] [expr {$x + 1.5}] [expr {$upper + 0.145}]
-rect m1 [expr {$x + 1.2}] [expr {$upper - 0.145}] [expr {$x + 1.5}] [expr {$vss_y + 0.5}]
-set gate_y [expr {$upper - 2.6}]
-rect m1 [expr {$x - 0.23}] [expr {$gate_y - 0.18}] [expr {$x + 0.23}] [expr {$upper - 0.66}]
+# shunt from vpump to vss, gate on g
+set x 149.0
+device nfet_g5v0d10v5 clamp_shunt $x $row_y w 1 l 0.5 nf 1 guard 1
+drop vpump [column [expr {$x - 0.395}] $row_y -1] $row_y
+rect m1 [expr {$x + 0.28}] [expr {$row_y - 0.3}] [expr {$x + 1.21}] [expr {$row_y + 0.3}]
+rect mcon [expr {$x + 0.98}] [expr {$row_y - 0.2}] [expr {$x + 1.15}] [expr {$row_y + 0.2}]
+rect m1 [expr {$x + 0.9}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$row_y + 0.145}]
+rect m1 [expr {$x + 1.2}] [expr {$row_y - 0.145}] [expr {$x + 1.5}] [expr {$vss_y + 0.5}]
+set gate_y [expr {$row_y + 2.6}]
+rect m1 [expr {$x - 0.23}] [expr {$row_y + 0.66}] [expr {$x + 0.23}] [expr {$gate_y + 0.18}]
 via via1 $x $gate_y
-rect m2 [expr {$x - 0.15}] $lower [expr {$x + 0.15}] $gate_y
+rect m2 [expr {$g_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.15}]
+rect m2 [expr {$g_x - 0.15}] $row_y [expr {$g_x + 0.15}] [expr {$gate_y + 0.15}]
 
-# vpump from p1 down to its track and up to a pin on the north edge
+# vpump from its track up to a pin on the north edge
 set x 167.3
-stack $x $upper 1 4
 rect m4 [expr {$x - 0.5}] [track_y vpump] [expr {$x + 0.5}] [expr {$vss_y + 0.5}]
 via via3 $x [track_y vpump]
 lappend reach(vpump) $x

@@ -239,6 +239,9 @@ def held_deck(folder, header, netlist, p, voltages, well):
     lines = [f"vnode{k} {deck_net(net, p)} 0 dc {voltages[net]:.6g}" + (" ac 1" if k == 0 else "")
              for k, net in enumerate(probes)]
     lines.append(f"vwell xcore.{well[0]} 0 dc {well[1]:.6g}")
+    # the middle of the series pair in cp_outdiode touches only capacitors, and an ac
+    # analysis needs its operating point
+    lines.append(".option rshunt=1e12")
     omega = 2 * math.pi * AC_FREQUENCY
     control = [".control"]
     for drive in range(len(probes)):

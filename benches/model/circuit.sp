@@ -16,7 +16,8 @@ bload load 0 i={i_load}*min(max(v(load), 0)/0.1, 1)
 .save v(rail) v(vdd) v(clk_source) v(phi1) v(phi2) i(vsup) i(vclk) i(vsense) i(v.xcore.vclamp)
 
 .control
-tran 2n 1.2m 1.12m 20n
+* every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
+tran 2n 1.2m 1.12m 20n uic
 
 * settled over the last 20 cycles
 meas tran vout avg v(rail) from=1.12m to=1.2m

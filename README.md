@@ -22,7 +22,7 @@ SKY130.
  D0 to D2     native 5 V NMOS, gate on the anode, body on the substrate
  D3, D4       5 V PMOS, each in its own n-well switched to its higher terminal
  Dout         5 V PMOS, its n-well sampled from n5 by a pulse of cp_clkgen at each phi1 rise
- clamp        six 5 V PMOS diodes and a weak native leaker driving a shunt 5 V NMOS
+ clamp        five 5 V PMOS diodes and a native leaker driving a shunt 5 V NMOS
 ```
 
 ## Results
@@ -97,16 +97,18 @@ holds their table.
 ![cp_core layout](doc/cp_core_layout.png)
 
 `layout/cp_core.tcl` draws cp_core in Magic from the kit's device generators, and
-`make layout` writes `build/layout/cp_core.gds`. The cell is 182 um by 158 um
-(28,823 um², from `signoff run signoff/cp_core.toml`). Every pump, Cp and Chold capacitor is the same
-20 um unit, in one 6 by 5 array with one orientation and a ring of dummy units on vss. C1 to
-C4 fill the row nearest the transistors, C5 and the three Cp units the next, and the four
-Chold units the row below. D3 and D4 each have their own n-well with their two well switches,
-and Dout's n-well holds Dout with the sampling switch and its three small devices. The two
-8 um series MIMs sit side by side in one orientation above Dout, and the 14 um well MIM
-beside it, in the room that was kept there. Each clamp PMOS has its own well, and every well
-a substrate tap ring. Rf is 19 high_po bars of 105.26 um east of the array. The plot above is
-made by `make plot`.
+`make layout` writes `build/layout/cp_core.gds`. The cell is 211 um by 183 um
+(38,445 um², from `signoff run signoff/cp_core.toml`). Every pump, Cp and Chold capacitor is
+the same 20 um unit, in one 7 by 6 array with one orientation and a ring of dummy units on
+vss. C1 to C5 fill the row nearest the transistors, five Cp units the next, two Cp and three
+Chold units the row below, and three Chold units and two dummies the last. D3 and D4 each have
+their own n-well with their two well switches, and Dout's n-well holds Dout with the sampling
+switch and its three small devices. The two 8 um series MIMs sit side by side above Dout, and
+the 14 um well MIM beside them. The five clamp diodes stand in the transistor row, each in its
+own well, with the leaker and the shunt at the end of the chain, and every well has a
+substrate tap ring. Rf is 21 high_po bars of 119.05 um east of the
+array. vpump leaves the cell as a pin on met4 at its north edge, beside the clamp, for
+cp_skip. The plot above is made by `make plot`.
 
 ## Blocks
 
@@ -117,15 +119,18 @@ made by `make plot`.
 | cp_stage_p | in out phi vss | xschem |
 | cp_outdiode | in vpump out sample_n vdd vss | xschem |
 | cp_clamp | out vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_clamp.json` |
-| cp_core | vdd phi1 phi2 sample_n vout vss | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
-| cp_ctrl | clk rst_n en pump_en rdy | SystemVerilog, `rtl/cp_ctrl.sv` |
-| cenboost | vdd vss clk en rst_n vout rdy | hand-written SPICE, `cells/cenboost.spice` |
+| cp_skip | vpump clk skip vdd vss | xschem, typed out by `scripts/typesch.py` from `cells/tables/cp_skip.json`, not drawn yet |
+| cp_core | vdd phi1 phi2 sample_n vout vss vpump | hand-written SPICE, `cells/cp_core.spice`, drawn by `layout/cp_core.tcl` |
+| cp_ctrl | clk rst_n en reg skip pump_en rdy | SystemVerilog, `rtl/cp_ctrl.sv` |
+| cenboost | vdd vss clk en rst_n vout rdy reg | hand-written SPICE, `cells/cenboost.spice` |
 
-cp_outdiode has the port vpump beside those of the plan, because the clamp sits on vpump,
-between Dout and Rf, and the port sample_n, the pulse that samples n5 into Dout's well.
-cp_clkgen makes sample_n from its own phi1 output: it falls 2 to 5 ns after phi1 passes
-mid-swing and rises again 26 to 62 ns later, over the corners (load testbench, extracted
-core, sign-off run on commit 1e91e56).
+`cells/cp_flop_input.spice` is the input stage of the sky130hd flip-flop that reads skip in
+cp_ctrl, drawn as transistors in the testbenches so that its supply current counts. cp_skip
+senses vpump through six narrow 5 V PMOS diodes (W = 0.5, L = 20) over a weak native leaker,
+which hold their drop nearly flat from the cold slow corner to typical, so that its trip point
+stands under the clamp's knee at every corner. A strobed latch decides at each rising edge of
+clk whether the sense node has passed its threshold, and a set-reset latch holds skip, full
+swing, until the next rising edge.
 
 ## Control logic
 
@@ -259,11 +264,12 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
   at slow.
 - The pump capacitors are one 0.82 pF MIM unit a stage (20 um), sized on the extracted core
   for 4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no stronger,
-  because every surplus volt at typical is burnt in the clamp. It gives 4.07 V there now,
-  with Dout's sampled well and the slower phase rise. The wiring of the drawn core
-  adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic with
-  0.68 pF units (runs named in the design notes).
-- Rf is 2 Mohm, which leaves 0.1 V at 50 nA and keeps the ripple under 20 mV.
+  because every surplus volt at typical is burnt in the clamp mode. The wiring of the drawn
+  core adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic
+  with 0.68 pF units (runs named in the design notes).
+- Cp is seven units and Chold six, and Rf is 2.5 Mohm, which leaves 0.125 V at 50 nA. The
+  three together set the ripple of the regulated mode's bursts, and the slow corner's
+  settling and the core's output with low capacitors bound them.
 - Cp and Chold are returned to vdd, so no MIM sees more than its 5.0 V rating and vout
   follows the supply ramp.
 - The clock generator uses 5 V devices, because the kit's 1.8 V devices are rated to 1.95 V.
@@ -274,6 +280,9 @@ Leaf cells have testbenches of their own in `benches/cells`, run by
 - The phases rise through small output PMOS (W = 2.6 um for phi1, 1.75 um for phi2), so that
   the cross-coupled well switches of D3 and D4 keep up with each rising edge. Their falls stay
   fast.
+- While the pump waits (en low or a skipped cycle) phi1 stands high and phi2 low, so the
+  wells of D3 and D4 stay at their higher terminals and pumping resumes with the same edges
+  as in continuous pumping.
 
 ## Documents
 
