@@ -65,15 +65,23 @@ curves: netlist layout rtl
 
 test: netlist layout rtl
 	python3 -m pytest -q tests
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	for config in $(filter-out signoff/cenboost.toml %.limits.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$name.signoff.log; \
 	  tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
 	done
-	echo "== signoff run signoff/cenboost.toml -D mode=regulated"
-	signoff run signoff/cenboost.toml -D mode=regulated | tee build/cenboost-regulated.signoff.log
-	tail -n 1 build/cenboost-regulated.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '
+	# both modes of the whole circuit at once, since each leaves cores idle between its rounds
+	for mode in clamp regulated; do \
+	  signoff run signoff/cenboost.toml -D mode=$$mode >build/cenboost-$$mode.signoff.log 2>&1 & \
+	done; wait
+	for mode in clamp regulated; do \
+	  echo "== signoff run signoff/cenboost.toml -D mode=$$mode"; \
+	  cat build/cenboost-$$mode.signoff.log; \
+	done
+	for mode in clamp regulated; do \
+	  tail -n 1 build/cenboost-$$mode.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
+	done
 
 clean:
 	rm -rf build

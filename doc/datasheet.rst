@@ -108,16 +108,185 @@ Operating conditions
 The testbenches drive clk through 1 kohm with 5 ns edges, and en and rst_n through 10 kohm.
 rdy is loaded with 2 fF.
 
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 42 12 12 12
+
+   * - Mode
+     - reg
+     - How the rail is held
+     - Output at 50 nA, typical
+     - Efficiency, typical
+     - Rows
+   * - Clamp
+     - low
+     - The pump runs every cycle, and the clamp on vpump sinks the surplus.
+     - 5.035 V
+     - 20.7 %
+     - every row met
+   * - Regulated
+     - high
+     - cp_skip compares vpump with its trip point at each rising edge of clk, and cp_ctrl
+       skips the next cycle while vpump stands above it, so the clamp takes only its current
+       below the knee.
+     - 4.684 V
+     - 24.4 %
+     - rows missed, see below
+
+Use the clamp mode. The regulated mode lowers the input power at typical from 1.218 to
+0.959 uW, but at slow cp_skip reports skip for milliseconds after the supply ramp and the rail
+stays at 3.33 V, the ripple exceeds 30 mV at slow and fast, and its own efficiency row of
+30 % is missed. Those rows stand on the project's pending list, and the mode must not be used
+until they are met. reg may be changed at any time, since it is synchronised like en and
+never clears rdy.
+
+The regulated mode's figures come from ``signoff run signoff/cenboost.toml -D
+mode=regulated`` on commit 7e6833a, with the same views as the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 14 14
+
+   * - Parameter, regulated mode
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Status
+   * - Output at 50 nA
+     - 4.684 V
+     - 3.334 V
+     - 4.514 V
+     - at least 4.0 V
+     - missed at slow
+   * - Output at 50 nA and 1.62 V
+     - 4.502 V
+     - 3.334 V
+     - 4.364 V
+     - at least 4.0 V
+     - missed at slow
+   * - Output without load at 1.98 V
+     - 4.845 V
+     - 3.501 V
+     - 4.656 V
+     - at most 5.5 V
+     - met
+   * - Ripple at 50 nA, peak to peak
+     - 21.9 mV
+     - 183.3 mV
+     - 46.3 mV
+     - at most 30 mV
+     - missed at slow and fast
+   * - Ripple without load at 1.98 V
+     - 65.5 mV
+     - 220.2 mV
+     - 64.8 mV
+     - at most 30 mV
+     - missed
+   * - Input power at 50 nA, clock generator included
+     - 0.959 uW
+     - 0.996 uW
+     - 1.474 uW
+     - at most 2 uW at typical
+     - met
+   * - Efficiency at 50 nA
+     - 24.4 %
+     - 16.7 %
+     - 15.3 %
+     - at least 20 % at typical (own row 30 %)
+     - met (own row missed)
+   * - Cycles pumped at 50 nA
+     - 70 %
+     - 80 %
+     - 65 %
+     - 
+     - 
+   * - Start-up, 90 % of the settled output after the supply ramp starts
+     - 365 us
+     - 1012 us
+     - 193 us
+     - at most 1000 us at slow
+     - missed
+   * - Least margin of any device to its rating, without load at 1.98 V
+     - 0.536 V
+     - 1.397 V
+     - 0.689 V
+     - at least 0 V
+     - met
+   * - Largest settled forward bias of a well or body junction
+     - 72.2 mV
+     - 34.4 mV
+     - 71.4 mV
+     - at most 100 mV
+     - met
+   * - Of which in D3's well
+     - 67.9 mV
+     - 34.2 mV
+     - 44.1 mV
+     - 
+     - 
+   * - Of which in D4's well
+     - 72.2 mV
+     - 34.4 mV
+     - 33.5 mV
+     - 
+     - 
+   * - Of which in Dout's well
+     - 34.0 mV
+     - 30.6 mV
+     - 71.4 mV
+     - 
+     - 
+   * - Dead time between the phases, mid-swing to mid-swing
+     - 13 ns
+     - 22 ns
+     - 9 ns
+     - 
+     - 
+   * - Sample pulse, fall after phi1's mid-swing
+     - 3 ns
+     - 5 ns
+     - 2 ns
+     - 
+     - 
+   * - Sample pulse, width
+     - 37 ns
+     - 63 ns
+     - 26 ns
+     - 
+     - 
+   * - Sample pulse, end after n5's peak
+     - 20 ns
+     - 42 ns
+     - 16 ns
+     - above 0 ns (the project's own row)
+     - met
+
+cp_skip trips at 4.838 V of vpump rising and 4.783 V falling at typical, 4.966 and 4.805 V at
+slow and 4.646 and 4.647 V at fast, on its own testbench (``scripts/cellsim skip`` on the same
+tree, vpump ramped through 1 Mohm with 2.5 pF, schematic). There its sense path carries 0.054,
+0.049 and 0.398 nA at the trip, and the clamp 12.3, 1.7 and 58.8 nA, its supply is 7.8, 7.0
+and 9.6 nA, skip changes 4.3, 199 and 1.6 ns after the rising edge with edges of 0.9, 2.3 and
+0.7 ns, and the flip-flop's input stage that it drives draws 0.005, 0.007 and 0.029 nA. In
+the whole circuit the sign-off runs regulate vpump near 4.81 V at typical. The load step from
+50 nA to 5 nA and back keeps the rail between 4.671 and 4.833 V at typical and 4.471 and
+4.674 V at fast, settles within 0.6 mV of its level before the step, and leaves the junctions
+at 72.2 and 97.9 mV at most through the first cycles after the light load's long skips.
+
 Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``signoff run signoff/cenboost.toml`` on
-commit 1e91e56, the run that ``make test`` starts in CI. In that run cp_core is the netlist
-that Magic extracts from its layout, with wiring capacitance, cp_clkgen is its xschem
-schematic with estimated wire loads, and cp_ctrl is its SystemVerilog, co-simulated by
-Icarus. No figure here is from the model. The corners are typical (tt, 1.8 V, 27 C), slow
-(ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Settled figures are taken over the last 20
-cycles of a 1.2 ms run. The limits are the specification's.
+commit 7e6833a, the run that ``make test`` starts in CI, in the clamp mode (reg low). In that
+run cp_core is the netlist that Magic extracts from its layout, with wiring capacitance,
+cp_clkgen and cp_skip are their xschem schematics with estimated wire loads, and cp_ctrl is
+its SystemVerilog, co-simulated by Icarus. No figure here is from the model. The corners are
+typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Settled figures
+are taken over the last 20 cycles of a 1.2 ms run. The limits are the specification's. The
+regulated mode has its own table under "Modes".
 
 .. list-table::
    :header-rows: 1
@@ -130,111 +299,111 @@ cycles of a 1.2 ms run. The limits are the specification's.
      - Limit
      - Status
    * - Output at 50 nA
-     - 5.056 V
-     - 4.348 V
-     - 4.816 V
+     - 5.035 V
+     - 4.287 V
+     - 4.793 V
      - at least 4.0 V
      - met
    * - Output at 50 nA and 1.62 V
-     - 4.533 V
-     - 4.348 V
-     - 4.383 V
+     - 4.504 V
+     - 4.287 V
+     - 4.364 V
      - at least 4.0 V
      - met
    * - Output without load at 1.98 V
-     - 5.283 V
+     - 5.290 V
      - 5.338 V
-     - 5.205 V
+     - 5.216 V
      - at most 5.5 V
      - met
    * - Ripple at 50 nA, peak to peak
-     - 6.6 mV
-     - 4.4 mV
-     - 17.9 mV
+     - 1.7 mV
+     - 14.1 mV
+     - 4.6 mV
      - at most 30 mV
      - met
    * - Ripple without load at 1.98 V
-     - 9.4 mV
-     - 7.0 mV
-     - 15.7 mV
+     - 2.6 mV
+     - 1.7 mV
+     - 4.1 mV
      - at most 30 mV
      - met
    * - Input power at 50 nA, clock generator included
-     - 1.197 uW
-     - 0.801 uW
-     - 2.122 uW
+     - 1.218 uW
+     - 0.832 uW
+     - 2.156 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 21.1 %
-     - 27.1 %
-     - 11.4 %
+     - 20.7 %
+     - 25.8 %
+     - 11.1 %
      - at least 20 % at typical
      - met
-   * - Efficiency at 50 nA, stretch goal
-     - 21.1 %
-     -
-     -
-     - at least 35 % at typical
-     - missed
+   * - Cycles pumped at 50 nA
+     - 100 %
+     - 100 %
+     - 100 %
+     - 
+     - 
    * - Start-up, 90 % of the settled output after the supply ramp starts
-     - 262 us
-     - 354 us
-     - 146 us
+     - 411 us
+     - 536 us
+     - 225 us
      - at most 1000 us at slow
      - met
    * - Least margin of any device to its rating, without load at 1.98 V
-     - 0.146 V
-     - 0.115 V
-     - 0.215 V
+     - 0.182 V
+     - 0.142 V
+     - 0.249 V
      - at least 0 V
      - met
    * - Largest settled forward bias of a well or body junction
-     - 72.7 mV
-     - 53.7 mV
-     - 42.3 mV
+     - 72.9 mV
+     - 53.1 mV
+     - 42.7 mV
      - at most 100 mV
      - met
    * - Of which in D3's well
-     - 68.5 mV
-     - 53.7 mV
-     - 42.3 mV
-     -
-     -
+     - 68.2 mV
+     - 53.1 mV
+     - 42.7 mV
+     - 
+     - 
    * - Of which in D4's well
-     - 72.7 mV
-     - 43.1 mV
-     - 34.7 mV
-     -
-     -
+     - 72.9 mV
+     - 42.9 mV
+     - 33.7 mV
+     - 
+     - 
    * - Of which in Dout's well
-     - 14.9 mV
-     - 9.8 mV
-     - 20.4 mV
-     -
-     -
+     - 17.2 mV
+     - 10.6 mV
+     - 26.7 mV
+     - 
+     - 
    * - Dead time between the phases, mid-swing to mid-swing
      - 13 ns
      - 22 ns
      - 9 ns
-     -
-     -
+     - 
+     - 
    * - Sample pulse, fall after phi1's mid-swing
-     - 3 ns
-     - 5 ns
      - 2 ns
-     -
-     -
+     - 4 ns
+     - 2 ns
+     - 
+     - 
    * - Sample pulse, width
-     - 37 ns
-     - 62 ns
+     - 38 ns
+     - 64 ns
      - 26 ns
-     -
-     -
+     - 
+     - 
    * - Sample pulse, end after n5's peak
-     - 19 ns
-     - 34 ns
-     - 13 ns
+     - 20 ns
+     - 43 ns
+     - 16 ns
      - above 0 ns (the project's own row)
      - met
 
@@ -242,15 +411,24 @@ Each junction figure is the worst of one well. In the wells of D3 and D4 it is a
 on the terminal that has just risen, at a phase's rising edge, and in Dout's well it is Dout's
 source junction near n5's peak. The pulse figures are read to the nearest
 nanosecond. Ten fixed-seed mismatch samples at typical and 1.62 V give an output at 50 nA of
-4.523 to 4.545 V against the limit of at least 4.0 V, and a largest settled forward bias of
-at most 66.4 mV. The efficiency is the power into the load over the power drawn from the
+4.488 to 4.525 V against the limit of at least 4.0 V, and a largest settled forward bias of
+at most 64.2 mV. The efficiency is the power into the load over the power drawn from the
 supply and the clock input. The device ratings and their sources are in
-``doc/ratings.rst``.
+``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
+window, since Cp and Chold hold thirteen units. The largest forward bias over the whole run,
+start-up included, is 383, 428 and 333 mV at typical, slow and fast, in the first cycles
+after the pump starts, and no row holds it. The input power at fast (2.156 uW) and the
+efficiency at fast (11.1 %) lie outside the limits of the input power and efficiency rows,
+which the specification sets at typical alone.
 
-The drawn core alone, driven by the schematic of cp_clkgen, gives 5.056 V at typical and
-4.070 V with slow transistors and low capacitors at 1.62 V and 0 C, the crossing that sizes
-the chain (``signoff run signoff/cp_core.toml`` on the same commit, extracted core). The
-other crossings of the supply, temperature and passive ranges are tabled in
+The same testbench without load at 1.62 V (``signoff sim signoff/cenboost.toml noload
+--corner typical,slow,fast --at vdd=1.62`` on the same commit) gives a least stress margin of
+0.310, 0.288 and 0.693 V, so the well MIM and C5 do not see more at the low end of the supply.
+
+The drawn core alone, driven by the schematic of cp_clkgen, gives 5.035 V at typical and
+4.027 V with slow transistors and low capacitors at 1.62 V and 0 C, the crossing that
+sizes the chain (``signoff run signoff/cp_core.toml`` on the same commit, extracted core).
+The other crossings of the supply, temperature and passive ranges are tabled in
 ``doc/crossings.rst``.
 
 Clock generator
@@ -265,9 +443,10 @@ cp_clkgen makes the two phases and the sample pulse that holds Dout's well.
    * - Output
      - Function
    * - phi1
-     - drives C1, C3 and C5, high while clk is low, rises through a 2.6 um PMOS
+     - drives C1, C3 and C5, high while clk is low and whenever en is low, rises through a
+       2.6 um PMOS
    * - phi2
-     - drives C2 and C4, high while clk is high, rises through a 1.75 um PMOS
+     - drives C2 and C4, high while clk is high and en is high, rises through a 1.75 um PMOS
    * - sample_n
      - rests high and falls as phi1 rises, for a time set by a current-starved stage, into
        the series pair of cp_outdiode; low means n5 is being sampled into Dout's well
@@ -277,7 +456,7 @@ schematic) loads each phase with its pump units, their far plates grounded, and 
 of the extracted core (159 fF on phi1, 118 fF on phi2), and the sample line with its series
 pair. Grounded far plates are the heaviest load the phases can see, so the edges there are
 slower than in the whole circuit, where the pump nodes follow the phase until their diodes
-conduct. The figures are from the tree of commit 1e91e56.
+conduct. The figures are from the tree of commit 7e6833a.
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +467,13 @@ conduct. The figures are from the tree of commit 1e91e56.
      - Slow
      - Fast
    * - Dead time, mid-swing to mid-swing, narrower side
-     - 40.0 ns
-     - 76.1 ns
+     - 39.9 ns
+     - 75.9 ns
      - 24.8 ns
    * - Dead time, 10 % to 10 %
-     - 8.2 ns
-     - 21.4 ns
-     - 3.3 ns
+     - 7.9 ns
+     - 20.5 ns
+     - 3.2 ns
    * - Slowest phase rise, 10 to 90 %
      - 58.5 ns
      - 102.4 ns
@@ -308,13 +487,13 @@ conduct. The figures are from the tree of commit 1e91e56.
      - 11.7 ns
      - 0.8 ns
    * - Sample pulse, width
-     - 35.9 ns
-     - 67.2 ns
+     - 35.8 ns
+     - 67.4 ns
      - 24.5 ns
    * - Power of the generator itself, beyond the phase loads
      - 0.131 uW
-     - 0.099 uW
-     - 0.203 uW
+     - 0.098 uW
+     - 0.201 uW
 
 Ready and re-enable
 -------------------
@@ -322,38 +501,43 @@ Ready and re-enable
 rdy is a count of 256 clock cycles, not a measurement of the rail. A re-enable from a
 discharged rail is the longest wait, because there is no supply ramp to lift the rail.
 The ``reenable`` testbench at slow drops en for 1 ms with the 50 nA load, which takes the
-rail down to 1.3 mV, and raises it again. The rail reaches 4.0 V 411 us after en rises and
-stands at 4.345 V when rdy rises 1030 us after en (same run as above, extracted core). With
-slow transistors and low capacitors the rail reaches 4.0 V after 638 us and stands at
-4.068 V when rdy rises (``signoff sim benches/crossings.toml reenable --corner
-slow_passives_low`` on commit e524cc8, whose circuit is that of 1e91e56, extracted core).
+rail down to 0.72 V, and raises it again. The rail reaches 4.0 V 666 us after en rises and
+stands at 4.249 V when rdy rises 1030 us after en (same run as above, extracted core). With
+slow transistors and low capacitors the rail reaches 4.0 V only after 1125 us and stands at
+3.973 V when rdy rises (``signoff sim benches/crossings.toml reenable --corner
+slow_passives_low`` on commit 7e6833a, extracted core), so at that crossing rdy comes 95 us
+early. The larger Cp and Chold of the regulated mode's filter cost that margin, and the case
+stands on the project's pending list.
 
 Curves
 ------
 
-The curves come from one run of ``make curves`` on commit bb0bfd5. Every point is the whole
-circuit in ngspice with cp_core extracted and cp_clkgen as its schematic. Every dashed line
-is the model, with its parameters taken from its own block runs at the same corner, supply
-and load, as the model bench takes them. ``doc/curves.rst`` tables both.
+The curves come from one run of ``make curves`` on commit 7e6833a. Every point is the whole
+circuit in ngspice with cp_core extracted and cp_clkgen and cp_skip as schematics. Every
+dashed line is the model in the clamp mode, with its parameters taken from its own block runs
+at the same corner, supply and load, as the model bench takes them. ``doc/curves.rst``
+tables both.
 
 .. image:: vout_vs_load.png
 
 .. image:: efficiency_vs_load.png
 
-The output stays at or above 4.348 V up to 50 nA at every corner. Beyond that the clamp
-lets go, and at typical the output falls to 4.34 V at 100 nA and 2.27 V at 200 nA.
-Efficiency peaks near 100 nA at typical (28.9 %), because the clamp takes the surplus
-current at lighter loads.
+In the clamp mode the output stays at or above 4.287 V up to 50 nA at every corner. Beyond
+that the clamp lets go, and at typical the output falls to 4.289 V at 100 nA and 2.179 V at
+200 nA. Efficiency peaks near 100 nA at typical (28.3 %), because the clamp takes the surplus
+current at lighter loads. The regulated mode (squares) raises the efficiency at light loads,
+to 22.9 % at 25 nA and 24.4 % at 50 nA at typical, but at slow it stays under its clamp-mode
+curve, because cp_skip holds skip high after the start-up (section "Modes").
 
 .. image:: vout_vs_supply.png
 
-At 50 nA the output rises from 4.533 V at 1.62 V to 5.139 V at 1.98 V at typical, from
-4.348 to 5.190 V at slow and from 4.383 to 4.816 V at fast. At 1.98 V the clamp holds it.
+At 50 nA the output rises from 4.504 V at 1.62 V to 5.122 V at 1.98 V at typical, from
+4.287 to 5.163 V at slow and from 4.364 to 4.793 V at fast. At 1.98 V the clamp holds it.
 
 .. image:: startup_slow.png
 
 The start-up at slow, 1.62 V and 50 nA. The supply ramps in 10 us, reset is released at
-12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.348 V at 354 us.
+12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.287 V at 536 us.
 
 Model
 -----
@@ -384,64 +568,104 @@ ammeter in the clamp's supply, and prints the model's and the transistors' figur
 side, down to the level and step of each node.
 
 The figures below come from ``signoff sim signoff/cenboost.toml model --corner
-typical,slow,fast`` on commit 8fb8ef2, with cp_core extracted and cp_clkgen as its schematic.
-The row ``model_agreement`` holds the difference in output to 5 % at typical, and the sign-off
-run gives the same figure. Slow and fast are printed only.
+typical,slow,fast`` on commit 7e6833a, with cp_core extracted and cp_clkgen as its schematic.
+The row ``model_agreement`` holds the difference in output to 5 % at typical. Slow and fast are
+printed only.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure at 50 nA
+   * - Figure at 50 nA, clamp mode
      - Typical
      - Slow
      - Fast
    * - Output, model and transistors
-     - 5.069 and 5.055 V
-     - 4.362 and 4.348 V
-     - 4.811 and 4.804 V
+     - 5.043 and 5.035 V
+     - 4.332 and 4.289 V
+     - 4.791 and 4.783 V
    * - Output difference
-     - 0.27 %
-     - 0.33 %
-     - 0.13 %
-   * - Ripple, model and transistors
-     - 6.41 and 6.57 mV
-     - 2.78 and 3.04 mV
-     - 17.94 and 17.95 mV
+     - 0.16 %
+     - 1.01 %
+     - 0.17 %
+   * - Ripple over one cycle, model and transistors
+     - 1.52 and 1.66 mV
+     - 0.64 and 1.10 mV
+     - 4.45 and 4.59 mV
    * - Efficiency, model and transistors
-     - 21.37 and 21.13 %
-     - 27.80 and 27.18 %
-     - 11.35 and 11.26 %
-   * - Efficiency difference
-     - 1.1 %
-     - 2.3 %
-     - 0.8 %
+     - 21.12 and 20.89 %
+     - 27.37 and 26.17 %
+     - 11.24 and 11.14 %
    * - Input power, model and transistors
-     - 1.186 and 1.196 uW
-     - 0.784 and 0.800 uW
-     - 2.119 and 2.133 uW
+     - 1.194 and 1.205 uW
+     - 0.792 and 0.820 uW
+     - 2.132 and 2.146 uW
    * - Clamp current, model and transistors
-     - 28.5 and 26.4 nA
-     - 0.82 and 0.76 nA
-     - 96.7 and 94.4 nA
+     - 28.4 and 26.7 nA
+     - 0.75 and 0.63 nA
+     - 97.0 and 95.4 nA
    * - Efficiency formula, alpha
-     - 45.8 %, 0.019
-     - 43.9 %, 0.017
-     - 39.5 %, 0.022
+     - 45.4 %, 0.021
+     - 43.5 %, 0.019
+     - 39.2 %, 0.024
 
-The transistors' ripple is taken over the last cycle of the run. Over the last 20 cycles it
-is 4.33 mV at slow, where the rail is still settling, and the same as over one cycle at
-typical and fast. Every node's level agrees within 11 mV at every corner, and the output
-diode's drop within 14 mV. The clamp's current is the difference that is largest in
-proportion (8 % at typical), because the clamp's curve is steep: the model's vpump stands
-13 mV above the transistors'. The efficiency formula ignores the drops, the clamp's current,
-the node strays and the clock generator, so it reads about four times the circuit's loss
-less, and it is printed for reference only. The bench's own transistor run ties the enable of
-cp_clkgen high through 10 kohm instead of driving it from cp_ctrl, so its output at fast is
-11 mV under that of the sign-off run (4.816 V).
+At slow the transistors' rail still rises over the settled window (13.4 mV over the last 20
+cycles), since Cp and Chold now hold thirteen units, and the model gives the settled level, so
+the difference there is the largest. Every node's level and every drop agree as closely as
+before. The clamp's current is the difference that is largest in proportion at typical,
+because the clamp's curve is steep. The efficiency formula ignores the drops, the clamp's
+current, the node strays and the clock generator, so it reads about four times the circuit's
+loss less, and it is printed for reference only. The bench's own transistor run ties the
+enable of cp_clkgen high through 10 kohm instead of driving it from cp_ctrl, so its figures
+differ slightly from the sign-off rows.
+
+In the regulated mode (``-D mode=regulated``) the bench also runs cp_skip's testbench for its
+trip point, sense current and supply, and a second transistor run of the whole circuit with
+cp_skip and cp_ctrl. The model holds vpump at the trip point, runs the pump at full rate there
+for the share of cycles that the load, the sense path and the clamp's current need, and adds
+cp_skip's supply every cycle. The same command with ``-D mode=regulated`` on commit 7e6833a
+gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at 50 nA, regulated mode
+     - Typical
+     - Slow
+     - Fast
+   * - Output, model and transistors
+     - 4.682 and 4.682 V
+     - 4.332 and 3.341 V
+     - 4.530 and 4.516 V
+   * - Efficiency, model and transistors
+     - 25.98 and 24.40 %
+     - 26.95 and 16.39 %
+     - 14.49 and 15.29 %
+   * - Input power, model and transistors
+     - 0.901 and 0.959 uW
+     - 0.804 and 1.019 uW
+     - 1.564 and 1.477 uW
+   * - Cycles pumped, model and transistors
+     - 65 and 70 %
+     - 100 and 80 %
+     - 68 and 65 %
+   * - Clamp current, model and transistors
+     - 12.1 and 12.1 nA
+     - 0.75 and 0.05 nA
+     - 58.1 and 55.5 nA
+   * - cp_skip's trip point, sense current and supply
+     - 4.811 V, 0.05 nA, 7.8 nA
+     - 4.886 V, 0.05 nA, 7.0 nA
+     - 4.646 V, 0.40 nA, 9.6 nA
+
+At slow the transistors skip a fifth of the cycles while the rail stands at 3.34 V, far under
+the trip point. The supply ramp couples vpump's rise into cp_skip's sense node, which its
+leaker empties at a few pA at 0 C, so cp_skip reports skip for milliseconds after start-up.
+The model assumes a sense node at its DC level and does not follow that fault.
 
 Taken with the extracted wiring alone, as the model took it before, the couplings leave the
-output at 5.106, 4.623 and 4.905 V, 0.05 to 0.27 V high. The difference is the capacitance of
+output at 5.081, 4.592 and 4.889 V, 0.04 to 0.26 V high. The difference is the capacitance of
 the transfer devices and their well switches between neighbouring nodes, which extraction of
 capacitance alone leaves out, and the design notes give the runs that found it. Two passes of
 the coupling measurement, each at the levels of the one before, leave the levels within 9 mV
@@ -449,23 +673,29 @@ of the pass before.
 
 The curves of the section above carry the model's output and efficiency as dashed lines
 beside the transistor points, at every corner. Over the 33 points of ``make curves`` on
-commit bb0bfd5 the model's output lies within 1.1 % of the transistors' (worst at fast and
-200 nA) and its efficiency within 4.4 % of theirs (worst at slow and 10 nA).
+commit 7e6833a the model's output lies within 1.4 % of the transistors' (worst at slow,
+where the transistors' rail still rises) and its efficiency within 9.6 % of theirs (worst at
+slow and 25 nA).
 
 The planted fault ``pump_unit_half_width`` draws C3 at half its width. The model reads it
 from the extracted core: ``c_pump_n3_ff`` falls from 849 to 429 fF and ``step_n3_model``
 from 1.292 to 0.959 V at typical, and the model's output from 5.069 to 4.970 V (transistors
 5.055 to 4.942 V). At slow the model's output falls from 4.362 to 4.117 V (transistors 4.348
 to 4.105 V). These come from ``signoff sim signoff/cenboost.toml model --corner typical,slow``
-on a copy of commit bb0bfd5 with the fault's patch applied.
+on a copy of commit bb0bfd5, whose array was 6 by 5 units, with the fault's patch applied.
+On the present array the patch narrows the unit at column 3 of the pump row, and the core's
+output with slow transistors and low capacitors falls under 4.0 V, so
+``core_loaded_caps_low`` catches it (``signoff run signoff/cp_core.toml`` on commit 7e6833a).
 
 Control logic
 -------------
 
-cp_ctrl is 56 sky130hd cells on a core of 1506 um². It runs through the kit's stock
+cp_ctrl is 64 sky130hd cells on a core of 1506 um². It runs through the kit's stock
 OpenROAD flow (``flow/run.sh``), which is timed after routing at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate. The figures come from the same
-sign-off run as the electrical characteristics.
+sign-off run as the electrical characteristics. skip comes from cp_skip's latch, which holds
+it from a rising edge to the next, so cp_ctrl reads it on the falling edge without a
+synchroniser, and the flow times it as an input valid 1.6 us after the rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -474,17 +704,17 @@ sign-off run as the electrical characteristics.
    * - Figure
      - Result
      - Limit
-   * - Failed checks of the self-checking testbench, reset test included
-     - 0 of 2,211,787
+   * - Failed checks of the self-checking testbench, reset test and skip cases included
+     - 0
      - 0
    * - Routing, DRC and antenna violations
      - 0
      - 0
-   * - Worst setup slack, the 10 ns path from en to its first synchroniser flop, slow
-     - 9.337 ns
+   * - Worst setup slack, the 10 ns path from en and reg to their first synchroniser flops, slow
+     - 9.385 ns
      - at least 0
    * - Worst hold slack, fast
-     - 0.167 ns
+     - 0.161 ns
      - at least 0
 
 Layout
@@ -492,13 +722,16 @@ Layout
 
 .. image:: cp_core_layout.png
 
-cp_core is 182 um by 158 um (28,823 um²). Every pump, Cp and Chold capacitor is the same
-20 um MIM unit, in one 6 by 5 array with one orientation and a ring of dummy units on vss.
-The PMOS stages D3 and D4 each have their own n-well with their well switches. Dout's n-well
-holds Dout, the sampling switch and its three small devices, with the two 8 um series MIMs
-side by side in one orientation above it and the 14 um well MIM beside it. Every well has a
-substrate tap ring. The layout is drawn by ``layout/cp_core.tcl``, passes DRC and LVS in
-``signoff run signoff/cp_core.toml`` and is plotted by ``make plot``.
+cp_core is 211 um by 183 um (38,445 um²). Every pump, Cp and Chold capacitor is the same
+20 um MIM unit, in one 7 by 6 array with one orientation and a ring of dummy units on vss.
+C1 to C5 fill the row nearest the transistors, five Cp units the next, two Cp and three Chold
+units the row below and three Chold units the last, beside two inner dummies. The PMOS stages
+D3 and D4 each have their own n-well with their well switches. Dout's n-well holds Dout, the
+sampling switch and its three small devices, with the two 8 um series MIMs side by side above
+it and the 14 um well MIM beside it. Every well has a substrate tap ring. vpump leaves the
+cell as a pin on met4 at its north edge for cp_skip. The layout is drawn by
+``layout/cp_core.tcl``, passes DRC and LVS in ``signoff run signoff/cp_core.toml`` and is
+plotted by ``make plot``. cp_clkgen and cp_skip are not drawn yet.
 
 Changes for this kit
 --------------------
@@ -537,28 +770,37 @@ Stage count
 Capacitor sizing against MIM parasitics
    Each stage has one 0.82 pF MIM unit (20 um). It was sized on the extracted core for
    4.1 V with slow transistors and low capacitors at 1.62 V and 0 C, and no larger, because
-   every surplus volt at typical is burnt in the clamp. With Dout's sampled well and the
-   slower phase rise it gives 4.07 V there. The wiring of the drawn core
-   adds 55 to 85 fF to each pump node, which cost 0.29 V at slow against the schematic's
-   0.68 pF units. Cp (three units) and Chold (four units) are returned to vdd, and Rf is
-   2 Mohm, which costs 0.1 V at 50 nA and keeps the ripple under 20 mV.
+   every surplus volt at typical is burnt in the clamp mode. It gives 4.027 V there.
+   The wiring of the drawn core adds 55 to 85 fF to each pump node, which cost 0.29 V at slow
+   against the schematic's 0.68 pF units. Cp (seven units) and Chold (six units) are returned
+   to vdd, and Rf is 2.5 Mohm, which costs 0.125 V at 50 nA. The three were sized together for
+   the bursts of the regulated mode, bounded by the settling at slow and the core's output
+   with low capacitors.
 
 Voltage stress
    Returning Cp and Chold to vdd keeps every MIM within its 5.0 V rating, and vout follows
    the supply ramp so that no node is pulled below ground at start-up. The well MIM of Dout
    is returned to vdd too and sees at most 4.6 V. Every device terminal pair is checked
    against its rating over the whole unloaded run at 1.98 V, at every corner, and the least
-   margin is 0.115 V at slow, on the clamp's shunt.
+   margin is 0.142 V at slow.
 
 Limitations
 -----------
 
-During start-up the largest forward bias of a well junction is 464 to 509 mV, at Dout's
-source or D4's drain in the first cycles after the pump starts, while the gate of the
-sampling switch and the well are charged. The specification's limit applies to the settled
-cycle, and that figure is printed without a row.
+During start-up the largest forward bias of a well junction is 333 to 428 mV in the clamp
+mode, in the first cycles after the pump starts, while the gate of the sampling switch and
+the well are charged. The specification's limit applies to the settled cycle, and that
+figure is printed without a row.
 
-The stretch goal of 35 % efficiency is missed, at 21.1 %.
+The stretch goal of 35 % efficiency is missed, at 20.7 % in the clamp mode and 24.4 % in
+the regulated mode.
 
-The standard cells of cp_ctrl are rated 1.95 V and run from the same supply of up to
-1.98 V. This is an accepted exception, written down in ``doc/ratings.rst``.
+The regulated mode misses the rows listed under "Modes", and stands on the pending list.
+cp_clkgen and cp_skip are not drawn, so the whole circuit has no top-level layout and no LVS,
+and cp_core's DRC runs without the antenna and density rules. No testbench holds en low with
+the stress check, where the hold device of Dout's well may exceed its gate rating (design
+review finding 28).
+
+The standard cells of cp_ctrl, and the input stage of its flip-flop that the testbenches draw
+as transistors, are rated 1.95 V and run from the same supply of up to 1.98 V. This is an
+accepted exception, written down in ``doc/ratings.rst``.

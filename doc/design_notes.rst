@@ -398,14 +398,16 @@ some the wrong way, so it sets reltol = 1e-4 and trtol = 1.
 Regulated ripple at fast
 ------------------------
 
-The regulated load testbench at fast (extracted core, cp_skip and cp_clkgen as schematics)
-gives 71 mV of ripple against the specification's 30 mV, with 30 % of cycles pumped in bursts
+The regulated load testbench at fast (extracted core of commit f336d39, with the sharp
+clamp, cp_skip and cp_clkgen as schematics) gave 71 mV of ripple against the specification's
+30 mV, with 30 % of cycles pumped in bursts
 of two or three deliveries and four or five skips. Two delays make each burst longer than the
 one cycle that the filter was sized for. cp_skip decides at a clk rise, cp_ctrl moves pump_en
 at the next fall, and by then the rise has already started the refill for one more delivery.
 And the sense node lags vpump by about one cycle at fast, so the decision that stops a burst
 comes a cycle late again. At typical, where the pump delivers less surplus, the same bench
-gives 24 mV. The row stays on the pending list with its attempts. Two remedies are open. The
+gave 24 mV. With the soft clamp back (commit 7e6833a) the ripple at fast is 46 mV, since the
+clamp takes part of each burst. The row stays on the pending list with its attempts. Two remedies are open. The
 skip decision can be taken inside the clk-low half, after the delivery, and gate the clock
 generator's enable before the next rise, which the and-or-invert gate allows at any time while
 clk is low. And the sense path can carry more current at its trip point, up to the 2 nA that
@@ -434,3 +436,24 @@ the option and 5.257 V without it at slow, 5.353 and 5.260 V at typical, and 5.2
 The whole-circuit testbenches now start every node at 0 V with ``uic``, as the supply does, so
 that no operating point is needed, and only the model's AC decks, which hold the core at one
 point of its cycle, keep the option.
+
+cp_skip at slow: the supply ramp holds skip high
+------------------------------------------------
+
+Without the 1 Tohm shunts, the regulated load testbench at slow (commit 7e6833a, extracted
+core) pumps only 80 % of the cycles and leaves the rail at 3.33 V, far under the trip point.
+cp_skip's own testbench started from 0 V shows why: the rise of vpump couples through the
+diode stack into the sense node, which stood at 1.7 to 2.0 V in the first tens of us, and the
+leaker, 3.6 pA at ss and 0 C, empties it at about 1 mV/us, so the latch reports skip for
+milliseconds. In the whole circuit vpump follows the supply ramp through Cp and Chold, 1.8 V
+in 10 us, and then the start-up. The shunts had emptied the node about twice as fast, which
+hid the fault. The sense node needs a discharge while the pump starts, or a leaker that does
+not spread a hundredfold over the corners. The rows that it costs stand on the pending list.
+
+Regulated mode without load
+---------------------------
+
+Without load at 1.98 V the regulated mode lets vpump fall by a whole burst's droop before
+cp_skip releases the pump, and the rail swings by 65 mV at typical and fast, against the
+30 mV of ``clamp_settled`` (regulated variant on commit 7e6833a). The clamp mode holds the
+same row within 4.1 mV. The causes are those of the ripple at fast above.

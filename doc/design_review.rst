@@ -6,8 +6,9 @@ only the specification and the plan. They worked concrete cases by hand and simu
 nothing. The table keeps each finding with the fix taken and the test or run that covers
 it. A second reading of the plan added finding 11, and the settled waveforms of the whole
 circuit added finding 12. Findings 13 to 18 come from the review of the plan's sections for
-Dout's well and the regulated mode, before either was built, and findings 19 to 23 from a
-review of the change as built. Runs named here are ``signoff run signoff/cenboost.toml``, which
+Dout's well and the regulated mode, before either was built, findings 19 to 23 from a
+review of the change as built, findings 24 to 27 from a second reading of the regulated mode
+against the circuit as built, and findings 28 and 29 from the review of the phase hold. Runs named here are ``signoff run signoff/cenboost.toml``, which
 simulates cp_core as extracted from its layout and cp_clkgen as a schematic, the crossings
 run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches run with
 ``scripts/cellsim`` on the schematic.
@@ -210,9 +211,11 @@ nothing. The findings and the runs that answer them follow.
        well MIM and 5.11 V on C5).
      - risks device_stress
      - None needed. n5's peak falls with the supply. The ``noload`` testbench at 1.62 V
-       (extracted core of commit a2a85f4 with the new devices added by hand) gave least
-       margins of 0.304, 0.274 and 0.701 V at typical, slow and fast.
-     - That run, recorded here. The locked row stays at 1.98 V.
+       gave least margins of 0.304, 0.274 and 0.701 V at typical, slow and fast on a netlist
+       of commit a2a85f4 edited by hand, which cannot be repeated, and 0.310, 0.288 and
+       0.693 V with the committed deck on commit 7e6833a.
+     - ``signoff sim signoff/cenboost.toml noload --corner typical,slow,fast --at vdd=1.62``
+       on commit 7e6833a (extracted core). The locked row stays at 1.98 V.
    * - 20
      - The sampling switch has about 0.3 V of drive at slow, and wiring on its gate lowers
        the coupling of the series pair.
@@ -242,3 +245,93 @@ nothing. The findings and the runs that answer them follow.
      - The input power at typical rose from 1.142 to 1.197 uW, and the efficiency fell from
        22.2 to 21.1 %, against 20 %.
      - ``efficiency`` and ``input_power`` rows.
+
+Review of the regulated mode against the circuit as built
+---------------------------------------------------------
+
+The plan's section on the regulated mode was read again once Dout's well had landed, by one
+reviewer who had no part in it and read the specification, the plan, the netlists, cp_ctrl
+and the settled waveforms of the sign-off run on commit f25482f, and simulated nothing. A
+scratch measurement of the clamp's current on the same commit (schematic view, a 0 V source in
+series with cp_clamp, not part of the project) confirmed finding 24. The regulated variant
+named below is ``signoff run signoff/cenboost.toml -D mode=regulated`` on commit 7e6833a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - Skipping saves almost none of the clamp's current, because the clamp takes 26 nA at
+       typical through its diode stack and saturated leaker, under the shunt's knee.
+     - blocks the regulated mode's efficiency
+     - A sharp clamp (six narrow diodes over a 10 pA to 1 nA leaker) was built and withdrawn,
+       because its stack followed vpump in milliseconds at slow and missed
+       ``clamp_settled`` (design notes). The clamp stays the soft one, and cp_skip's trip
+       point stands where it takes 12 nA at typical. Open.
+     - ``efficiency_regulated`` in the regulated variant, on the pending list; the clamp's
+       current printed by the model bench in both modes.
+   * - 25
+     - A skip on pump_en clears rdy, so rdy never rises once the rail regulates.
+     - blocks rdy in the regulated mode
+     - A registered run from the synchronised en, pump_en = run and not skip on the falling
+       edge, the count and rdy cleared by run alone.
+     - The logic bench's cases of skip before and after rdy, reg toggled while pumping, and
+       random skips against a reference model (0 failures); ``rdy_after_reenable_typical``.
+   * - 26
+     - A comparator of a few nA cannot drive a flip-flop's input without crowbar current.
+     - blocks input power in silicon
+     - cp_skip's latch decides at clk's rise and a set-reset latch holds skip full swing.
+     - cp_skip's testbench: skip's edge 0.7 to 2.3 ns, settled 1.8 to 2.0 us before the fall,
+       and 0.005 to 0.029 nA in the flip-flop's input stage at the three corners.
+   * - 27
+     - Neither Rf nor Chold alone gives the filter four times its time constant.
+     - blocks the slow rows in both modes
+     - Cp of seven units, Chold of six and Rf of 2.5 Mohm. The slow rows still hold in the
+       clamp mode (ripple 14.1 mV, start-up 536 us, rail at rdy 4.249 V), and the core with
+       low capacitors gives 4.027 V. With slow transistors and low capacitors rdy rises
+       after a re-enable with the rail at 3.973 V, which stands on the pending list.
+     - ``ripple``, ``startup``, ``rdy_after_reenable`` and ``core_loaded_caps_low``.
+
+Review of the phase hold
+------------------------
+
+The regulated mode as first built held both phases low through a skip, which forward-biased
+the wells of D3 and D4 by up to 265 mV at the first phi1 rise after it. Holding phi1 high
+instead was reviewed before it was built by one reviewer who had no part in it and read only
+the specification, the plan and a description of the change, worked its sequences by hand and
+simulated nothing. The reviewer found no fault in the well sequences that the change mends,
+and raised two others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - With en low for a millisecond or more, Dout conducts while phi1 stands high, vpump
+       decays with the load, and nothing empties Dout's well, so the hold device and Dout
+       may see 5.5 to 7 V from gate to well. The old state with both phases low did the
+       same.
+     - risks device_stress
+     - Not built. A sample pulse at every clk fall while the pump is disabled (not while it
+       skips) would let the well follow n5 down. No testbench holds en low with the stress
+       check yet.
+     - The pending list (``stress_while_disabled``).
+   * - 29
+     - Every burst is at least two deliveries: cp_skip decides at a rise, pump_en moves at the
+       next fall, and the rise between them has already started the next refill. The plan's
+       burst figures assume one.
+     - risks the regulated mode's ripple and efficiency
+     - None yet. The regulated ripple at fast is 46.3 mV on commit 7e6833a (71 mV with the
+       sharp clamp, 45 mV with both phases low). The decision can move into the clk-low half
+       and gate the clock generator before the next rise.
+     - ``ripple`` in the regulated variant, on the pending list.

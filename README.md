@@ -27,70 +27,101 @@ SKY130.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/cenboost.toml` (the run that
-`make test` starts in CI) on commit 1e91e56. That run simulates cp_core as extracted from its
-layout by Magic, with wiring capacitance, cp_clkgen as its xschem schematic with estimated
-wire loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
-model's own in `model_agreement`, which comes from the CI run of the same command on commit
-3d56191, after the model changed. That run matched every other figure of the table, since
-the circuit did not change. The schematic column comes from `signoff sim
-signoff/cenboost.toml load noload --corner typical,slow,fast --schematic --samples 10` on
-commit 1e91e56, at the same place, and is given only where it differs from the extracted figure
-by more than 2 %. The leaves of cp_core carry no estimated wire loads there, since the
-extracted core holds the drawn ones. The load testbench runs 1.2 ms at 50 nA, and settled
+cenboost has two modes, chosen by the input reg. In the clamp mode (reg low) the pump runs
+every cycle and the clamp burns the surplus, as the specification asks. In the regulated mode
+(reg high) cp_skip and cp_ctrl skip whole cycles while vpump stands above a trip point under
+the clamp's knee, which goes beyond the specification and is still being worked on.
+
+Every figure below comes from `signoff run signoff/cenboost.toml` (the clamp mode) and
+`signoff run signoff/cenboost.toml -D mode=regulated` on commit 7e6833a, the two runs that
+`make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
+wiring capacitance, cp_clkgen and cp_skip as their xschem schematics with estimated wire
+loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
+model's own in `model_agreement`. The load testbench runs 1.2 ms at 50 nA, and settled
 figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). The datasheet, `doc/datasheet.rst`, gives every
 figure at every corner.
 
-| Row | Limit | Extracted core | Where | Schematic | Status |
+| Row | Limit | Clamp mode | Where | Regulated mode | Where, status |
 |---|---|---|---|---|---|
-| boost_typical, output at 50 nA | at least 4.0 V | 5.06 V | typical | | met |
-| boost_corners, output at 50 nA | at least 4.0 V | 4.35 V | slow | 4.57 V | met |
-| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.35 V | slow | 4.57 V | met |
-| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.52 V | typical, 1.62 V, sample 9 | 4.68 V (sample 8) | met |
-| vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | | met |
-| efficiency | at least 20 % | 21.1 % | typical | 22.8 % | met |
-| input_power | at most 2 uW | 1.20 uW | typical | 1.12 uW | met |
-| ripple | at most 30 mV | 17.9 mV | fast | 21.0 mV | met |
-| startup, t90 | at most 1000 us | 354 us | slow | | met |
-| junction_forward | at most 100 mV | 72.7 mV | typical, D4's well | 46.2 mV (112.9 mV at fast) | met |
-| device_stress, least margin | at least 0 V | 0.115 V | slow, 1.98 V | 0.174 V | met |
-| clamp_settled, unloaded ripple | at most 30 mV | 15.7 mV | fast, 1.98 V | 18.5 mV | met |
-| model_agreement | at most 5 % | 0.27 % | typical | | met |
-| logic_bench, failures | 0 | 0 | | | met |
-| flow_violations | 0 | 0 | | | met |
-| flow_setup_slack | at least 0 ns | 9.337 ns | slow | | met |
-| flow_hold_slack | at least 0 ns | 0.167 ns | fast | | met |
-| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.34 V | slow | | met |
-| sample_after_peak, the project's own row | at least 0 ns | 13 ns | fast | | met |
-| efficiency_stretch | at least 35 % | 21.1 % | typical | 22.8 % | missed (stretch) |
+| boost_typical, output at 50 nA | at least 4.0 V | 5.04 V | typical | 4.68 V | typical, met |
+| boost_corners, output at 50 nA | at least 4.0 V | 4.29 V | slow | 3.33 V | slow, missed |
+| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.29 V | slow | 3.33 V | slow, missed |
+| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.49 V | typical, 1.62 V, sample 9 | 4.49 V | typical, 1.62 V, sample 9, met |
+| vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | 4.85 V | typical, met |
+| efficiency | at least 20 % | 20.7 % | typical | 24.4 % | typical, met |
+| input_power | at most 2 uW | 1.22 uW | typical | 0.96 uW | typical, met |
+| ripple | at most 30 mV | 14.1 mV | slow | 183 mV (46.3 mV at fast) | slow, missed |
+| startup, t90 | at most 1000 us | 536 us | slow | 1012 us | slow, missed |
+| junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.2 mV | typical, D4's well, met |
+| device_stress, least margin | at least 0 V | 0.142 V | slow, 1.98 V | 0.536 V | typical, 1.98 V, met |
+| clamp_settled, unloaded ripple | at most 30 mV | 4.1 mV | fast, 1.98 V | 220 mV (65 mV at typical and fast) | slow, 1.98 V, missed |
+| model_agreement | at most 5 % | 0.16 % | typical | 0.16 % | typical, met |
+| logic_bench, failures | 0 | 0 | | 0 | met |
+| flow_violations | 0 | 0 | | 0 | met |
+| flow_setup_slack | at least 0 ns | 9.385 ns | slow | 9.385 ns | slow, met |
+| flow_hold_slack | at least 0 ns | 0.161 ns | fast | 0.161 ns | fast, met |
+| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.25 V | slow | 3.15 V, never 4.0 V | slow, missed |
+| sample_after_peak, the project's own row | at least 0 ns | 16 ns | fast | 16 ns | fast, met |
+| efficiency_stretch | at least 35 % | 20.7 % | typical | 24.4 % | typical, missed (stretch) |
+| efficiency_regulated, the regulated mode's own | at least 30 % | | | 24.4 % | typical, missed |
+| rdy_after_reenable_typical, the regulated mode's own | at least 4.0 V | | | 4.69 V | typical, met |
+| loadstep_floor, 50 to 5 nA and back | at least 4.0 V | | | 4.47 V | fast, met |
+| loadstep_ceiling | at most 5.5 V | | | 4.83 V | typical, met |
+| loadstep_settled | at most 30 mV | | | 0.55 mV | typical, met |
+| loadstep_junction | at most 100 mV | | | 97.9 mV | fast, met |
+| skip_before_fall, cp_skip's latch | at most 1000 ns | | | 4 ns | typical, met |
+
+The clamp mode meets every row of the specification except the stretch row, and
+`signoff run` ends `SIGNOFF PASS` there. The regulated mode misses the rows marked so, which
+stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. That run also
+flagged `loadstep_settled`, whose 0.55 mV seemed to signoff to lack its unit's prefix, and
+the testbench now lists the figure as printed.
 
 The load testbench prints the settled forward bias of each well beside the worst.
 
 | Well | Typical | Slow | Fast |
 |---|---|---|---|
-| D3 | 68.5 mV | 53.7 mV | 42.3 mV |
-| D4 | 72.7 mV | 43.1 mV | 34.7 mV |
-| Dout | 14.9 mV | 9.8 mV | 20.4 mV |
+| D3 | 68.2 mV | 53.1 mV | 42.7 mV |
+| D4 | 72.9 mV | 42.9 mV | 33.7 mV |
+| Dout | 17.2 mV | 10.6 mV | 26.7 mV |
 
-The start-up time counts from the start of the supply ramp. Reset is released at 12 us in
-the testbenches, and the pump starts at 20 us, when cp_ctrl has passed en through. The same
-run prints figures that no row holds. The phases are 13 ns apart at the core's inputs at
-typical, 22 ns at slow and 9 ns at fast. The sample pulse falls 3, 5 and 2 ns after phi1's
-mid-swing and lasts 37, 62 and 26 ns. The largest forward bias over the whole run, start-up
-included, is 464 to 509 mV, at Dout's source or D4's drain in the first cycles after the pump
-starts.
-
-The schematic has no capacitance from the n-wells to the substrate. There the fast fall of
-phi2 couples D4's well below n5 by 112.9 mV at fast, where the extracted core, whose wells
-carry about 12 fF each to the substrate, gives 34.7 mV. The rows are judged on the extracted
-core.
+Those are the clamp mode's. The start-up time counts from the start of the supply ramp.
+Reset is released at 12 us in the testbenches, and the pump starts at 20 us, when cp_ctrl has
+passed en through. The phases are 13 ns apart at the core's inputs at typical, 22 ns at slow
+and 9 ns at fast. The sample pulse falls 2, 4 and 2 ns after phi1's mid-swing and lasts 38, 64
+and 26 ns. The largest forward bias over the whole run, start-up included, is 333 to 428 mV,
+in the first cycles after the pump starts.
 
 The drawn core alone, driven by the schematic of cp_clkgen, is judged by `signoff run
-signoff/cp_core.toml`: 5.06 V at typical and 4.07 V with slow transistors and low capacitors
-(ss, 1.62 V, 0 C), the crossing that sizes the chain. The crossings of the supply,
-temperature and passive ranges were run once with `make crossings`, and `doc/crossings.rst`
-holds their table.
+signoff/cp_core.toml`: 5.035 V at typical and 4.027 V with slow transistors
+and low capacitors (ss, 1.62 V, 0 C), the crossing that sizes the chain. The crossings of the
+supply, temperature and passive ranges were run once with `make crossings`, and
+`doc/crossings.rst` holds their table.
+
+### Running it
+
+    make sim    # the load testbench at typical in the clamp mode; CORNER=slow, BENCH=noload, MODE=regulated
+    make test   # everything from source, the unit tests, and signoff run on each configuration and mode
+
+`make sim` builds the netlists, the layout and cp_ctrl, then runs one whole-circuit
+simulation and prints its figures and the rows that it holds, in about two minutes on 8
+cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
+`signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
+ending with its verdict line, in about CI_MINUTES minutes on 8 cores. `.ci/run` installs the
+packages that a registry serves before it calls `make test`.
+
+### Not done yet
+
+- cp_clkgen and cp_skip have no layout, and there is no top-level layout or LVS of
+  cenboost. Both blocks are simulated as schematics with estimated wire loads.
+- cp_core's DRC runs without the antenna and density rules, as the sign-off run notes.
+- The regulated mode misses its rows named above (see `signoff/pending`), and its clamp
+  takes 12 nA at typical below its knee, because the sharp clamp was withdrawn (design
+  notes).
+- The load testbench does not print the clamp's current. The model bench prints it from its
+  own transistor runs, with an ammeter in the clamp's supply, in both modes.
+- No testbench holds en low with the stress check (design review finding 28).
 
 ## Layout
 
@@ -170,13 +201,14 @@ stretches a phi1-high half cycle, and pumping resumes with the usual phi1 fall a
 
 A slow transistor run shows that a count of 256 cycles is long enough. The `reenable`
 testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA load, which takes the
-rail down to 1.3 mV, and raises it again. The rail then reaches 4.0 V 411 us after en rises
-and stands at 4.34 V when rdy rises 1030 us after en, so the count has 2.5 times the time it
-needs (the sign-off run on commit 1e91e56, extracted core). With slow transistors and low
-capacitors, the weakest crossing, the rail reaches 4.0 V in 638 us and stands at 4.07 V when
-rdy rises (`signoff sim benches/crossings.toml reenable --corner slow_passives_low` on commit
-e524cc8, whose circuit is that of 1e91e56). The row `rdy_after_reenable` of
-`signoff/cenboost.toml` holds the rail at rdy to 4.0 V or more at slow.
+rail down to 0.72 V, and raises it again. The rail then reaches 4.0 V 666 us after en rises
+and stands at 4.25 V when rdy rises 1030 us after en (the sign-off run on commit 7e6833a,
+extracted core). With slow transistors and low capacitors, the weakest crossing, the rail
+reaches 4.0 V only in 1125 us and stands at 3.973 V when rdy rises (`signoff sim
+benches/crossings.toml reenable --corner slow_passives_low` on the same commit), so rdy comes
+95 us early there. The larger Cp and Chold cost that margin, and the case stands on the
+pending list. The row `rdy_after_reenable` of `signoff/cenboost.toml` holds the rail at rdy to
+4.0 V or more at slow, and the regulated mode adds the same row at typical.
 
 In the whole-circuit testbenches cp_ctrl runs as its SystemVerilog in Icarus, through
 ngspice's d_cosim with one input and one output vector (`cells/cp_ctrl_cosim.sv`). The bridges
@@ -212,33 +244,43 @@ difference in output as `err_pct`, which the row `model_agreement` holds to 5 % 
 
 | Figure at 50 nA | Typical | Slow | Fast |
 |---|---|---|---|
-| Output, model and transistors | 5.069 and 5.055 V | 4.362 and 4.348 V | 4.811 and 4.804 V |
-| Output difference | 0.27 % | 0.33 % | 0.13 % |
-| Ripple over one cycle, model and transistors | 6.41 and 6.57 mV | 2.78 and 3.04 mV | 17.94 and 17.95 mV |
-| Efficiency, model and transistors | 21.37 and 21.13 % | 27.80 and 27.18 % | 11.35 and 11.26 % |
-| Clamp current, model and transistors | 28.5 and 26.4 nA | 0.82 and 0.76 nA | 96.7 and 94.4 nA |
+| Output, model and transistors | 5.043 and 5.035 V | 4.332 and 4.289 V | 4.791 and 4.783 V |
+| Output difference | 0.16 % | 1.01 % | 0.17 % |
+| Ripple over one cycle, model and transistors | 1.52 and 1.66 mV | 0.64 and 1.10 mV | 4.45 and 4.59 mV |
+| Efficiency, model and transistors | 21.12 and 20.89 % | 27.37 and 26.17 % | 11.24 and 11.14 % |
+| Clamp current, model and transistors | 28.4 and 26.7 nA | 0.75 and 0.63 nA | 97.0 and 95.4 nA |
+| Regulated mode: output, model and transistors | 4.682 and 4.682 V | 4.332 and 3.341 V | 4.530 and 4.516 V |
+| Regulated mode: efficiency, model and transistors | 25.98 and 24.40 % | 26.95 and 16.39 % | 14.49 and 15.29 % |
+| Regulated mode: clamp current, model and transistors | 12.1 and 12.1 nA | 0.75 and 0.05 nA | 58.1 and 55.5 nA |
 
-The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast` on
-commit 8fb8ef2, with cp_core extracted and cp_clkgen as its schematic. The bench's own
-transistor run ties cp_clkgen's enable high instead of driving it from cp_ctrl, so its
-transistor figures differ slightly from the sign-off rows (4.804 against 4.816 V at fast, for
-example). Only typical is held by a row. The model once read 0.33 V high at slow, because the
-extracted netlist holds no capacitance of the transfer devices and their well switches, and
-the design notes give the cause and the fix. `make curves` draws the model beside the
-transistors against load and supply at every corner, and over those 33 points its output
-lies within 1.1 % of theirs. `tests/test_model.py` checks the model and the measurements
+The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast`
+on commit 7e6833a, with `-D mode=regulated` for the regulated lines, with cp_core extracted
+and cp_clkgen and cp_skip as schematics. The bench's own transistor runs tie cp_clkgen's
+enable high (clamp mode) or drive it from cp_ctrl with reg held high (regulated mode), so its
+transistor figures differ slightly from the sign-off rows (5.035 V against the sign-off run's
+5.035 V at typical, 4.783 against 4.793 V at fast). Only typical is held by a row. At slow the
+transistors' rail still rises over the settled window, which the model does not follow, and
+in the regulated mode at slow cp_skip reports skip for milliseconds after the supply ramp,
+which the model does not follow either (datasheet, section "Model"). In the regulated mode
+the model holds vpump at cp_skip's trip point and runs the pump at full rate for the share of
+cycles that the load, cp_skip's sense path and the clamp's current need, with the clock
+generator's power at that share and cp_skip's own supply every cycle. The model once read
+0.33 V high at slow, because the extracted netlist holds no capacitance of the transfer
+devices and their well switches, and the design notes give the cause and the fix. `make
+curves` draws the model beside the transistors against load and supply at every corner.
+`tests/test_model.py` checks the model and the measurements
 against known answers, among them four stages with 0.5 V drops at 1.8 V and no load, which
 give 6.5 V, and six stages from 1.2 V to 7.36 V with alpha = 0.1, which give 55 %.
 
 ## Use
 
-    make sim        # the load testbench at typical; CORNER=slow or fast, BENCH=noload
+    make sim        # the load testbench at typical; CORNER=slow or fast, BENCH=noload, MODE=regulated
     make layout     # cp_core drawn by Magic into build/layout
     make rtl        # cp_ctrl compiled by Icarus for the whole-circuit testbenches
     make plot       # doc/cp_core_layout.png from that layout, through KLayout's Python module
     make crossings  # every leaf testbench and the whole circuit at the crossings, outside CI
     make curves     # the datasheet's sweeps into doc/curves.csv, doc/curves.rst and its plots, outside CI
-    make test       # netlists, layout and cp_ctrl from source, the unit tests, and signoff run on each configuration
+    make test       # netlists, layout and cp_ctrl from source, the unit tests, and signoff run on each configuration and mode
 
 The model, logic and flow benches run on their own through signoff, for example
 `signoff sim signoff/cenboost.toml model --corner slow`, `signoff sim signoff/cenboost.toml
@@ -246,8 +288,9 @@ logic` and `signoff sim signoff/cenboost.toml flow`.
 
 The project needs the `signoff` command, which judges the design and is installed on the
 project's machines. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that every failure is on the pending list. Both configurations end `SIGNOFF PASS` now, and
-the pending list is empty. The other tools are
+that every failure is on the pending list. `signoff/cenboost.toml` in the clamp mode and
+`signoff/cp_core.toml` end `SIGNOFF PASS`, and the regulated mode ends `SIGNOFF OPEN` with its
+missed rows on `signoff/pending`. The other tools are
 ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and
 pytest. `make plot` also needs the klayout Python module, found through `$PYTHON_EXE`, and
