@@ -63,24 +63,30 @@ crossings: netlist layout rtl
 curves: netlist layout rtl
 	scripts/curves.py run
 
+# every configuration, and cenboost in both modes, at once, since each run leaves cores idle
+# between its rounds
+RUNS := $(filter-out signoff/cenboost.toml %.limits.toml,$(CONFIGS)) signoff/cenboost.toml:clamp signoff/cenboost.toml:regulated
+
 test: netlist layout rtl
 	python3 -m pytest -q tests
-	for config in $(filter-out signoff/cenboost.toml %.limits.toml,$(CONFIGS)); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
-	done
-	# both modes of the whole circuit at once, since each leaves cores idle between its rounds
-	for mode in clamp regulated; do \
-	  signoff run signoff/cenboost.toml -D mode=$$mode >build/cenboost-$$mode.signoff.log 2>&1 & \
+	for run in $(RUNS); do \
+	  config=$${run%%:*}; mode=$${run#*:}; name=$$(basename $$config .toml); \
+	  if [ "$$mode" = "$$run" ]; then \
+	    signoff run $$config >build/$$name.signoff.log 2>&1 & \
+	  else \
+	    signoff run $$config -D mode=$$mode >build/$$name-$$mode.signoff.log 2>&1 & \
+	  fi; \
 	done; wait
-	for mode in clamp regulated; do \
-	  echo "== signoff run signoff/cenboost.toml -D mode=$$mode"; \
-	  cat build/cenboost-$$mode.signoff.log; \
+	for run in $(RUNS); do \
+	  config=$${run%%:*}; mode=$${run#*:}; name=$$(basename $$config .toml); \
+	  log=build/$$name$$([ "$$mode" = "$$run" ] || echo -$$mode).signoff.log; \
+	  echo "== signoff run $$config$$([ "$$mode" = "$$run" ] || echo " -D mode=$$mode")"; \
+	  cat $$log; \
 	done
-	for mode in clamp regulated; do \
-	  tail -n 1 build/cenboost-$$mode.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\) '; \
+	for run in $(RUNS); do \
+	  config=$${run%%:*}; mode=$${run#*:}; name=$$(basename $$config .toml); \
+	  log=build/$$name$$([ "$$mode" = "$$run" ] || echo -$$mode).signoff.log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\) ' || { echo "$$log ends with neither SIGNOFF PASS nor OPEN"; exit 1; }; \
 	done
 
 clean:

@@ -108,7 +108,7 @@ supply, temperature and passive ranges were run once with `make crossings`, and
 simulation and prints its figures and the rows that it holds, in about two minutes on 8
 cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
 `signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
-ending with its verdict line, in about CI_MINUTES minutes on 8 cores. `.ci/run` installs the
+ending with its verdict line, in about 20 minutes on 8 cores. `.ci/run` installs the
 packages that a registry serves before it calls `make test`.
 
 ### Not done yet
