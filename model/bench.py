@@ -480,32 +480,35 @@ def model_at(folder, header, netlist, vdd, i_load=I_LOAD, mode_regulated=False):
 
 # the transistors
 
-def circuit_run(folder, header, netlist):
-    """Start the whole circuit in the background, with an ammeter in the
-    clamp's supply."""
+def metered(folder, netlist):
+    """FOLDER/cells.spice: the netlist with an ammeter in the clamp's supply,
+    and the output and chain of the core."""
     elements, output, chain = chain_of(netlist)
     devices = clamp_devices(elements, output, "vss", chain)
     folder.mkdir(parents=True, exist_ok=True)
-    metered = folder / "cells.spice"
-    metered.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
+    cells = folder / "cells.spice"
+    cells.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
+    return cells, output, chain
+
+
+def circuit_run(folder, header, netlist):
+    """Start the whole circuit in the background, with an ammeter in the
+    clamp's supply."""
+    cells, output, chain = metered(folder, netlist)
     saves = [f".save v({link.cathode if link.cathode == output else 'xcore.' + link.cathode})" for link in chain]
-    deck = compose(DECKS / "circuit.sp", folder, [header, metered], timing(), saves)
+    deck = compose(DECKS / "circuit.sp", folder, [header, cells], timing(), saves)
     return deck, start(deck)
 
 
 def regulated_run(folder, header, netlist):
     """Start the whole circuit with cp_skip and cp_ctrl in the regulated mode,
     the same ammeter in the clamp's supply."""
-    elements, output, chain = chain_of(netlist)
-    devices = clamp_devices(elements, output, "vss", chain)
-    folder.mkdir(parents=True, exist_ok=True)
-    metered = folder / "cells.spice"
-    metered.write_text(with_meter(Path(netlist).read_text(), "cp_core", devices, output, "clamp"))
+    cells, _, _ = metered(folder, netlist)
     logic = ROOT / "build" / "rtl" / "cp_ctrl.vvp"
     if not logic.is_file():
         raise SimulationError(f"{logic} is not built (make rtl)")
     lines = [f'.model cp_ctrl_logic d_cosim simulation="ivlng" sim_args=["{logic}"]']
-    deck = compose(DECKS / "regulated.sp", folder, [header, metered, CELLS / "cp_flop_input.spice"], timing(), lines)
+    deck = compose(DECKS / "regulated.sp", folder, [header, cells, CELLS / "cp_flop_input.spice"], timing(), lines)
     return deck, start(deck)
 
 
