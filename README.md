@@ -108,8 +108,8 @@ supply, temperature and passive ranges were run once with `make crossings`, and
 simulation and prints its figures and the rows that it holds, in about two minutes on 8
 cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
 `signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
-ending with its verdict line, in about 22 minutes on 8 cores (1311 s in the CI run on commit
-3cbc988). `.ci/run` installs the
+ending with its verdict line, in 19 to 22 minutes on 8 cores (1141 s in the CI run on commit
+df987e5, 1311 s on commit 3cbc988). `.ci/run` installs the
 packages that a registry serves before it calls `make test`.
 
 ### Not done yet
@@ -123,9 +123,9 @@ packages that a registry serves before it calls `make test`.
 - The load testbench does not print the clamp's current. The model bench prints it from its
   own transistor runs, with an ammeter in the clamp's supply, in both modes.
 - No testbench holds en low with the stress check (design review finding 28).
-- CI takes 1311 s on 8 cores, over the project's target of 20 minutes, because the regulated
-  variant repeats every locked row, its ten mismatch samples included, and the three
-  configurations already share the cores.
+- CI meets the project's target of 20 minutes only narrowly (1141 s on commit df987e5, and
+  1311 s on commit 3cbc988, over it), because the regulated variant repeats every locked row,
+  its ten mismatch samples included, and the three configurations already share the cores.
 
 ## Layout
 
