@@ -30,7 +30,7 @@ bload load 0 i=v(step)*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.xcore.xd3_well) v(xdut.xcore.xd4_well) v(xdut.xcore.xout_well)
 .save v(xdut.xcore.xclamp_k1) v(xdut.xcore.xclamp_k2) v(xdut.xcore.xclamp_k3) v(xdut.xcore.xclamp_k4)
 .save v(xdut.xcore.xclamp_k5) v(xdut.xcore.xclamp_g)
-.save v(xdut.xcore.xout.gs) v(xdut.xcore.xout.mid) v(xdut.xcore.xout_gs) v(xdut.xcore.xout_mid)
+.save v(xdut.xcore.xout.gs) v(xdut.xcore.xout.mid) v(xdut.xcore.xout.stack) v(xdut.xcore.xout_gs) v(xdut.xcore.xout_mid) v(xdut.xcore.xout_stack)
 
 .control
 * every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path

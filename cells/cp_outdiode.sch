@@ -122,6 +122,44 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -320 0 0 {name=C8 model=cap_mim_m3_1 W=14
 C {lab_pin.sym} 1200 -350 0 1 {name=ls21 lab=well}
 C {lab_pin.sym} 1200 -290 0 1 {name=ls22 lab=vdd}
 T {holds the well at each phi1 fall} 1140 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -320 0 0 {name=M6
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -350 0 1 {name=ls23 lab=well}
+C {lab_pin.sym} 1380 -320 0 0 {name=ls24 lab=stack}
+C {lab_pin.sym} 1420 -290 0 1 {name=ls25 lab=stack}
+C {lab_pin.sym} 1420 -320 0 1 {name=ls26 lab=well}
+T {holds the well within two drops of vpump when disabled} 1340 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -320 0 0 {name=M7
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -350 0 1 {name=ls27 lab=stack}
+C {lab_pin.sym} 1580 -320 0 0 {name=ls28 lab=vpump}
+C {lab_pin.sym} 1620 -290 0 1 {name=ls29 lab=vpump}
+C {lab_pin.sym} 1620 -320 0 1 {name=ls30 lab=well}
+T {second drop, off while pumping} 1540 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l13 lab=vpump}
 C {lab_pin.sym} 700 30 0 1 {name=l14 lab=vdd}

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -840 0 0 {name=p5 lab=vss}
 T {sense stack of six 5 V PMOS diodes, each in its own n-well tied to its source} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -300 0 0 {name=MS1
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,10 +29,10 @@ C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=vpump}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=k1}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=k1}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=vpump}
-T {narrow and long, about 0.85 V at 1 nA, nearly flat from ss at 0 C to tt at 27 C} 40 -255 0 0 0.2 0.2 {}
+T {short, so that each n-well stays near 4 fF and the stack follows vpump within a few cycles} 40 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=MS2
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=k1}
 T {as MS1} 340 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -300 0 0 {name=MS3
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,7 +70,7 @@ C {lab_pin.sym} 720 -300 0 1 {name=l12 lab=k2}
 T {as MS1} 640 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MS4
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1020 -300 0 1 {name=l16 lab=k3}
 T {as MS1} 940 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -140 0 0 {name=MS5
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ C {lab_pin.sym} 120 -140 0 1 {name=l20 lab=k4}
 T {as MS1} 40 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -140 0 0 {name=MS6
 W=0.5
-L=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,7 +128,7 @@ T {as MS1} 340 -95 0 0 0.2 0.2 {}
 T {weak native leaker} 40 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 100 100 0 0 {name=ML
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {lab_pin.sym} 120 70 0 1 {name=l25 lab=sense}
 C {lab_pin.sym} 80 100 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 120 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l28 lab=vss}
-T {gate on its source, 3.6 pA at ss and 0 C and 0.37 nA at ff and 70 C, which sets the trip under the clamp's knee} 40 145 0 0 0.2 0.2 {}
+T {gate on its source, 18 pA at ss and 0 C and 1.9 nA at ff and 70 C, which sets the trip under the clamp's knee} 40 145 0 0 0.2 0.2 {}
 T {integrator: a is precharged once the latch has decided and discharged through MNI until it decides again} 1340 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -300 0 0 {name=MNI
 W=0.42
@@ -643,7 +643,7 @@ C {lab_pin.sym} 3680 560 0 0 {name=l130 lab=skip}
 C {lab_pin.sym} 3720 590 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 3720 560 0 1 {name=l132 lab=vss}
 T {minimum} 3640 605 0 0 0.2 0.2 {}
-T {estimated wire loads: 1 fF a short inner net, 2 fF on skip, the line to the control logic} 40 580 0 0 0.3 0.3 {}
+T {estimated wire loads: 1 fF a short inner net, 2 fF on skip, the line to the control logic, and 5 fF the n-well under each sense diode} 40 580 0 0 0.3 0.3 {}
 C {capa.sym} 100 700 0 0 {name=Cwire1 m=1 value=1f footprint=1206 device="stack to leaker and MNI"}
 C {lab_pin.sym} 100 670 0 1 {name=l133 lab=sense}
 C {lab_pin.sym} 100 730 0 1 {name=l134 lab=vss}
@@ -671,3 +671,18 @@ C {lab_pin.sym} 1150 730 0 1 {name=l148 lab=vss}
 C {capa.sym} 1300 700 0 0 {name=Cwire9 m=1 value=2f footprint=1206 device="output"}
 C {lab_pin.sym} 1300 670 0 1 {name=l149 lab=skip}
 C {lab_pin.sym} 1300 730 0 1 {name=l150 lab=vss}
+C {capa.sym} 1450 700 0 0 {name=Cwell1 m=1 value=5f footprint=1206 device="n-well of MS2"}
+C {lab_pin.sym} 1450 670 0 1 {name=l151 lab=k1}
+C {lab_pin.sym} 1450 730 0 1 {name=l152 lab=vss}
+C {capa.sym} 1600 700 0 0 {name=Cwell2 m=1 value=5f footprint=1206 device="n-well of MS3"}
+C {lab_pin.sym} 1600 670 0 1 {name=l153 lab=k2}
+C {lab_pin.sym} 1600 730 0 1 {name=l154 lab=vss}
+C {capa.sym} 1750 700 0 0 {name=Cwell3 m=1 value=5f footprint=1206 device="n-well of MS4"}
+C {lab_pin.sym} 1750 670 0 1 {name=l155 lab=k3}
+C {lab_pin.sym} 1750 730 0 1 {name=l156 lab=vss}
+C {capa.sym} 1900 700 0 0 {name=Cwell4 m=1 value=5f footprint=1206 device="n-well of MS5"}
+C {lab_pin.sym} 1900 670 0 1 {name=l157 lab=k4}
+C {lab_pin.sym} 1900 730 0 1 {name=l158 lab=vss}
+C {capa.sym} 2050 700 0 0 {name=Cwell5 m=1 value=5f footprint=1206 device="n-well of MS6"}
+C {lab_pin.sym} 2050 670 0 1 {name=l159 lab=k5}
+C {lab_pin.sym} 2050 730 0 1 {name=l160 lab=vss}

@@ -448,7 +448,40 @@ leaker, 3.6 pA at ss and 0 C, empties it at about 1 mV/us, so the latch reports 
 milliseconds. In the whole circuit vpump follows the supply ramp through Cp and Chold, 1.8 V
 in 10 us, and then the start-up. The shunts had emptied the node about twice as fast, which
 hid the fault. The sense node needs a discharge while the pump starts, or a leaker that does
-not spread a hundredfold over the corners. The rows that it costs stand on the pending list.
+not spread a hundredfold over the corners. The next note found the cause elsewhere.
+
+cp_skip: the n-wells of the sense diodes
+----------------------------------------
+
+Each of cp_skip's six sense diodes sits in its own n-well tied to its source, so every node of
+the stack carries a well junction to the substrate, which the kit's transistor model leaves out
+and the schematic did not have. The extraction of cp_core puts 4.5 fF on each well of the
+clamp's W = 1, L = 4 diodes and 12 to 60 fF on the W = 0.5, L = 20 diodes of the withdrawn
+sharp clamp. Scratch runs with 12 and 36 fF on each node of cp_skip as built on commit
+7e6833a (not kept) showed what the drawn cell would do. The cell's testbench, with vpump ramped
+at 2 V/ms, tripped at 5.04 V instead of 4.85 V at typical and never at slow, and the regulated
+load testbench (extracted core) ended at 3.19 V with 332 mV of ripple at typical and at 4.55 V
+with 285 mV at fast. A leaker of 10 pA to 0.4 nA takes tens of microseconds to move those wells.
+The wells also hide the start-up fault of the note above, which came from the stack's gate
+capacitance coupling the supply ramp into the sense node. With them the sense node stays under
+30 mV through the ramp at slow.
+
+Two other stacks were tried in the same way and dropped. Six diodes in one well tied to vpump
+follow vpump fast, but their body effect spread the trip from 4.52 V at fast to over 5.4 V at
+slow, and the coupling to vpump held the sense node at its trip through the start-up ramp, so
+the rail stuck at 3.08 V at typical. Four 5 V NMOS diodes in the substrate have no wells, but
+tripped at 4.13 V at fast and 4.92 V at slow.
+
+The diodes are now W = 0.5, L = 4, whose wells are estimated at 5 fF each and drawn into the
+schematic as loads, over a leaker of W = 0.42, L = 5. The trip points stay near the old ones
+(4.81, 5.08 and 4.54 V at typical, slow and fast) with 0.20, 0.04 and 1.81 nA through the sense
+path. The regulated rail at slow now follows the clamp mode, but the leaker alone empties the
+wells when vpump falls, so the stack lags vpump's fall by several cycles at typical and the pump
+skips in runs of up to seven cycles. The regulated ripple is 101 mV at typical and 81 mV at fast.
+A faster fall needs more leaker current, and the leaker's tenfold spread from typical to fast
+puts the fast corner over the 2 nA of the sense path's budget first. A capacitor from vpump to
+the sense node would carry the fall at once but also the start-up ramp, which the leaker of
+38 pA at slow cannot hold back.
 
 Regulated mode without load
 ---------------------------
@@ -457,3 +490,43 @@ Without load at 1.98 V the regulated mode lets vpump fall by a whole burst's dro
 cp_skip releases the pump, and the rail swings by 65 mV at typical and fast, against the
 30 mV of ``clamp_settled`` (regulated variant on commit 7e6833a). The clamp mode holds the
 same row within 4.1 mV. The causes are those of the ripple at fast above.
+
+Dout's well while the pump is disabled
+--------------------------------------
+
+The testbench with en low from 600 us and the 50 nA load (``disabled``, clamp mode) found that
+Dout's well keeps n5's last peak while the load empties vpump. phi1 stands high, so no sample
+pulse comes, and leakage moves the well by only 0.04 to 0.07 V per ms. vpump falls to about
+0 V and the well stays at 5.0 to 5.8 V, so Dout's gate, the hold device's gate and the
+diodes beside them see up to 5.82 V against their 5.5 V rating. The least stress margins on
+the extracted core of commit 1a0dd35 were -0.320 V at typical, -0.098 V at fast and
++0.504 V at slow.
+
+A sample pulse at every clk fall while pump_en is low was tried first (schematic of cp_clkgen,
+extracted core, scratch runs not kept). It also sampled during the skips of the regulated
+mode, where the well then followed n5's slowly falling high level, and n5's next peak stood
+147 mV above the well at the first phi1 rise after a skip. The review of the change found the
+same. Two diode-connected PMOS (W = 0.42, L = 4) in series from the well down to vpump, inside
+Dout's own well, were built instead. They stay off while the well stands about 1 V above vpump
+in normal pumping and hold it within two of their drops of vpump once the pump stops, without
+a clock or a control signal.
+
+Dout's well after a run of skips
+--------------------------------
+
+With cp_skip's slower stack the regulated mode skips in runs of up to seven cycles at 50 nA
+and over twenty at 5 nA, and vpump falls by 150 to 200 mV during a run. The first sample pulse
+after the run lets the well fall to n5's new peak while the two series MIMs hold the switch's
+gate gs, so gs lands above the well when the pulse ends and the hold device brings it down
+only over a few hundred ns. That junction was forward-biased by 114 mV at typical and 112 mV
+at fast in the regulated load testbench, and by 159 mV after the load step. A MIM of 40 fF
+from gs to the well cured it in scratch runs (43.7 mV), but the review showed that it takes
+the pulse's drive at gs to 0.91 V at 1.62 V, under the switch's threshold at slow, so it was
+not built. cp_ctrl now grants at most two skips in a row, so the well never has to fall more
+than two cycles of droop in one pulse. Scratch runs with cp_ctrl recompiled gave 72.2 mV at
+typical (D4's drain, as in the clamp mode) and 62.6 mV at fast, and 72.7 mV through the load
+step. The ripple also fell from 101 to 57 mV at typical and from 81 to 41 mV at fast, and the
+rail without load at 1.98 V settles within 7.3 mV at typical and 13.9 mV at fast. With one
+skip in three cycles pumped at least, the mode saves nothing below about 35 nA at typical,
+where the rail rises to the clamp again (5.06 V at 5 nA), and the efficiency at 50 nA fell
+from 25.0 to 24.3 %. A limit of one skip gave 49 and 41 mV of ripple and 24.8 %.

@@ -8,7 +8,8 @@ it. A second reading of the plan added finding 11, and the settled waveforms of 
 circuit added finding 12. Findings 13 to 18 come from the review of the plan's sections for
 Dout's well and the regulated mode, before either was built, findings 19 to 23 from a
 review of the change as built, findings 24 to 27 from a second reading of the regulated mode
-against the circuit as built, and findings 28 and 29 from the review of the phase hold. Runs named here are ``signoff run signoff/cenboost.toml``, which
+against the circuit as built, findings 28 and 29 from the review of the phase hold, and findings 30 to 43 from the
+reviews of three changes made for the disabled state and the regulated mode. Runs named here are ``signoff run signoff/cenboost.toml``, which
 simulates cp_core as extracted from its layout and cp_clkgen as a schematic, the crossings
 run ``make crossings`` (tabled in ``doc/crossings.rst``), and leaf testbenches run with
 ``scripts/cellsim`` on the schematic.
@@ -322,16 +323,163 @@ and raised two others.
        may see 5.5 to 7 V from gate to well. The old state with both phases low did the
        same.
      - risks device_stress
-     - Not built. A sample pulse at every clk fall while the pump is disabled (not while it
-       skips) would let the well follow n5 down. No testbench holds en low with the stress
-       check yet.
-     - The pending list (``stress_while_disabled``).
+     - Confirmed by the ``disabled`` testbench (en low from 600 us, 50 nA): margins of
+       -0.320 V at typical and -0.098 V at fast on commit 1a0dd35. Two diode-connected PMOS
+       from the well down to vpump, inside Dout's well, now hold the well within two drops of
+       vpump (findings 35 to 38).
+     - ``stress_while_disabled`` at every corner, in the clamp mode.
    * - 29
      - Every burst is at least two deliveries: cp_skip decides at a rise, pump_en moves at the
        next fall, and the rise between them has already started the next refill. The plan's
        burst figures assume one.
      - risks the regulated mode's ripple and efficiency
-     - None yet. The regulated ripple at fast is 46.3 mV on commit 7e6833a (71 mV with the
-       sharp clamp, 45 mV with both phases low). The decision can move into the clk-low half
+     - None. Once cp_skip carried its wells, the lag of its stack set the length of the runs,
+       not this delay (design notes). The decision could still move into the clk-low half
        and gate the clock generator before the next rise.
      - ``ripple`` in the regulated variant, on the pending list.
+
+Review of sample pulses while the pump waits
+--------------------------------------------
+
+To mend finding 28, cp_clkgen's sample timer was to start at every clk fall while pump_en is
+low, as well as at each phi1 rise. One reviewer who had no part in it read the specification,
+the plan and a description of the change with the faults that it answered, worked its
+sequences by hand and simulated nothing. A scratch run of the change (schematic of cp_clkgen,
+extracted core, regulated mode at typical) gave 147 mV at Dout's source, as finding 31
+predicts, and the change was withdrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - A skip of one cycle still samples once at its end, 4 us after the peak, when n5 has
+       drooped about 180 mV, and the gate gs lands that far above the well after the pulse.
+     - blocks junction_forward in the regulated mode
+     - Withdrawn. No sampling during skips.
+     - Not built.
+   * - 31
+     - The last sample of a skip is taken at n5's drooped level, so n5's next peak stands
+       about 0.17 V above the well until the pulse.
+     - blocks junction_forward in the regulated mode
+     - Withdrawn (147 mV in the scratch run).
+     - Not built.
+   * - 32
+     - The gate that makes the trigger delays every pulse by about 1 ns, and the sample at
+       fast must come within a few ns of n5's peak.
+     - risks junction_forward at fast
+     - Withdrawn.
+     - Not built.
+   * - 33
+     - Runs of up to seven skips lift the regulated ripple to 101 mV at typical, whatever the
+       sampling.
+     - blocks the regulated ripple
+     - Taken up by findings 39 to 43.
+     - ``ripple`` in the regulated variant.
+   * - 34
+     - At cp_skip's trip of 4.81 V the regulated efficiency estimate is 29 to 32 %, not the
+       plan's 32 to 35 %.
+     - risks efficiency_regulated
+     - None. The row stays on the pending list with its attempts.
+     - ``efficiency_regulated``.
+
+Review of the well diodes and the gate MIM
+------------------------------------------
+
+Two diode-connected PMOS from Dout's well down to vpump (for finding 28) and a MIM of 40 fF
+from the switch's gate gs to the well (for the junction after a run of skips) were reviewed
+before they were built, by one reviewer who had no part in them and read the specification,
+the plan and a description of both with the scratch runs behind them, and simulated nothing.
+The diodes were built and the MIM was not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - With the MIM, the pulse reaches gs through 64 fF of 114 fF, so the switch's drive at
+       1.62 V falls to 0.91 V, under its threshold at slow, and the well would rise at
+       start-up only through Dout's junction.
+     - blocks junction_forward at slow
+     - The MIM is not built. At most two skips in a row bound the well's fall instead
+       (findings 39 to 43).
+     - ``junction_forward`` at every corner in both modes.
+   * - 36
+     - With the MIM, the regulated mode at fast still leaves gs 84 to 112 mV above the well
+       after a long run of skips.
+     - risks junction_forward at fast, regulated
+     - As finding 35.
+     - ``junction_forward`` and ``loadstep_junction`` at fast.
+   * - 37
+     - The plan's section on the regulated mode says that both phases stay low in a skip,
+       while phi1 is held high.
+     - cosmetic
+     - The plan is not the project's to edit. The datasheet and the README describe the
+       phase hold as built.
+     - None needed.
+   * - 38
+     - The well's distance above vpump at fast without load is not printed, and the diodes
+       start to conduct near 1.3 V there.
+     - risks the clamp mode's efficiency at fast
+     - None. In the settled runs the well stands 0.95 to 1.04 V above vpump, and a DC sweep
+       of the two diodes gave 10 pA at fast with 1 V across them.
+     - The ``noload`` and ``load`` rows in both modes.
+
+Review of the skip limit
+------------------------
+
+cp_ctrl was changed to grant at most two skipped cycles in a row. One reviewer who had no
+part in it read the specification, the plan and a description of the change with its scratch
+runs, worked the logic's sequences by hand and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 39
+     - A pause of en is a skip that the limit never sees. After seven or more cycles with en
+       low, the first pulse lets the well fall as after a long skip, and gs lands above it.
+     - risks the forward-bias rule in the re-enable transient
+     - None in the circuit. No row measures junctions outside the settled window, as at
+       start-up, where the load testbench prints 333 to 428 mV through the first cycles.
+     - Not covered.
+   * - 40
+     - With skip held high, the pattern skip, skip, pump alone passes 24 to 29 mV of its
+       sawtooth to vout at fast through the present filter.
+     - blocks the regulated ripple
+     - None. A longer filter time constant costs the slow rows of both modes (finding 27).
+     - ``ripple`` in the regulated variant, on the pending list.
+   * - 41
+     - A fixed two-bit counter wraps if the limit is raised above three, and the pump is
+       held off for good.
+     - cosmetic at two
+     - The counter is sized from the parameter.
+     - The logic bench's runs of skips.
+   * - 42
+     - A reference model without the limit fails the logic bench as soon as skip stays
+       high for three cycles.
+     - blocks logic_bench
+     - The reference model carries the limit, and directed cases cover runs of skips, skip
+       toggling every cycle, reg falling in a run, and en falling in a run.
+     - ``logic_bench``.
+   * - 43
+     - The least delivery with the limit is about 35 to 38 nA at typical, and at fast it
+       exceeds the 50 nA load, so the mode saves little at fast.
+     - cosmetic
+     - None. The efficiency rows are set at typical.
+     - ``efficiency_regulated``.

@@ -17,8 +17,8 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # timing report still leaves it positive
 export HOLD_SLACK_MARGIN = 0.1
 
-# the placed logic is about 64 cells and 750 um2 with taps, port buffers and
-# the clock tree: a 40 um square core holds it at about 50% and still takes
+# the placed logic is about 68 cells and 830 um2 with taps, port buffers and
+# the clock tree: a 40 um square core holds it at about 55% and still takes
 # one met4 and one met5 strap of the platform's power grid (pitch 27 um)
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45

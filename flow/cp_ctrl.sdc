@@ -39,10 +39,11 @@ set_input_delay -clock clk -min 0.0 [get_ports skip]
 # rst_n is an asynchronous reset, with no fixed phase to clk. Assertion
 # needs no timing. Release needs none either: at release every flop but the
 # synchronisers' first has its data input at its reset value (run low holds
-# the count and rdy at zero, and the second synchroniser flops, run and
-# pump_en take zeros from the cleared flops ahead of them), so a flop that
-# leaves reset one edge later than another still holds the same value. The
-# first synchroniser flops sample the asynchronous en and regulate anyway.
+# the count and rdy at zero, and the second synchroniser flops, run, pump_en
+# and the skip count take zeros from the cleared flops ahead of them), so a
+# flop that leaves reset one edge later than another still holds the same
+# value. The first synchroniser flops sample the asynchronous en and
+# regulate anyway.
 # The removal check is therefore removed and recovery is replaced by the
 # same 10 ns bound as en, which keeps the reset net short.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]

@@ -274,6 +274,8 @@ device pfet_g5v0d10v5 dout_m2 56.13 [expr {$y - 0.17}] w 2 l 0.5 nf 1 guard 1
 device pfet_g5v0d10v5 dout_m5 58.51 $y w 0.42 l 1 nf 1 guard 1
 device pfet_g5v0d10v5 dout_m4 62.64 $y w 0.42 l 4 nf 1 guard 1
 device pfet_g5v0d10v5 dout_m3 68.27 $y w 0.42 l 4 nf 1 guard 1
+device pfet_g5v0d10v5 dout_m6 73.9 $y w 0.42 l 4 nf 1 guard 1
+device pfet_g5v0d10v5 dout_m7 79.53 $y w 0.42 l 4 nf 1 guard 1
 
 # n5 to m2, the ring between m2 and m5, vpump between m5 and m4
 drop n5 [column 55.735 $y -1] $y
@@ -283,17 +285,23 @@ rect m1 59.04 [expr {$y - 0.15}] 60.61 [expr {$y + 0.15}]
 via via1 59.825 $y
 drop vpump 59.825 $y
 
-# gs between m4 and m3, m3 onto the ring, m3's gate on vpump
+# gs between m4 and m3, m3 and m6 onto the ring between them, m3's gate on vpump
 rect m1 64.34 $y 64.9 [expr {$y + 0.645}]
 rect m1 64.67 [expr {$y - 0.15}] 66.24 [expr {$y + 0.15}]
-rect m1 70.3 [expr {$y - 0.15}] 71.085 [expr {$y + 0.15}]
+rect m1 70.3 [expr {$y - 0.15}] 71.87 [expr {$y + 0.15}]
 via mcon 71.085 $y
 gate_down 68.27 $y [expr {$y - 0.645}] 68.27 vpump
 
+# stack between m6 and m7, each with its gate on its drain, m7's drain on vpump
+rect m1 75.6 $y 76.16 [expr {$y + 0.645}]
+rect m1 75.93 [expr {$y - 0.15}] 77.5 [expr {$y + 0.15}]
+rect m1 81.23 $y 81.79 [expr {$y + 0.645}]
+drop vpump [column 81.56 $y 1] $y
+
 # well strap along the top of the small rings, m5's gate onto it
 set strap [expr {$y + 1.22}]
-rect mcon 57.46 [expr {$strap - 0.085}] 70.82 [expr {$strap + 0.085}]
-rect m1 57.4 [expr {$strap - 0.145}] 70.88 [expr {$strap + 0.145}]
+rect mcon 57.46 [expr {$strap - 0.085}] 82.08 [expr {$strap + 0.085}]
+rect m1 57.4 [expr {$strap - 0.145}] 82.14 [expr {$strap + 0.145}]
 rect m1 58.31 [expr {$y + 0.5}] 58.71 $strap
 
 # gs from m2's gate on met2 to m4
@@ -304,7 +312,7 @@ rect m2 65.305 $y 65.605 $gs_y
 via via1 65.455 $y
 
 # substrate tap ring around the well
-tap_ring 51.06 [expr {$y - 7.885}] 72.96 [expr {$y + 7.885}]
+tap_ring 51.06 [expr {$y - 7.885}] 84.22 [expr {$y + 7.885}]
 to_vss 56.13 [expr {$y + 7.885}] 0.6
 
 # c6 and c7 in series from gs to sample_n along the top edge, gs up from below on met4

@@ -1,5 +1,6 @@
 module cp_ctrl #(
-    parameter int unsigned READY_CYCLES = 256
+    parameter int unsigned READY_CYCLES = 256,
+    parameter int unsigned MAX_SKIPS = 2
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -11,10 +12,13 @@ module cp_ctrl #(
 );
 
   localparam int unsigned COUNT_BITS = $clog2(READY_CYCLES + 1);
+  localparam int unsigned SKIP_BITS = MAX_SKIPS > 0 ? $clog2(MAX_SKIPS + 1) : 1;
 
   logic [1:0] en_sync;
   logic [1:0] regulate_sync;
   logic run;
+  logic [SKIP_BITS-1:0] skipped;
+  logic hold_off;
   logic [COUNT_BITS-1:0] count;
 
   // synchronisers
@@ -28,6 +32,11 @@ module cp_ctrl #(
     end
   end
 
+  // skip limit
+  // Every falling edge that does not hold the pump off clears skipped, one
+  // with en_sync[1] low included, so that a new run starts from zero.
+  assign hold_off = regulate_sync[1] && skip && skipped < SKIP_BITS'(MAX_SKIPS);
+
   // run and pump_en move on the falling edge, so the clock generator sees
   // pump_en change only while clk is low and never cuts a phase short.
   // skip needs no synchroniser, because the comparator latches it on the
@@ -38,9 +47,11 @@ module cp_ctrl #(
     if (!rst_n) begin
       run     <= 1'b0;
       pump_en <= 1'b0;
+      skipped <= '0;
     end else begin
       run     <= en_sync[1];
-      pump_en <= en_sync[1] && !(regulate_sync[1] && skip);
+      pump_en <= en_sync[1] && !hold_off;
+      skipped <= en_sync[1] && hold_off ? skipped + 1'b1 : '0;
     end
   end
 

@@ -33,12 +33,14 @@ module cp_ctrl_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   int unsigned ready_cycles;
+  int unsigned max_skips;
   int failures = 0;
   int checks = 0;
   int rdy_rises = 0;
   int pump_en_changes = 0;
   int skipped_counting = 0;  // falling edges with run high and pump_en low, before rdy
   int skipped_ready = 0;  // the same with rdy high
+  int unsigned held_in_row = 0;  // falling edges in a row that held the pump off while regulated
   bit reset_seen = 1'b0;  // reset has been asserted once: outputs must be known
   bit model_on = 1'b1;  // the reference model is compared at every sample
   bit finished = 1'b0;
@@ -102,8 +104,9 @@ module cp_ctrl_tb;
 
   // reference model
   // en and regulate go through two rising-edge flops each. At the next
-  // falling edge en reaches run, and skip, taken only while regulate is high,
-  // reaches skip_q. pump_en is run and not skip_q. rdy rises at the
+  // falling edge en reaches run, and skip, taken only while regulate is high
+  // and fewer than MAX_SKIPS falling edges in a row with run high have taken
+  // it, reaches skip_q. pump_en is run and not skip_q. rdy rises at the
   // READY_CYCLES-th rising edge that finds run high, and the first rising
   // edge that finds run low clears it.
 
@@ -111,9 +114,11 @@ module cp_ctrl_tb;
   logic [1:0] m_regulate_sync;
   logic m_run;
   logic m_skip_q;
+  logic m_hold;
   logic m_pump_en;
   logic m_rdy;
   int unsigned m_count;
+  int unsigned m_skipped;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -136,15 +141,32 @@ module cp_ctrl_tb;
 
   always @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      m_run    <= 1'b0;
-      m_skip_q <= 1'b0;
+      m_run     <= 1'b0;
+      m_skip_q  <= 1'b0;
+      m_skipped <= 0;
     end else begin
-      m_run    <= m_sync[1];
-      m_skip_q <= skip && m_regulate_sync[1];
+      m_run     <= m_sync[1];
+      m_skip_q  <= m_hold;
+      m_skipped <= m_sync[1] && m_hold ? m_skipped + 1 : 0;
     end
   end
 
+  assign m_hold = skip && m_regulate_sync[1] && m_skipped < max_skips;
   assign m_pump_en = m_run && !m_skip_q;
+
+  // skip limit, checked at every falling edge against the model's run and
+  // synchronised regulate
+  always @(negedge clk) begin
+    #1;
+    if (reset_seen) begin
+      if (rst_n === 1'b1 && m_run === 1'b1 && m_regulate_sync[1] === 1'b1 && pump_en === 1'b0)
+        held_in_row++;
+      else held_in_row = 0;
+      check(held_in_row <= max_skips,
+            $sformatf("%0d falling edges in a row held the pump off, MAX_SKIPS is %0d", held_in_row,
+                      max_skips));
+    end
+  end
 
   // skipped cycles, to show that the skip tests reached both states
   always @(negedge clk) begin
@@ -231,14 +253,16 @@ module cp_ctrl_tb;
     end
   endtask
 
-  // called right after a falling edge with run high and counted rising edges
-  // of the count behind it. skip is driven in the high phase of each of the
-  // next n periods, numbered from 1, high in periods first to last and low in
-  // the others. pump_en must be low from the falling edge of every skipped
-  // period to the next falling edge when regulated, and high otherwise. rdy
+  // called right after a falling edge with run high, counted rising edges of
+  // the count and held skipped falling edges in a row behind it. skip is
+  // driven in the high phase of each of the next n periods, numbered from 1,
+  // high in periods first to last and low in the others. When regulated,
+  // pump_en must be low from the falling edge of every skipped period to the
+  // next falling edge, except that the edge after MAX_SKIPS skipped ones in a
+  // row pumps and starts the row again. pump_en is high otherwise, and rdy
   // goes by the count alone.
   task automatic skip_periods(input int unsigned n, input int unsigned first, input int unsigned last,
-                              input int unsigned counted, input bit regulated);
+                              input int unsigned counted, input bit regulated, input int unsigned held);
     logic want_pump_en;
     logic want_rdy;
     want_pump_en = pump_en;
@@ -247,10 +271,45 @@ module cp_ctrl_tb;
       @(posedge clk) #1;
       expect_outputs(want_pump_en, want_rdy, $sformatf("after rising edge %0d of a skip pattern", k));
       #(100.0 * (2 + k % 17) - 1.0) skip = k >= first && k <= last;
-      want_pump_en = !(regulated && skip);
+      want_pump_en = !(regulated && skip && held < max_skips);
+      held = want_pump_en ? 0 : held + 1;
       @(negedge clk) #1;
       expect_outputs(want_pump_en, want_rdy, $sformatf("after falling edge %0d of a skip pattern", k));
     end
+  endtask
+
+  // called right after a falling edge with run high: one period with skip
+  // set to level early in the high phase. pump_en holds its value through
+  // the rising edge and takes want_pump_en at the falling edge.
+  task automatic skip_period(input logic level, input logic want_pump_en, input logic want_rdy,
+                             input string when);
+    logic held_pump_en;
+    held_pump_en = pump_en;
+    @(posedge clk) #1 expect_outputs(held_pump_en, want_rdy, {"after the rising edge ", when});
+    #499 skip = level;
+    @(negedge clk) #1 expect_outputs(want_pump_en, want_rdy, {"after the falling edge ", when});
+  endtask
+
+  // called right after the first skipped falling edge of a run, with skip
+  // and regulate high and rdy high. regulate falls just before the falling
+  // edge that ends the run (late_high_phase) or just after it. That is too
+  // late to stop the next run from starting, but the second edge of that run
+  // has seen regulate low past both synchroniser flops and must pump.
+  task automatic expect_regulate_release(input bit late_high_phase);
+    expect_steady(1'b0, 1'b1, max_skips - 1, "while regulate and skip hold pump_en off");
+    if (late_high_phase) begin
+      @(posedge clk) #1900 regulate = 1'b0;
+      @(negedge clk) #1 expect_outputs(1'b1, 1'b1, "at the falling edge that ends the skip run");
+    end else begin
+      @(posedge clk) #1 expect_outputs(1'b0, 1'b1, "ahead of the falling edge that ends the skip run");
+      @(negedge clk) #1 expect_outputs(1'b1, 1'b1, "at the falling edge that ends the skip run");
+      #899 regulate = 1'b0;
+    end
+    @(posedge clk) #1 expect_outputs(1'b1, 1'b1, "after the first rising edge past regulate");
+    @(negedge clk) #1 expect_outputs(1'b0, 1'b1, "after the falling edge past one synchroniser flop");
+    @(posedge clk) #1 expect_outputs(1'b0, 1'b1, "after the second rising edge past regulate");
+    @(negedge clk) #1 expect_outputs(1'b1, 1'b1, "after the falling edge past both synchroniser flops");
+    expect_steady(1'b1, 1'b1, 2, "after regulate fell with skip high");
   endtask
 
   // en falls between edges while the pump is ready: pump_en falls first, at
@@ -297,7 +356,8 @@ module cp_ctrl_tb;
     bit events_done;
     $timeformat(-9, 0, " ns", 12);
     ready_cycles = dut.READY_CYCLES;
-    $display("cp_ctrl READY_CYCLES = %0d", ready_cycles);
+    max_skips = dut.MAX_SKIPS;
+    $display("cp_ctrl READY_CYCLES = %0d, MAX_SKIPS = %0d", ready_cycles, max_skips);
     if (ready_cycles < 1) begin
       check(1'b0, "READY_CYCLES below 1");
       finish_run();
@@ -372,7 +432,8 @@ module cp_ctrl_tb;
       expect_pump_en_follows(1'b1, 1'b0, "en");
       expect_full_count();
     end else begin
-      $display("test: disable before ready skipped, READY_CYCLES below 4 leaves no room");
+      check(1'b0, $sformatf("READY_CYCLES is %0d, below the 4 that the disable before ready test needs",
+                            ready_cycles));
     end
 
     // reset in the middle of a count, asserted while clk is high and released
@@ -434,7 +495,7 @@ module cp_ctrl_tb;
     en = 1'b0;
     expect_steady(1'b0, 1'b0, 4, "after the random test");
 
-    if (ready_cycles >= 16) begin
+    if (ready_cycles >= 16 && max_skips >= 1 && max_skips < ready_cycles / 4) begin
       int changes_before;
 
       // skips during the count: pump_en drops for exactly the skipped
@@ -445,34 +506,80 @@ module cp_ctrl_tb;
       expect_steady(1'b0, 1'b0, 3, "after regulate rose with en low");
       @(posedge clk) #1000 en = 1'b1;
       expect_pump_en_follows(1'b1, 1'b0, "en");
-      skip_periods(ready_cycles - 3, 3, 7, 0, 1'b1);
-      skip_periods(6, 2, 5, ready_cycles - 3, 1'b1);
+      skip_periods(ready_cycles - 3, 3, 7, 0, 1'b1, 0);
+      skip_periods(6, 2, 5, ready_cycles - 3, 1'b1, 0);
 
       // en rises while skip is high: pump_en stays low, but run rises and
-      // the count starts all the same
+      // the count starts all the same. The falling edge at which run rises
+      // is the first of the skip run.
       $display("test: enable while skip is high");
       @(posedge clk) #1000 en = 1'b0;
       expect_disable_from_ready();
       @(posedge clk) #500 skip = 1'b1;
       @(posedge clk) #1000 en = 1'b1;
       expect_steady(1'b0, 1'b0, 2, "with skip high, up to the falling edge at which run rises");
-      skip_periods(ready_cycles + 2, 1, 4, 0, 1'b1);
+      skip_periods(ready_cycles + 2, 1, 4, 0, 1'b1, 1);
 
-      // skips while ready: rdy stays high, also through a skip longer than
-      // a count
+      // skips while ready: rdy stays high, also through skip held high for
+      // longer than a count
       $display("test: skips while ready");
-      skip_periods(4, 2, 2, ready_cycles, 1'b1);
-      skip_periods(10, 3, 8, ready_cycles, 1'b1);
-      repeat (6) skip_periods(2, 1, 1, ready_cycles, 1'b1);
-      skip_periods(ready_cycles + 8, 1, ready_cycles + 6, ready_cycles, 1'b1);
+      skip_periods(4, 2, 2, ready_cycles, 1'b1, 0);
+      skip_periods(10, 3, 8, ready_cycles, 1'b1, 0);
+      repeat (6) skip_periods(2, 1, 1, ready_cycles, 1'b1, 0);
+      skip_periods(ready_cycles + 8, 1, ready_cycles + 6, ready_cycles, 1'b1, 0);
+
+      // skip limit: skip held high pumps at every (MAX_SKIPS + 1)-th falling
+      // edge, and an edge that pumps for any other reason starts a new row
+      $display("test: skip limit");
+      for (int unsigned k = 1; k <= 4 * (max_skips + 1); k++)
+        skip_period(1'b1, k % (max_skips + 1) == 0, 1'b1, $sformatf("of period %0d with skip held high", k));
+      skip_period(1'b0, 1'b1, 1'b1, "after skip fell");
+
+      for (int k = 1; k <= 8; k++)
+        skip_period(k % 2, k % 2 == 0, 1'b1, $sformatf("of period %0d with skip toggling", k));
+
+      skip_period(1'b1, 1'b0, 1'b1, "of a single skip");
+      skip_period(1'b0, 1'b1, 1'b1, "after a single skip");
+      for (int unsigned k = 1; k <= max_skips + 1; k++)
+        skip_period(1'b1, k > max_skips, 1'b1, $sformatf("of period %0d of a run after a single skip", k));
+      skip_period(1'b0, 1'b1, 1'b1, "after the run");
+
+      // regulate falls in the high phase before the first skip of a run, so
+      // that the edge of the second skip sees it low and pumps. When
+      // regulate is back, the next run is again MAX_SKIPS long.
+      $display("test: regulate seen low at the second skip of a run");
+      @(posedge clk) #700 regulate = 1'b0;
+      skip_period(1'b1, 1'b0, 1'b1, "of the first skip, regulate falling");
+      for (int k = 1; k <= 3; k++)
+        skip_period(1'b1, 1'b1, 1'b1, $sformatf("of period %0d past the first skip, regulate low", k));
+      @(posedge clk) #700 regulate = 1'b1;
+      expect_pump_en_follows(1'b0, 1'b1, "regulate");
+      for (int unsigned k = 2; k <= max_skips + 1; k++)
+        skip_period(1'b1, k > max_skips, 1'b1, $sformatf("of period %0d of the run after regulate rose", k));
+      skip_period(1'b0, 1'b1, 1'b1, "after the run");
+
+      // en falls ahead of the first skip of a run, so that run falls at its
+      // second edge. The re-enabled run starts with a full row of skips,
+      // and the count starts over.
+      $display("test: en falls in a skip run");
+      #899 en = 1'b0;
+      skip_period(1'b1, 1'b0, 1'b1, "of the first skip, en falling");
+      skip_period(1'b1, 1'b0, 1'b1, "at which run falls");
+      skip_period(1'b1, 1'b0, 1'b0, "with run low");
+      #899 en = 1'b1;
+      skip_period(1'b1, 1'b0, 1'b0, "after en rose");
+      for (int unsigned k = 1; k <= max_skips + 1; k++)
+        skip_period(1'b1, k > max_skips, 1'b0, $sformatf("of period %0d after run rose", k));
+      skip_period(1'b0, 1'b1, 1'b0, "after the run");
+      expect_ready_after(ready_cycles - max_skips - 1, max_skips + 1);
 
       // regulate low: skip is ignored, during a count as well
       $display("test: skip ignored with regulate low");
       @(posedge clk) #900 regulate = 1'b0;
       expect_steady(1'b1, 1'b1, 3, "after regulate fell");
-      skip_periods(6, 2, 2, ready_cycles, 1'b0);
-      skip_periods(12, 2, 9, ready_cycles, 1'b0);
-      repeat (4) skip_periods(2, 1, 1, ready_cycles, 1'b0);
+      skip_periods(6, 2, 2, ready_cycles, 1'b0, 0);
+      skip_periods(12, 2, 9, ready_cycles, 1'b0, 0);
+      repeat (4) skip_periods(2, 1, 1, ready_cycles, 1'b0, 0);
       @(posedge clk) #500 skip = 1'b1;
       @(negedge clk) #1300 en = 1'b0;
       expect_disable_from_ready();
@@ -483,25 +590,23 @@ module cp_ctrl_tb;
 
       // regulate toggled while pumping and ready: with skip high it moves
       // pump_en through its synchroniser, with skip low it changes nothing,
-      // and rdy stays high throughout
+      // and rdy stays high throughout. Each rise starts a skip run, and each
+      // fall cuts the following run short after one skip.
       $display("test: regulate toggled while pumping");
       changes_before = pump_en_changes;
       @(posedge clk) #700 regulate = 1'b1;
       expect_pump_en_follows(1'b0, 1'b1, "regulate");
-      expect_steady(1'b0, 1'b1, 3, "while regulate and skip hold pump_en off");
-      @(negedge clk) #900 regulate = 1'b0;
-      expect_pump_en_follows(1'b1, 1'b1, "regulate");
+      expect_regulate_release(1'b0);
       @(negedge clk) #100 regulate = 1'b1;
       expect_pump_en_follows(1'b0, 1'b1, "regulate");
-      @(posedge clk) #1900 regulate = 1'b0;
-      expect_pump_en_follows(1'b1, 1'b1, "regulate");
+      expect_regulate_release(1'b1);
       @(posedge clk) #500 skip = 1'b0;
       for (int i = 0; i < 8; i++) begin
         @(posedge clk) #(100.0 + (600 * i) % 3800) regulate = ~regulate;
       end
       expect_steady(1'b1, 1'b1, 3, "after regulate toggled with skip low");
-      check(pump_en_changes - changes_before == 4,
-            $sformatf("pump_en changed %0d times while regulate was toggled, expected 4",
+      check(pump_en_changes - changes_before == 8,
+            $sformatf("pump_en changed %0d times while regulate was toggled, expected 8",
                       pump_en_changes - changes_before));
 
       // regulate toggled during a count with skip high: pump_en starts and
@@ -526,7 +631,8 @@ module cp_ctrl_tb;
       @(posedge clk) #500 skip = 1'b0;
       expect_steady(1'b1, 1'b1, 2, "after the toggled count");
     end else begin
-      check(1'b0, $sformatf("READY_CYCLES is %0d, below the 16 that the skip tests need", ready_cycles));
+      check(1'b0, $sformatf("READY_CYCLES = %0d and MAX_SKIPS = %0d leave the skip tests no room",
+                            ready_cycles, max_skips));
     end
 
     // random skip within the high phase of clk, where the comparator leaves
