@@ -10,8 +10,8 @@ Those come from the Python model, which takes its parameters from its own block 
 same corner, supply and load, as the model bench does (bench ``model_sweep``).
 
 The figures come from one run of ``scripts/curves.py run`` (``make curves``) on commit
-7e6833a, 51 simulations of the whole circuit and 33 of the model,
-6 at a time, in 1682 s of wall time.
+b105b68, 51 simulations of the whole circuit and 33 of the model,
+6 at a time, in 1305 s of wall time.
 The testbench is the load testbench with its sink set by the parameter ``iload``, under
 ``benches/curves.toml``. Settled figures are taken over the last 20 cycles (1.12 to 1.2 ms).
 The specification's limits apply at 50 nA, and no row is judged here.
@@ -32,30 +32,30 @@ regulated mode (reg high), whose figures are tabled under their own heading belo
 
 .. image:: efficiency_vs_load.png
 
-Up to 50 nA the lowest output is 4.287 V (slow, 1.62 V, 50 nA).
+Up to 50 nA the lowest output is 4.286 V (slow, 1.62 V, 50 nA).
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "Load", "Output", "Output, model", "Ripple", "Ripple, model", "Input power", "Efficiency", "Efficiency, model", "Status"
-   "typical", "0 nA", "5.256 V", "5.259 V", "1.598 mV", "1.425 mV", "1.171 uW", "undefined", "undefined", "measured"
-   "typical", "10 nA", "5.219 V", "5.223 V", "1.618 mV", "1.437 mV", "1.177 uW", "4.435 %", "4.52 %", "measured"
-   "typical", "25 nA", "5.16 V", "5.164 V", "1.619 mV", "1.46 mV", "1.188 uW", "10.86 %", "11.08 %", "measured"
-   "typical", "50 nA", "5.035 V", "5.043 V", "1.717 mV", "1.523 mV", "1.218 uW", "20.66 %", "21.11 %", "measured"
-   "typical", "100 nA", "4.289 V", "4.324 V", "8.047 mV", "2.221 mV", "1.518 uW", "28.26 %", "29.07 %", "measured"
-   "typical", "200 nA", "2.179 V", "2.191 V", "9.784 mV", "4.47 mV", "2.439 uW", "17.87 %", "18.15 %", "measured"
-   "slow", "0 nA", "5.209 V", "5.217 V", "0.9348 mV", "0.1149 mV", "0.4691 uW", "undefined", "undefined", "measured"
-   "slow", "10 nA", "5.097 V", "5.125 V", "12.21 mV", "0.1497 mV", "0.5002 uW", "10.19 %", "11.03 %", "measured"
-   "slow", "25 nA", "4.794 V", "4.859 V", "16.48 mV", "0.288 mV", "0.6176 uW", "19.41 %", "21.27 %", "measured"
-   "slow", "50 nA", "4.287 V", "4.332 V", "14.13 mV", "0.6426 mV", "0.8324 uW", "25.75 %", "27.36 %", "measured"
-   "slow", "100 nA", "3.266 V", "3.286 V", "11.67 mV", "1.491 mV", "1.27 uW", "25.72 %", "26.5 %", "measured"
-   "slow", "200 nA", "1.211 V", "1.213 V", "5.4 mV", "3.281 mV", "2.152 uW", "11.26 %", "11.31 %", "measured"
-   "fast", "0 nA", "5.216 V", "5.208 V", "4.099 mV", "3.927 mV", "2.004 uW", "undefined", "undefined", "measured"
-   "fast", "10 nA", "5.161 V", "5.154 V", "4.149 mV", "3.979 mV", "2.02 uW", "2.555 %", "2.593 %", "measured"
-   "fast", "25 nA", "5.049 V", "5.045 V", "4.344 mV", "4.106 mV", "2.06 uW", "6.127 %", "6.224 %", "measured"
-   "fast", "50 nA", "4.793 V", "4.791 V", "4.6 mV", "4.447 mV", "2.156 uW", "11.11 %", "11.23 %", "measured"
-   "fast", "100 nA", "4.42 V", "4.424 V", "4.968 mV", "4.857 mV", "2.284 uW", "19.35 %", "19.57 %", "measured"
-   "fast", "200 nA", "3.166 V", "3.207 V", "11.87 mV", "6.363 mV", "2.771 uW", "22.85 %", "23.37 %", "measured"
+   "typical", "0 nA", "5.256 V", "5.259 V", "1.617 mV", "1.423 mV", "1.171 uW", "undefined", "undefined", "measured"
+   "typical", "10 nA", "5.219 V", "5.223 V", "1.594 mV", "1.435 mV", "1.177 uW", "4.435 %", "4.521 %", "measured"
+   "typical", "25 nA", "5.16 V", "5.164 V", "1.616 mV", "1.457 mV", "1.188 uW", "10.86 %", "11.08 %", "measured"
+   "typical", "50 nA", "5.035 V", "5.043 V", "1.722 mV", "1.521 mV", "1.219 uW", "20.65 %", "21.11 %", "measured"
+   "typical", "100 nA", "4.287 V", "4.324 V", "8.088 mV", "2.219 mV", "1.519 uW", "28.22 %", "29.07 %", "measured"
+   "typical", "200 nA", "2.179 V", "2.191 V", "9.816 mV", "4.465 mV", "2.439 uW", "17.87 %", "18.15 %", "measured"
+   "slow", "0 nA", "5.209 V", "5.216 V", "0.9779 mV", "0.1146 mV", "0.4692 uW", "undefined", "undefined", "measured"
+   "slow", "10 nA", "5.096 V", "5.125 V", "12.42 mV", "0.1494 mV", "0.5002 uW", "10.19 %", "11.02 %", "measured"
+   "slow", "25 nA", "4.793 V", "4.858 V", "16.59 mV", "0.2877 mV", "0.612 uW", "19.58 %", "21.26 %", "measured"
+   "slow", "50 nA", "4.286 V", "4.332 V", "14.21 mV", "0.6419 mV", "0.826 uW", "25.95 %", "27.36 %", "measured"
+   "slow", "100 nA", "3.265 V", "3.286 V", "11.69 mV", "1.489 mV", "1.269 uW", "25.74 %", "26.5 %", "measured"
+   "slow", "200 nA", "1.211 V", "1.213 V", "5.426 mV", "3.277 mV", "2.152 uW", "11.25 %", "11.3 %", "measured"
+   "fast", "0 nA", "5.212 V", "5.208 V", "4.126 mV", "3.921 mV", "2.006 uW", "undefined", "undefined", "measured"
+   "fast", "10 nA", "5.155 V", "5.154 V", "4.169 mV", "3.974 mV", "2.023 uW", "2.548 %", "2.594 %", "measured"
+   "fast", "25 nA", "5.038 V", "5.045 V", "4.307 mV", "4.101 mV", "2.064 uW", "6.103 %", "6.224 %", "measured"
+   "fast", "50 nA", "4.785 V", "4.791 V", "4.591 mV", "4.441 mV", "2.161 uW", "11.07 %", "11.24 %", "measured"
+   "fast", "100 nA", "4.412 V", "4.423 V", "5.03 mV", "4.85 mV", "2.289 uW", "19.28 %", "19.57 %", "measured"
+   "fast", "200 nA", "3.162 V", "3.207 V", "11.83 mV", "6.355 mV", "2.772 uW", "22.81 %", "23.37 %", "measured"
 
 Regulated mode against load
 ---------------------------
@@ -67,24 +67,24 @@ cp_skip's trip point. The model is not run along this sweep.
    :header-rows: 1
 
    "Corner", "Load", "Output", "Ripple", "Input power", "Efficiency", "Status"
-   "typical", "0 nA", "4.83 V", "38.3 mV", "0.2325 uW", "undefined", "measured"
-   "typical", "10 nA", "4.799 V", "32.93 mV", "0.3984 uW", "12.04 %", "measured"
-   "typical", "25 nA", "4.757 V", "27.8 mV", "0.5201 uW", "22.87 %", "measured"
-   "typical", "50 nA", "4.684 V", "21.86 mV", "0.9588 uW", "24.43 %", "measured"
-   "typical", "100 nA", "4.286 V", "9.379 mV", "1.519 uW", "28.22 %", "measured"
-   "typical", "200 nA", "2.175 V", "11.15 mV", "2.44 uW", "17.82 %", "measured"
-   "slow", "0 nA", "3.555 V", "192.4 mV", "0.3862 uW", "undefined", "measured"
-   "slow", "10 nA", "3.506 V", "180.9 mV", "0.4868 uW", "7.202 %", "measured"
-   "slow", "25 nA", "3.443 V", "189.7 mV", "0.6799 uW", "12.66 %", "measured"
-   "slow", "50 nA", "3.334 V", "183.3 mV", "0.9964 uW", "16.73 %", "measured"
-   "slow", "100 nA", "3.01 V", "85.98 mV", "1.372 uW", "21.95 %", "measured"
-   "slow", "200 nA", "1.205 V", "7.209 mV", "2.154 uW", "11.19 %", "measured"
-   "fast", "0 nA", "4.657 V", "60.35 mV", "0.8833 uW", "undefined", "measured"
-   "fast", "10 nA", "4.636 V", "52.93 mV", "1.007 uW", "4.602 %", "measured"
-   "fast", "25 nA", "4.578 V", "42.56 mV", "1.232 uW", "9.286 %", "measured"
-   "fast", "50 nA", "4.514 V", "46.26 mV", "1.474 uW", "15.32 %", "measured"
-   "fast", "100 nA", "4.387 V", "40.58 mV", "2.188 uW", "20.05 %", "measured"
-   "fast", "200 nA", "3.166 V", "11.87 mV", "2.771 uW", "22.85 %", "measured"
+   "typical", "0 nA", "5.168 V", "4.667 mV", "0.4656 uW", "undefined", "measured"
+   "typical", "10 nA", "5.084 V", "5.586 mV", "0.4444 uW", "11.44 %", "measured"
+   "typical", "25 nA", "4.723 V", "17.11 mV", "0.536 uW", "22.03 %", "measured"
+   "typical", "50 nA", "4.648 V", "49.59 mV", "0.9946 uW", "23.37 %", "measured"
+   "typical", "100 nA", "4.287 V", "8.088 mV", "1.519 uW", "28.22 %", "measured"
+   "typical", "200 nA", "2.179 V", "9.816 mV", "2.439 uW", "17.87 %", "measured"
+   "slow", "0 nA", "5.167 V", "3.524 mV", "0.191 uW", "undefined", "measured"
+   "slow", "10 nA", "4.984 V", "8.989 mV", "0.2178 uW", "22.88 %", "measured"
+   "slow", "25 nA", "4.793 V", "16.59 mV", "0.612 uW", "19.58 %", "measured"
+   "slow", "50 nA", "4.286 V", "14.21 mV", "0.826 uW", "25.95 %", "measured"
+   "slow", "100 nA", "3.265 V", "11.69 mV", "1.269 uW", "25.74 %", "measured"
+   "slow", "200 nA", "1.211 V", "5.426 mV", "2.152 uW", "11.25 %", "measured"
+   "fast", "0 nA", "4.628 V", "13.79 mV", "0.8073 uW", "undefined", "measured"
+   "fast", "10 nA", "4.532 V", "14.1 mV", "0.8203 uW", "5.525 %", "measured"
+   "fast", "25 nA", "4.498 V", "53.44 mV", "1.09 uW", "10.31 %", "measured"
+   "fast", "50 nA", "4.421 V", "44.49 mV", "1.388 uW", "15.92 %", "measured"
+   "fast", "100 nA", "4.261 V", "70.72 mV", "2.07 uW", "20.59 %", "measured"
+   "fast", "200 nA", "3.162 V", "11.83 mV", "2.772 uW", "22.81 %", "measured"
 
 Output against supply
 ---------------------
@@ -96,27 +96,27 @@ Each corner at its own temperature with a 50 nA load, the supply set by ``--at``
 
 .. image:: vout_vs_supply.png
 
-The lowest output is 4.287 V (slow, 1.62 V, 50 nA).
+The lowest output is 4.286 V (slow, 1.62 V, 50 nA).
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "Supply", "Output", "Output, model", "Ripple", "Input power", "Efficiency", "Efficiency, model", "Status"
-   "typical", "1.62 V", "4.504 V", "4.534 V", "6.192 mV", "0.8906 uW", "25.29 %", "26.12 %", "measured"
-   "typical", "1.71 V", "4.842 V", "4.888 V", "9.276 mV", "1.017 uW", "23.8 %", "24.98 %", "measured"
-   "typical", "1.8 V", "5.035 V", "5.043 V", "1.717 mV", "1.218 uW", "20.66 %", "21.11 %", "measured"
-   "typical", "1.89 V", "5.091 V", "5.096 V", "2.17 mV", "1.505 uW", "16.92 %", "17.2 %", "measured"
-   "typical", "1.98 V", "5.122 V", "5.127 V", "2.635 mV", "1.827 uW", "14.02 %", "14.22 %", "measured"
-   "slow", "1.62 V", "4.287 V", "4.332 V", "14.13 mV", "0.8324 uW", "25.75 %", "27.36 %", "measured"
-   "slow", "1.71 V", "4.706 V", "4.77 V", "15.65 mV", "0.9134 uW", "25.76 %", "27.64 %", "measured"
-   "slow", "1.8 V", "5.052 V", "5.068 V", "2.674 mV", "1.045 uW", "24.18 %", "25.02 %", "measured"
-   "slow", "1.89 V", "5.128 V", "5.141 V", "1.306 mV", "1.337 uW", "19.18 %", "19.72 %", "measured"
-   "slow", "1.98 V", "5.162 V", "5.175 V", "1.723 mV", "1.677 uW", "15.39 %", "15.77 %", "measured"
-   "fast", "1.62 V", "4.364 V", "4.369 V", "2.657 mV", "1.14 uW", "19.13 %", "19.36 %", "measured"
-   "fast", "1.71 V", "4.487 V", "4.489 V", "3.159 mV", "1.359 uW", "16.51 %", "16.67 %", "measured"
-   "fast", "1.8 V", "4.594 V", "4.594 V", "3.594 mV", "1.608 uW", "14.29 %", "14.48 %", "measured"
-   "fast", "1.89 V", "4.692 V", "4.691 V", "4.084 mV", "1.873 uW", "12.52 %", "12.67 %", "measured"
-   "fast", "1.98 V", "4.793 V", "4.791 V", "4.6 mV", "2.156 uW", "11.11 %", "11.23 %", "measured"
+   "typical", "1.62 V", "4.502 V", "4.534 V", "6.261 mV", "0.8915 uW", "25.25 %", "26.11 %", "measured"
+   "typical", "1.71 V", "4.839 V", "4.888 V", "9.375 mV", "1.018 uW", "23.77 %", "24.98 %", "measured"
+   "typical", "1.8 V", "5.035 V", "5.043 V", "1.722 mV", "1.219 uW", "20.65 %", "21.11 %", "measured"
+   "typical", "1.89 V", "5.091 V", "5.096 V", "2.143 mV", "1.505 uW", "16.91 %", "17.2 %", "measured"
+   "typical", "1.98 V", "5.122 V", "5.127 V", "2.644 mV", "1.828 uW", "14.01 %", "14.22 %", "measured"
+   "slow", "1.62 V", "4.286 V", "4.332 V", "14.21 mV", "0.826 uW", "25.95 %", "27.36 %", "measured"
+   "slow", "1.71 V", "4.705 V", "4.769 V", "15.73 mV", "0.9071 uW", "25.93 %", "27.63 %", "measured"
+   "slow", "1.8 V", "5.052 V", "5.068 V", "2.725 mV", "1.045 uW", "24.17 %", "25.02 %", "measured"
+   "slow", "1.89 V", "5.128 V", "5.141 V", "1.298 mV", "1.337 uW", "19.18 %", "19.72 %", "measured"
+   "slow", "1.98 V", "5.162 V", "5.175 V", "1.743 mV", "1.677 uW", "15.39 %", "15.77 %", "measured"
+   "fast", "1.62 V", "4.354 V", "4.369 V", "2.684 mV", "1.145 uW", "19.02 %", "19.36 %", "measured"
+   "fast", "1.71 V", "4.479 V", "4.489 V", "3.169 mV", "1.369 uW", "16.36 %", "16.68 %", "measured"
+   "fast", "1.8 V", "4.587 V", "4.594 V", "3.612 mV", "1.611 uW", "14.23 %", "14.47 %", "measured"
+   "fast", "1.89 V", "4.685 V", "4.691 V", "4.106 mV", "1.876 uW", "12.48 %", "12.66 %", "measured"
+   "fast", "1.98 V", "4.785 V", "4.791 V", "4.591 mV", "2.161 uW", "11.07 %", "11.24 %", "measured"
 
 Start-up
 --------
@@ -132,7 +132,7 @@ testbench's own ``t90_us``.
    :header-rows: 1
 
    "Run", "Settled output", "90 % time from the rail", "t90_us from the testbench", "Limit"
-   "slow, 1.62 V, 50 nA", "4.287 V", "536.4 us", "536.4 us", "at most 1000 us"
+   "slow, 1.62 V, 50 nA", "4.286 V", "536.9 us", "536.9 us", "at most 1000 us"
 
 The two 90 % times differ by 0.0039 us.
 

@@ -69,8 +69,8 @@ The pump starts at the falling clock edge that follows the second rising edge af
 (6 to 10 us at 250 kHz), and stops in the same way after en falls. rst_n low stops the pump
 and clears rdy at once. reg is synchronised like en, so the mode changes 1.5 to 2.5 periods
 after reg moves, and rdy does not change with it. In the regulated mode pump_en falls at the
-falling edge after a rising edge at which cp_skip found vpump above its trip point, and a
-skipped cycle never clears rdy. While pump_en is low phi1 stands high and phi2 low. The
+falling edge after a rising edge at which cp_skip found vpump above its trip point, for two
+cycles at most in a row, and a skipped cycle never clears rdy. While pump_en is low phi1 stands high and phi2 low. The
 README, section "Control logic", gives the full timing of cp_ctrl.
 
 Operating conditions
@@ -125,26 +125,27 @@ Modes
      - low
      - The pump runs every cycle, and the clamp on vpump sinks the surplus.
      - 5.035 V
-     - 20.7 %
+     - 20.6 %
      - every row met
    * - Regulated
      - high
      - cp_skip compares vpump with its trip point at each rising edge of clk, and cp_ctrl
-       skips the next cycle while vpump stands above it, so the clamp takes only its current
-       below the knee.
-     - 4.684 V
-     - 24.4 %
-     - rows missed, see below
+       skips the next cycle while vpump stands above it, two cycles at most in a row, so the
+       clamp takes only its current below the knee.
+     - 4.648 V
+     - 23.4 %
+     - ripple and the mode's own efficiency row missed
 
-Use the clamp mode. The regulated mode lowers the input power at typical from 1.218 to
-0.959 uW, but at slow cp_skip reports skip for milliseconds after the supply ramp and the rail
-stays at 3.33 V, the ripple exceeds 30 mV at slow and fast, and its own efficiency row of
-30 % is missed. Those rows stand on the project's pending list, and the mode must not be used
-until they are met. reg may be changed at any time, since it is synchronised like en and
-never clears rdy.
+Use the clamp mode. The regulated mode lowers the input power at typical from 1.219 to
+0.995 uW and meets every other row, but its ripple at 50 nA is 49.6 mV at typical and 44.5 mV
+at fast against 30 mV, and its own efficiency row of 30 % is missed (23.4 %). Both rows stand
+on the project's pending list. Below about 35 nA at typical one cycle in three is still
+pumped and the clamp takes the surplus, so the rail rises toward the clamp mode's level,
+while the input power falls to about a third of the clamp mode's. reg may be changed
+at any time, since it is synchronised like en and never clears rdy.
 
 The regulated mode's figures come from ``signoff run signoff/cenboost.toml -D
-mode=regulated`` on commit 7e6833a, with the same views as the table below.
+mode=regulated`` on commit b105b68, with the same views as the table below.
 
 .. list-table::
    :header-rows: 1
@@ -157,130 +158,134 @@ mode=regulated`` on commit 7e6833a, with the same views as the table below.
      - Limit
      - Status
    * - Output at 50 nA
-     - 4.684 V
-     - 3.334 V
-     - 4.514 V
+     - 4.648 V
+     - 4.286 V
+     - 4.421 V
      - at least 4.0 V
-     - missed at slow
+     - met
    * - Output at 50 nA and 1.62 V
      - 4.502 V
-     - 3.334 V
-     - 4.364 V
+     - 4.286 V
+     - 4.354 V
      - at least 4.0 V
-     - missed at slow
+     - met
    * - Output without load at 1.98 V
-     - 4.845 V
-     - 3.501 V
-     - 4.656 V
+     - 5.208 V
+     - 5.278 V
+     - 4.627 V
      - at most 5.5 V
      - met
    * - Ripple at 50 nA, peak to peak
-     - 21.9 mV
-     - 183.3 mV
-     - 46.3 mV
+     - 49.6 mV
+     - 14.2 mV
+     - 44.5 mV
      - at most 30 mV
-     - missed at slow and fast
+     - missed at typical and fast
    * - Ripple without load at 1.98 V
-     - 65.5 mV
-     - 220.2 mV
-     - 64.8 mV
+     - 7.3 mV
+     - 5.0 mV
+     - 13.8 mV
      - at most 30 mV
-     - missed
+     - met
    * - Input power at 50 nA, clock generator included
-     - 0.959 uW
-     - 0.996 uW
-     - 1.474 uW
+     - 0.995 uW
+     - 0.826 uW
+     - 1.388 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 24.4 %
-     - 16.7 %
-     - 15.3 %
+     - 23.4 %
+     - 25.9 %
+     - 15.9 %
      - at least 20 % at typical (own row 30 %)
      - met (own row missed)
    * - Cycles pumped at 50 nA
      - 70 %
-     - 80 %
-     - 65 %
+     - 100 %
+     - 60 %
      - 
      - 
    * - Start-up, 90 % of the settled output after the supply ramp starts
-     - 365 us
-     - 1012 us
-     - 193 us
+     - 325 us
+     - 537 us
+     - 185 us
      - at most 1000 us at slow
-     - missed
+     - met
    * - Least margin of any device to its rating, without load at 1.98 V
-     - 0.536 V
-     - 1.397 V
-     - 0.689 V
+     - 0.260 V
+     - 0.162 V
+     - 0.763 V
      - at least 0 V
      - met
    * - Largest settled forward bias of a well or body junction
-     - 72.2 mV
-     - 34.4 mV
-     - 71.4 mV
+     - 72.1 mV
+     - 53.0 mV
+     - 60.8 mV
      - at most 100 mV
      - met
    * - Of which in D3's well
-     - 67.9 mV
-     - 34.2 mV
-     - 44.1 mV
+     - 67.8 mV
+     - 53.0 mV
+     - 45.4 mV
      - 
      - 
    * - Of which in D4's well
-     - 72.2 mV
-     - 34.4 mV
-     - 33.5 mV
+     - 72.1 mV
+     - 43.6 mV
+     - 33.4 mV
      - 
      - 
    * - Of which in Dout's well
-     - 34.0 mV
-     - 30.6 mV
-     - 71.4 mV
+     - 33.4 mV
+     - 10.3 mV
+     - 60.8 mV
      - 
      - 
    * - Dead time between the phases, mid-swing to mid-swing
      - 13 ns
      - 22 ns
-     - 9 ns
+     - 10 ns
      - 
      - 
    * - Sample pulse, fall after phi1's mid-swing
-     - 3 ns
-     - 5 ns
      - 2 ns
+     - 4 ns
+     - 1 ns
      - 
      - 
    * - Sample pulse, width
-     - 37 ns
-     - 63 ns
+     - 38 ns
+     - 64 ns
      - 26 ns
      - 
      - 
    * - Sample pulse, end after n5's peak
-     - 20 ns
-     - 42 ns
-     - 16 ns
+     - 23 ns
+     - 43 ns
+     - 15 ns
      - above 0 ns (the project's own row)
      - met
 
-cp_skip trips at 4.838 V of vpump rising and 4.783 V falling at typical, 4.966 and 4.805 V at
-slow and 4.646 and 4.647 V at fast, on its own testbench (``scripts/cellsim skip`` on the same
-tree, vpump ramped through 1 Mohm with 2.5 pF, schematic). There its sense path carries 0.054,
-0.049 and 0.398 nA at the trip, and the clamp 12.3, 1.7 and 58.8 nA, its supply is 7.8, 7.0
-and 9.6 nA, skip changes 4.3, 199 and 1.6 ns after the rising edge with edges of 0.9, 2.3 and
-0.7 ns, and the flip-flop's input stage that it drives draws 0.005, 0.007 and 0.029 nA. In
-the whole circuit the sign-off runs regulate vpump near 4.81 V at typical. The load step from
-50 nA to 5 nA and back keeps the rail between 4.671 and 4.833 V at typical and 4.471 and
-4.674 V at fast, settles within 0.6 mV of its level before the step, and leaves the junctions
-at 72.2 and 97.9 mV at most through the first cycles after the light load's long skips.
+cp_skip trips at 4.810 V of vpump rising and 4.739 V falling at typical, 5.084 and 4.637 V at
+slow and 4.535 and 4.526 V at fast, on its own testbench (``scripts/cellsim skip`` on commit
+b105b68, vpump ramped at 1.4 V/ms through 1 Mohm with 2.5 pF, schematic with estimated wells).
+The gap between the two is the lag of its sense stack, whose n-wells only the leaker empties
+when vpump falls, and at slow the pump never reaches the trip. There its sense path carries
+0.202, 0.038 and 1.807 nA at the trip, and the clamp 12.1, 2.7 and 44.2 nA, its supply is 8.3,
+6.9 and 9.2 nA, skip changes 4.6, 199 and 1.5 ns after the rising edge with edges of 0.9, 1.5
+and 0.7 ns, and the flip-flop's input stage that it drives draws 0.004, 0.002 and 0.021 nA. In
+the whole circuit at 50 nA and typical the pump runs seven to nine cycles and then, while
+cp_skip still reports the rail high, skips two and pumps one, three times over. The load step from 50 nA to 5 nA and
+back keeps the rail between 4.598 and 5.071 V at typical and 4.398 and 4.583 V at fast,
+settles within 5.9 and 0.3 mV of its level before the step, and leaves the junctions at 72.7
+and 60.7 mV at most through the first cycles after the light load. At 5 nA the rail rises
+toward the clamp mode's level (5.07 V at typical), since one cycle in three is pumped.
 
 Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``signoff run signoff/cenboost.toml`` on
-commit 7e6833a, the run that ``make test`` starts in CI, in the clamp mode (reg low). In that
+commit b105b68, the run that ``make test`` starts in CI, in the clamp mode (reg low). In that
 run cp_core is the netlist that Magic extracts from its layout, with wiring capacitance,
 cp_clkgen and cp_skip are their xschem schematics with estimated wire loads, and cp_ctrl is
 its SystemVerilog, co-simulated by Icarus. No figure here is from the model. The corners are
@@ -300,43 +305,43 @@ regulated mode has its own table under "Modes".
      - Status
    * - Output at 50 nA
      - 5.035 V
-     - 4.287 V
-     - 4.793 V
+     - 4.286 V
+     - 4.785 V
      - at least 4.0 V
      - met
    * - Output at 50 nA and 1.62 V
-     - 4.504 V
-     - 4.287 V
-     - 4.364 V
+     - 4.502 V
+     - 4.286 V
+     - 4.354 V
      - at least 4.0 V
      - met
    * - Output without load at 1.98 V
-     - 5.290 V
+     - 5.289 V
      - 5.338 V
-     - 5.216 V
+     - 5.212 V
      - at most 5.5 V
      - met
    * - Ripple at 50 nA, peak to peak
      - 1.7 mV
-     - 14.1 mV
+     - 14.2 mV
      - 4.6 mV
      - at most 30 mV
      - met
    * - Ripple without load at 1.98 V
      - 2.6 mV
      - 1.7 mV
-     - 4.1 mV
+     - 4.2 mV
      - at most 30 mV
      - met
    * - Input power at 50 nA, clock generator included
-     - 1.218 uW
-     - 0.832 uW
-     - 2.156 uW
+     - 1.219 uW
+     - 0.826 uW
+     - 2.161 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 20.7 %
-     - 25.8 %
+     - 20.6 %
+     - 25.9 %
      - 11.1 %
      - at least 20 % at typical
      - met
@@ -347,45 +352,45 @@ regulated mode has its own table under "Modes".
      - 
      - 
    * - Start-up, 90 % of the settled output after the supply ramp starts
-     - 411 us
-     - 536 us
+     - 412 us
+     - 537 us
      - 225 us
      - at most 1000 us at slow
      - met
    * - Least margin of any device to its rating, without load at 1.98 V
      - 0.182 V
      - 0.142 V
-     - 0.249 V
+     - 0.254 V
      - at least 0 V
      - met
    * - Largest settled forward bias of a well or body junction
      - 72.9 mV
-     - 53.1 mV
-     - 42.7 mV
+     - 53.0 mV
+     - 42.6 mV
      - at most 100 mV
      - met
    * - Of which in D3's well
-     - 68.2 mV
-     - 53.1 mV
-     - 42.7 mV
+     - 68.3 mV
+     - 53.0 mV
+     - 42.6 mV
      - 
      - 
    * - Of which in D4's well
      - 72.9 mV
-     - 42.9 mV
-     - 33.7 mV
+     - 43.6 mV
+     - 33.6 mV
      - 
      - 
    * - Of which in Dout's well
-     - 17.2 mV
-     - 10.6 mV
-     - 26.7 mV
+     - 17.4 mV
+     - 10.3 mV
+     - 27.0 mV
      - 
      - 
    * - Dead time between the phases, mid-swing to mid-swing
      - 13 ns
      - 22 ns
-     - 9 ns
+     - 8 ns
      - 
      - 
    * - Sample pulse, fall after phi1's mid-swing
@@ -401,7 +406,7 @@ regulated mode has its own table under "Modes".
      - 
      - 
    * - Sample pulse, end after n5's peak
-     - 20 ns
+     - 19 ns
      - 43 ns
      - 16 ns
      - above 0 ns (the project's own row)
@@ -411,22 +416,27 @@ Each junction figure is the worst of one well. In the wells of D3 and D4 it is a
 on the terminal that has just risen, at a phase's rising edge, and in Dout's well it is Dout's
 source junction near n5's peak. The pulse figures are read to the nearest
 nanosecond. Ten fixed-seed mismatch samples at typical and 1.62 V give an output at 50 nA of
-4.488 to 4.525 V against the limit of at least 4.0 V, and a largest settled forward bias of
-at most 64.2 mV. The efficiency is the power into the load over the power drawn from the
+4.477 to 4.511 V against the limit of at least 4.0 V, and a largest settled forward bias of
+at most 64.9 mV. The efficiency is the power into the load over the power drawn from the
 supply and the clock input. The device ratings and their sources are in
 ``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
 window, since Cp and Chold hold thirteen units. The largest forward bias over the whole run,
-start-up included, is 383, 428 and 333 mV at typical, slow and fast, in the first cycles
-after the pump starts, and no row holds it. The input power at fast (2.156 uW) and the
+start-up included, is 383, 429 and 349 mV at typical, slow and fast, in the first cycles
+after the pump starts, and no row holds it. The input power at fast (2.161 uW) and the
 efficiency at fast (11.1 %) lie outside the limits of the input power and efficiency rows,
 which the specification sets at typical alone.
 
 The same testbench without load at 1.62 V (``signoff sim signoff/cenboost.toml noload
 --corner typical,slow,fast --at vdd=1.62`` on the same commit) gives a least stress margin of
-0.310, 0.288 and 0.693 V, so the well MIM and C5 do not see more at the low end of the supply.
+0.310, 0.288 and 0.699 V, so the well MIM and C5 do not see more at the low end of the supply.
+The ``disabled`` testbench holds en low from 600 us to the end of a 2.2 ms run with the 50 nA
+load, which empties the rail, and checks every device against its rating over the whole run.
+The least margin is 0.413, 1.133 and 0.513 V at typical, slow and fast, each within a
+microsecond of en's fall (at typical on C5's MIM between n5 and phi1), since the two diodes of
+Dout's well hold it within about 2 V of vpump as the rail empties.
 
 The drawn core alone, driven by the schematic of cp_clkgen, gives 5.035 V at typical and
-4.027 V with slow transistors and low capacitors at 1.62 V and 0 C, the crossing that
+4.026 V with slow transistors and low capacitors at 1.62 V and 0 C, the crossing that
 sizes the chain (``signoff run signoff/cp_core.toml`` on the same commit, extracted core).
 The other crossings of the supply, temperature and passive ranges are tabled in
 ``doc/crossings.rst``.
@@ -501,18 +511,20 @@ Ready and re-enable
 rdy is a count of 256 clock cycles, not a measurement of the rail. A re-enable from a
 discharged rail is the longest wait, because there is no supply ramp to lift the rail.
 The ``reenable`` testbench at slow drops en for 1 ms with the 50 nA load, which takes the
-rail down to 0.72 V, and raises it again. The rail reaches 4.0 V 666 us after en rises and
-stands at 4.249 V when rdy rises 1030 us after en (same run as above, extracted core). With
-slow transistors and low capacitors the rail reaches 4.0 V only after 1125 us and stands at
-3.973 V when rdy rises (``signoff sim benches/crossings.toml reenable --corner
-slow_passives_low`` on commit 7e6833a, extracted core), so at that crossing rdy comes 95 us
+rail down to 0.86 V, and raises it again. The rail reaches 4.0 V 644 us after en rises and
+stands at 4.255 V when rdy rises 1030 us after en (same run as above, extracted core). In the
+regulated mode the same testbench at typical gives 4.664 V at rdy, 310 us after the rail
+reached 4.0 V. With
+slow transistors and low capacitors the rail reaches 4.0 V only after 1106 us and stands at
+3.979 V when rdy rises (``signoff sim benches/crossings.toml reenable --corner
+slow_passives_low`` on commit b105b68, extracted core), so at that crossing rdy comes 76 us
 early. The larger Cp and Chold of the regulated mode's filter cost that margin, and the case
 stands on the project's pending list.
 
 Curves
 ------
 
-The curves come from one run of ``make curves`` on commit 7e6833a. Every point is the whole
+The curves come from one run of ``make curves`` on commit b105b68. Every point is the whole
 circuit in ngspice with cp_core extracted and cp_clkgen and cp_skip as schematics. Every
 dashed line is the model in the clamp mode, with its parameters taken from its own block runs
 at the same corner, supply and load, as the model bench takes them. ``doc/curves.rst``
@@ -522,22 +534,24 @@ tables both.
 
 .. image:: efficiency_vs_load.png
 
-In the clamp mode the output stays at or above 4.287 V up to 50 nA at every corner. Beyond
-that the clamp lets go, and at typical the output falls to 4.289 V at 100 nA and 2.179 V at
-200 nA. Efficiency peaks near 100 nA at typical (28.3 %), because the clamp takes the surplus
+In the clamp mode the output stays at or above 4.286 V up to 50 nA at every corner. Beyond
+that the clamp lets go, and at typical the output falls to 4.287 V at 100 nA and 2.179 V at
+200 nA. Efficiency peaks near 100 nA at typical (28.2 %), because the clamp takes the surplus
 current at lighter loads. The regulated mode (squares) raises the efficiency at light loads,
-to 22.9 % at 25 nA and 24.4 % at 50 nA at typical, but at slow it stays under its clamp-mode
-curve, because cp_skip holds skip high after the start-up (section "Modes").
+to 11.4 % at 10 nA, 22.0 % at 25 nA and 23.4 % at 50 nA at typical (4.4, 10.9 and 20.6 % in
+the clamp mode). At light loads one cycle in three is still pumped and the clamp takes what
+the load leaves, so the rail rises toward the clamp mode's level (5.08 V at 10 nA), but the
+input power falls to about a third (0.444 against 1.177 uW at 10 nA).
 
 .. image:: vout_vs_supply.png
 
-At 50 nA the output rises from 4.504 V at 1.62 V to 5.122 V at 1.98 V at typical, from
-4.287 to 5.163 V at slow and from 4.364 to 4.793 V at fast. At 1.98 V the clamp holds it.
+At 50 nA the output rises from 4.502 V at 1.62 V to 5.122 V at 1.98 V at typical, from
+4.286 to 5.162 V at slow and from 4.354 to 4.785 V at fast. At 1.98 V the clamp holds it.
 
 .. image:: startup_slow.png
 
 The start-up at slow, 1.62 V and 50 nA. The supply ramps in 10 us, reset is released at
-12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.287 V at 536 us.
+12 us and the pump starts at 20 us. The rail reaches 90 % of its settled 4.286 V at 537 us.
 
 Model
 -----
@@ -568,7 +582,7 @@ ammeter in the clamp's supply, and prints the model's and the transistors' figur
 side, down to the level and step of each node.
 
 The figures below come from ``signoff sim signoff/cenboost.toml model --corner
-typical,slow,fast`` on commit 7e6833a, with cp_core extracted and cp_clkgen as its schematic.
+typical,slow,fast`` on commit b105b68, with cp_core extracted and cp_clkgen as its schematic.
 The row ``model_agreement`` holds the difference in output to 5 % at typical. Slow and fast are
 printed only.
 
@@ -597,7 +611,7 @@ printed only.
      - 27.37 and 26.17 %
      - 11.24 and 11.14 %
    * - Input power, model and transistors
-     - 1.194 and 1.205 uW
+     - 1.194 and 1.204 uW
      - 0.792 and 0.820 uW
      - 2.132 and 2.146 uW
    * - Clamp current, model and transistors
@@ -623,7 +637,7 @@ In the regulated mode (``-D mode=regulated``) the bench also runs cp_skip's test
 trip point, sense current and supply, and a second transistor run of the whole circuit with
 cp_skip and cp_ctrl. The model holds vpump at the trip point, runs the pump at full rate there
 for the share of cycles that the load, the sense path and the clamp's current need, and adds
-cp_skip's supply every cycle. The same command with ``-D mode=regulated`` on commit 7e6833a
+cp_skip's supply every cycle. The same command with ``-D mode=regulated`` on commit b105b68
 gives:
 
 .. list-table::
@@ -635,34 +649,33 @@ gives:
      - Slow
      - Fast
    * - Output, model and transistors
-     - 4.682 and 4.682 V
-     - 4.332 and 3.341 V
-     - 4.530 and 4.516 V
+     - 4.646 and 4.652 V
+     - 4.332 and 4.286 V
+     - 4.415 and 4.426 V
    * - Efficiency, model and transistors
-     - 25.98 and 24.40 %
-     - 26.95 and 16.39 %
-     - 14.49 and 15.29 %
+     - 25.92 and 24.28 %
+     - 26.95 and 25.95 %
+     - 16.15 and 14.88 %
    * - Input power, model and transistors
-     - 0.901 and 0.959 uW
-     - 0.804 and 1.019 uW
-     - 1.564 and 1.477 uW
+     - 0.896 and 0.958 uW
+     - 0.804 and 0.826 uW
+     - 1.367 and 1.487 uW
    * - Cycles pumped, model and transistors
-     - 65 and 70 %
-     - 100 and 80 %
-     - 68 and 65 %
+     - 63 and 65 %
+     - 100 and 100 %
+     - 58 and 65 %
    * - Clamp current, model and transistors
-     - 12.1 and 12.1 nA
-     - 0.75 and 0.05 nA
-     - 58.1 and 55.5 nA
+     - 11.9 and 11.9 nA
+     - 0.74 and 0.63 nA
+     - 43.6 and 45.0 nA
    * - cp_skip's trip point, sense current and supply
-     - 4.811 V, 0.05 nA, 7.8 nA
-     - 4.886 V, 0.05 nA, 7.0 nA
-     - 4.646 V, 0.40 nA, 9.6 nA
+     - 4.774 V, 0.20 nA, 8.3 nA
+     - 4.861 V, 0.04 nA, 6.9 nA
+     - 4.531 V, 1.81 nA, 9.3 nA
 
-At slow the transistors skip a fifth of the cycles while the rail stands at 3.34 V, far under
-the trip point. The supply ramp couples vpump's rise into cp_skip's sense node, which its
-leaker empties at a few pA at 0 C, so cp_skip reports skip for milliseconds after start-up.
-The model assumes a sense node at its DC level and does not follow that fault.
+At slow the pump never reaches the trip point, and both run it at full rate. The model holds
+vpump at the trip point, while the transistors run skips of at most two cycles and swing
+around it, so the model's input power reads low by the charge of the extra pumped cycles.
 
 Taken with the extracted wiring alone, as the model took it before, the couplings leave the
 output at 5.081, 4.592 and 4.889 V, 0.04 to 0.26 V high. The difference is the capacitance of
@@ -673,9 +686,9 @@ of the pass before.
 
 The curves of the section above carry the model's output and efficiency as dashed lines
 beside the transistor points, at every corner. Over the 33 points of ``make curves`` on
-commit 7e6833a the model's output lies within 1.4 % of the transistors' (worst at slow,
-where the transistors' rail still rises) and its efficiency within 9.6 % of theirs (worst at
-slow and 25 nA).
+commit b105b68 the model's output lies within 1.42 % of the transistors' (worst at fast and
+200 nA, then at slow, where the transistors' rail still rises) and its efficiency within
+8.6 % of theirs (worst at slow and 25 nA).
 
 The planted fault ``pump_unit_half_width`` draws C3 at half its width. The model reads it
 from the extracted core: ``c_pump_n3_ff`` falls from 849 to 429 fF and ``step_n3_model``
@@ -690,12 +703,15 @@ output with slow transistors and low capacitors falls under 4.0 V, so
 Control logic
 -------------
 
-cp_ctrl is 64 sky130hd cells on a core of 1506 um². It runs through the kit's stock
+cp_ctrl is 68 sky130hd cells on a core of 1506 um². It runs through the kit's stock
 OpenROAD flow (``flow/run.sh``), which is timed after routing at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate. The figures come from the same
 sign-off run as the electrical characteristics. skip comes from cp_skip's latch, which holds
 it from a rising edge to the next, so cp_ctrl reads it on the falling edge without a
-synchroniser, and the flow times it as an input valid 1.6 us after the rising edge.
+synchroniser, and the flow times it as an input valid 1.6 us after the rising edge. A
+counter grants at most two skipped cycles in a row (MAX_SKIPS), so a skip held high pumps one
+cycle in three and the rail never falls more than two cycles' droop between two samples of
+Dout's well.
 
 .. list-table::
    :header-rows: 1
@@ -711,10 +727,10 @@ synchroniser, and the flow times it as an input valid 1.6 us after the rising ed
      - 0
      - 0
    * - Worst setup slack, the 10 ns path from en and reg to their first synchroniser flops, slow
-     - 9.385 ns
+     - 9.365 ns
      - at least 0
    * - Worst hold slack, fast
-     - 0.161 ns
+     - 0.159 ns
      - at least 0
 
 Layout
@@ -722,13 +738,14 @@ Layout
 
 .. image:: cp_core_layout.png
 
-cp_core is 211 um by 183 um (38,445 um²). Every pump, Cp and Chold capacitor is the same
+cp_core is 209.7 um by 183.3 um (38,445 um²). Every pump, Cp and Chold capacitor is the same
 20 um MIM unit, in one 7 by 6 array with one orientation and a ring of dummy units on vss.
 C1 to C5 fill the row nearest the transistors, five Cp units the next, two Cp and three Chold
 units the row below and three Chold units the last, beside two inner dummies. The PMOS stages
 D3 and D4 each have their own n-well with their well switches. Dout's n-well holds Dout, the
-sampling switch and its three small devices, with the two 8 um series MIMs side by side above
-it and the 14 um well MIM beside it. Every well has a substrate tap ring. vpump leaves the
+sampling switch, its three small devices and the two diodes that hold the well near vpump
+when the pump stops, with the two 8 um series MIMs side by side above it and the 14 um well
+MIM beside it. Every well has a substrate tap ring. vpump leaves the
 cell as a pin on met4 at its north edge for cp_skip. The layout is drawn by
 ``layout/cp_core.tcl``, passes DRC and LVS in ``signoff run signoff/cp_core.toml`` and is
 plotted by ``make plot``. cp_clkgen and cp_skip are not drawn yet.
@@ -756,8 +773,11 @@ Well connections
    series, so that neither sees more than half the gate's 6 V against the pulse line, and a
    long PMOS (W = 0.42, L = 4) with its gate on vpump holds the gate at the well between
    pulses. A 14 um MIM from the well to vdd holds the well over the cycle, and two
-   diode-connected PMOS from vpump define the well and the gate at start-up. Nothing else
-   can empty the well. The switch conducts both ways, so the well ends at n5's level when
+   diode-connected PMOS from vpump define the well and the gate at start-up. Two more
+   (W = 0.42, L = 4) in series from the well down to vpump stay off while the well stands
+   about 1 V above vpump in pumping, and hold it within two of their drops of vpump when the
+   pump stops and the load empties vpump, which would otherwise leave 5.8 V on Dout's gate.
+   Nothing else can empty the well. The switch conducts both ways, so the well ends at n5's level when
    the pulse ends, and the pulse must outlast n5's peak (by 13 ns at fast). The clamp's five
    diode-connected PMOS each have their own well.
 
@@ -782,24 +802,26 @@ Voltage stress
    the supply ramp so that no node is pulled below ground at start-up. The well MIM of Dout
    is returned to vdd too and sees at most 4.6 V. Every device terminal pair is checked
    against its rating over the whole unloaded run at 1.98 V, at every corner, and the least
-   margin is 0.142 V at slow.
+   margin is 0.142 V at slow. The same check over 1.6 ms with en low and the 50 nA load
+   leaves at least 0.413 V.
 
 Limitations
 -----------
 
-During start-up the largest forward bias of a well junction is 333 to 428 mV in the clamp
+During start-up the largest forward bias of a well junction is 349 to 429 mV in the clamp
 mode, in the first cycles after the pump starts, while the gate of the sampling switch and
 the well are charged. The specification's limit applies to the settled cycle, and that
 figure is printed without a row.
 
-The stretch goal of 35 % efficiency is missed, at 20.7 % in the clamp mode and 24.4 % in
+The stretch goal of 35 % efficiency is missed, at 20.6 % in the clamp mode and 23.4 % in
 the regulated mode.
 
 The regulated mode misses the rows listed under "Modes", and stands on the pending list.
 cp_clkgen and cp_skip are not drawn, so the whole circuit has no top-level layout and no LVS,
-and cp_core's DRC runs without the antenna and density rules. No testbench holds en low with
-the stress check, where the hold device of Dout's well may exceed its gate rating (design
-review finding 28).
+and cp_core's DRC runs without the antenna and density rules. cp_skip's sense stack carries
+an estimated n-well of 5 fF on each node, which its drawing must confirm. After a pause of en
+the first sample pulse can leave the gate of Dout's sampling switch above the well, as at
+start-up, and no row measures it (design review finding 39).
 
 The standard cells of cp_ctrl, and the input stage of its flip-flop that the testbenches draw
 as transistors, are rated 1.95 V and run from the same supply of up to 1.98 V. This is an

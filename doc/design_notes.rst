@@ -474,10 +474,12 @@ tripped at 4.13 V at fast and 4.92 V at slow.
 
 The diodes are now W = 0.5, L = 4, whose wells are estimated at 5 fF each and drawn into the
 schematic as loads, over a leaker of W = 0.42, L = 5. The trip points stay near the old ones
-(4.81, 5.08 and 4.54 V at typical, slow and fast) with 0.20, 0.04 and 1.81 nA through the sense
-path. The regulated rail at slow now follows the clamp mode, but the leaker alone empties the
-wells when vpump falls, so the stack lags vpump's fall by several cycles at typical and the pump
-skips in runs of up to seven cycles. The regulated ripple is 101 mV at typical and 81 mV at fast.
+(4.81, 5.08 and 4.54 V rising at typical, slow and fast) with 0.20, 0.04 and 1.81 nA through
+the sense path (cp_skip's testbench on commit b105b68). The regulated rail at slow now follows
+the clamp mode, but the leaker alone empties the wells when vpump falls, so the stack lags
+vpump's fall by several cycles at typical and the pump skipped in runs of up to seven cycles.
+Before the skip limit of the note below, the regulated ripple was 101 mV at typical and 81 mV
+at fast (``signoff sim`` of the load testbench on the uncommitted tree).
 A faster fall needs more leaker current, and the leaker's tenfold spread from typical to fast
 puts the fast corner over the 2 nA of the sense path's budget first. A capacitor from vpump to
 the sense node would carry the fall at once but also the start-up ramp, which the leaker of
@@ -527,6 +529,25 @@ than two cycles of droop in one pulse. Scratch runs with cp_ctrl recompiled gave
 typical (D4's drain, as in the clamp mode) and 62.6 mV at fast, and 72.7 mV through the load
 step. The ripple also fell from 101 to 57 mV at typical and from 81 to 41 mV at fast, and the
 rail without load at 1.98 V settles within 7.3 mV at typical and 13.9 mV at fast. With one
-skip in three cycles pumped at least, the mode saves nothing below about 35 nA at typical,
-where the rail rises to the clamp again (5.06 V at 5 nA), and the efficiency at 50 nA fell
-from 25.0 to 24.3 %. A limit of one skip gave 49 and 41 mV of ripple and 24.8 %.
+cycle in three pumped at least, the rail rises toward the clamp mode's level below about
+35 nA at typical (5.06 V at 5 nA), though the input power still falls to about a third of the
+clamp mode's, and the efficiency at 50 nA fell from 25.0 to 24.3 %. A limit of one skip gave 49 and 41 mV of ripple and 24.8 %. The
+regulated variant of the sign-off run on commit b105b68 gives junctions of 72.1, 53.0 and
+60.8 mV at typical, slow and fast (72.7 and 60.7 mV through the load step), 49.6 and 44.5 mV
+of ripple at typical and fast, 7.3, 5.0 and 13.8 mV without load at 1.98 V, and 23.4 %.
+
+Regulated efficiency
+--------------------
+
+The regulated mode misses its own row of 30 % at typical (23.4 % in the regulated variant of
+the sign-off run on commit b105b68, 24.3 % in the model bench's own transistor run on the same
+commit). The model bench's transistor runs put the input power at 1.204 uW for 76.9 nA pumped
+in the clamp mode and at 0.958 uW for 62.1 nA in the regulated mode, 15.6 and 15.4 uW for each
+uA that the pump delivers, against the 10.8 uW of (N+1) Vdd alone. The rest is the clock
+generator and the charge that each stage's strays take, which the mode saves only in
+proportion. Even with no clamp current the pump would deliver 50.2 nA (the load and cp_skip's
+sense path) for about 0.78 uW, which gives 29.9 % at the regulated rail of 4.65 V. The row
+needs a clamp that takes nothing at the trip point and a trip closer to 5 V, and the sharp
+clamp that did that settled too slowly at slow (note above). Lowering the trip from 4.88 to
+4.81 V with the leaker of L = 5 raised the efficiency from 24.4 to 25.0 % in scratch runs, and
+the limit of two skips in a row took it to 23.4 % in the sign-off run.

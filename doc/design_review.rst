@@ -481,5 +481,8 @@ runs, worked the logic's sequences by hand and simulated nothing.
      - The least delivery with the limit is about 35 to 38 nA at typical, and at fast it
        exceeds the 50 nA load, so the mode saves little at fast.
      - cosmetic
-     - None. The efficiency rows are set at typical.
-     - ``efficiency_regulated``.
+     - None. The efficiency rows are set at typical. Below that delivery the rail rises
+       toward the clamp mode's level, but the input power still falls to about a third of
+       the clamp mode's (0.444 against 1.177 uW at 10 nA and typical, ``make curves`` on
+       commit b105b68).
+     - ``efficiency_regulated``; the curves of the regulated mode.

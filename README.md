@@ -12,8 +12,8 @@ SKY130.
         |                                           ^ pump_en                                  |
         +--> cp_ctrl --pump_en----------------------+                                          | vpump
  en  ------>  (synchronisers, run,  --rdy--> rdy                                               |
- reg ------>   skip on clk's fall)  <--skip-- cp_skip (sense path, latch on clk's rise) <-------+
- rst_n ---->                                    ^ clk
+ reg ------>   skip on clk's fall,  <--skip-- cp_skip (sense path, latch on clk's rise) <-------+
+ rst_n ---->   two skips at most)               ^ clk
 
  vdd --D0--> n1 --D1--> n2 --D2--> n3 --D3--> n4 --D4--> n5 --Dout--> vpump --Rf--> vout
              |          |          |          |          |             |   |          |
@@ -22,6 +22,7 @@ SKY130.
  D0 to D2     native 5 V NMOS, gate on the anode, body on the substrate
  D3, D4       5 V PMOS, each in its own n-well switched to its higher terminal
  Dout         5 V PMOS, its n-well sampled from n5 by a pulse of cp_clkgen at each phi1 rise
+              and held within two diode drops of vpump when the pump stops
  clamp        five 5 V PMOS diodes and a native leaker driving a shunt 5 V NMOS
 ```
 
@@ -29,14 +30,16 @@ SKY130.
 
 cenboost has two modes, chosen by the input reg. In the clamp mode (reg low) the pump runs
 every cycle and the clamp burns the surplus, as the specification asks. In the regulated mode
-(reg high) cp_skip and cp_ctrl skip whole cycles while vpump stands above a trip point under
-the clamp's knee, which goes beyond the specification and is still being worked on.
+(reg high) cp_skip and cp_ctrl skip whole cycles, two at most in a row, while vpump stands
+above a trip point under the clamp's knee. That mode goes beyond the specification and still
+misses its ripple and its own efficiency row.
 
 Every figure below comes from `signoff run signoff/cenboost.toml` (the clamp mode) and
-`signoff run signoff/cenboost.toml -D mode=regulated` on commit 7e6833a, the two runs that
+`signoff run signoff/cenboost.toml -D mode=regulated` on commit b105b68, the two runs that
 `make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
 wiring capacitance, cp_clkgen and cp_skip as their xschem schematics with estimated wire
-loads, and cp_ctrl as its SystemVerilog in Icarus. No figure is from a model except the
+loads (and, for cp_skip's sense diodes, estimated n-wells), and cp_ctrl as its SystemVerilog
+in Icarus. No figure is from a model except the
 model's own in `model_agreement`. The load testbench runs 1.2 ms at 50 nA, and settled
 figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). The datasheet, `doc/datasheet.rst`, gives every
@@ -44,53 +47,55 @@ figure at every corner.
 
 | Row | Limit | Clamp mode | Where | Regulated mode | Where, status |
 |---|---|---|---|---|---|
-| boost_typical, output at 50 nA | at least 4.0 V | 5.04 V | typical | 4.68 V | typical, met |
-| boost_corners, output at 50 nA | at least 4.0 V | 4.29 V | slow | 3.33 V | slow, missed |
-| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.29 V | slow | 3.33 V | slow, missed |
-| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.49 V | typical, 1.62 V, sample 9 | 4.49 V | typical, 1.62 V, sample 9, met |
-| vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | 4.85 V | typical, met |
-| efficiency | at least 20 % | 20.7 % | typical | 24.4 % | typical, met |
-| input_power | at most 2 uW | 1.22 uW | typical | 0.96 uW | typical, met |
-| ripple | at most 30 mV | 14.1 mV | slow | 183 mV (46.3 mV at fast) | slow, missed |
-| startup, t90 | at most 1000 us | 536 us | slow | 1012 us | slow, missed |
-| junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.2 mV | typical, D4's well, met |
-| device_stress, least margin | at least 0 V | 0.142 V | slow, 1.98 V | 0.536 V | typical, 1.98 V, met |
-| clamp_settled, unloaded ripple | at most 30 mV | 4.1 mV | fast, 1.98 V | 220 mV (65 mV at typical and fast) | slow, 1.98 V, missed |
+| boost_typical, output at 50 nA | at least 4.0 V | 5.03 V | typical | 4.65 V | typical, met |
+| boost_corners, output at 50 nA | at least 4.0 V | 4.29 V | slow | 4.29 V | slow, met |
+| vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.29 V | slow | 4.29 V | slow, met |
+| vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.48 V | typical, 1.62 V, sample 9 | 4.48 V | typical, 1.62 V, sample 9, met |
+| vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | 5.28 V | slow, met |
+| efficiency | at least 20 % | 20.6 % | typical | 23.4 % | typical, met |
+| input_power | at most 2 uW | 1.22 uW | typical | 0.99 uW | typical, met |
+| ripple | at most 30 mV | 14.2 mV | slow | 49.6 mV (44.5 mV at fast) | typical, missed |
+| startup, t90 | at most 1000 us | 537 us | slow | 537 us | slow, met |
+| junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.1 mV | typical, D4's well, met |
+| device_stress, least margin | at least 0 V | 0.142 V | slow, 1.98 V | 0.162 V | slow, 1.98 V, met |
+| clamp_settled, unloaded ripple | at most 30 mV | 4.2 mV | fast, 1.98 V | 13.8 mV | fast, 1.98 V, met |
 | model_agreement | at most 5 % | 0.16 % | typical | 0.16 % | typical, met |
 | logic_bench, failures | 0 | 0 | | 0 | met |
 | flow_violations | 0 | 0 | | 0 | met |
-| flow_setup_slack | at least 0 ns | 9.385 ns | slow | 9.385 ns | slow, met |
-| flow_hold_slack | at least 0 ns | 0.161 ns | fast | 0.161 ns | fast, met |
-| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.25 V | slow | 3.15 V, never 4.0 V | slow, missed |
-| sample_after_peak, the project's own row | at least 0 ns | 16 ns | fast | 16 ns | fast, met |
-| efficiency_stretch | at least 35 % | 20.7 % | typical | 24.4 % | typical, missed (stretch) |
-| efficiency_regulated, the regulated mode's own | at least 30 % | | | 24.4 % | typical, missed |
-| rdy_after_reenable_typical, the regulated mode's own | at least 4.0 V | | | 4.69 V | typical, met |
-| loadstep_floor, 50 to 5 nA and back | at least 4.0 V | | | 4.47 V | fast, met |
-| loadstep_ceiling | at most 5.5 V | | | 4.83 V | typical, met |
-| loadstep_settled | at most 30 mV | | | 0.55 mV | typical, met |
-| loadstep_junction | at most 100 mV | | | 97.9 mV | fast, met |
+| flow_setup_slack | at least 0 ns | 9.365 ns | slow | 9.365 ns | slow, met |
+| flow_hold_slack | at least 0 ns | 0.159 ns | fast | 0.159 ns | fast, met |
+| rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.25 V | slow | 4.25 V | slow, met |
+| sample_after_peak, the project's own row | at least 0 ns | 16 ns | fast | 15 ns | fast, met |
+| stress_while_disabled, the clamp mode's own | at least 0 V | 0.413 V | typical | | |
+| efficiency_stretch | at least 35 % | 20.6 % | typical | 23.4 % | typical, missed (stretch) |
+| efficiency_regulated, the regulated mode's own | at least 30 % | | | 23.4 % | typical, missed |
+| rdy_after_reenable_typical, the regulated mode's own | at least 4.0 V | | | 4.66 V | typical, met |
+| loadstep_floor, 50 to 5 nA and back | at least 4.0 V | | | 4.40 V | fast, met |
+| loadstep_ceiling | at most 5.5 V | | | 5.07 V | typical, met |
+| loadstep_settled | at most 30 mV | | | 5.9 mV | typical, met |
+| loadstep_junction | at most 100 mV | | | 72.7 mV | typical, met |
 | skip_before_fall, cp_skip's latch | at most 1000 ns | | | 4 ns | typical, met |
 
 The clamp mode meets every row of the specification except the stretch row, and
 `signoff run` ends `SIGNOFF PASS` there. The regulated mode misses the rows marked so, which
-stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. That run also
-flagged `loadstep_settled`, whose 0.55 mV seemed to signoff to lack its unit's prefix, and
-the testbench now lists the figure as printed.
+stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. The
+`disabled` testbench holds en low from 600 us to 2.2 ms with the 50 nA load and judges every
+device's voltage against its rating (0.413, 1.133 and 0.513 V of margin at typical, slow and
+fast).
 
 The load testbench prints the settled forward bias of each well beside the worst.
 
 | Well | Typical | Slow | Fast |
 |---|---|---|---|
-| D3 | 68.2 mV | 53.1 mV | 42.7 mV |
-| D4 | 72.9 mV | 42.9 mV | 33.7 mV |
-| Dout | 17.2 mV | 10.6 mV | 26.7 mV |
+| D3 | 68.3 mV | 53.0 mV | 42.6 mV |
+| D4 | 72.9 mV | 43.6 mV | 33.6 mV |
+| Dout | 17.4 mV | 10.3 mV | 27.0 mV |
 
 Those are the clamp mode's. The start-up time counts from the start of the supply ramp.
 Reset is released at 12 us in the testbenches, and the pump starts at 20 us, when cp_ctrl has
 passed en through. The phases are 13 ns apart at the core's inputs at typical, 22 ns at slow
-and 9 ns at fast. The sample pulse falls 2, 4 and 2 ns after phi1's mid-swing and lasts 38, 64
-and 26 ns. The largest forward bias over the whole run, start-up included, is 333 to 428 mV,
+and 8 ns at fast. The sample pulse falls 2, 4 and 2 ns after phi1's mid-swing and lasts 38, 64
+and 26 ns. The largest forward bias over the whole run, start-up included, is 349 to 429 mV,
 in the first cycles after the pump starts.
 
 The drawn core alone, driven by the schematic of cp_clkgen, is judged by `signoff run
@@ -108,23 +113,27 @@ supply, temperature and passive ranges were run once with `make crossings`, and
 simulation and prints its figures and the rows that it holds, in about two minutes on 8
 cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
 `signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
-ending with its verdict line, in 19 to 22 minutes on 8 cores (1141 s in the CI run on commit
-df987e5, 1311 s on commit 3cbc988). `.ci/run` installs the
+ending with its verdict line, in about 21 minutes on 8 cores (1242 s for `make test` on
+commit b105b68, 1141 s in the CI run on commit df987e5 and 1311 s on commit 3cbc988). `.ci/run` installs the
 packages that a registry serves before it calls `make test`.
 
 ### Not done yet
 
 - cp_clkgen and cp_skip have no layout, and there is no top-level layout or LVS of
-  cenboost. Both blocks are simulated as schematics with estimated wire loads.
+  cenboost. Both blocks are simulated as schematics with estimated wire loads, and cp_skip
+  with an estimated 5 fF n-well on each node of its sense stack.
 - cp_core's DRC runs without the antenna and density rules, as the sign-off run notes.
-- The regulated mode misses its rows named above (see `signoff/pending`), and its clamp
-  takes 12 nA at typical below its knee, because the sharp clamp was withdrawn (design
-  notes).
-- The load testbench does not print the clamp's current. The model bench prints it from its
-  own transistor runs, with an ammeter in the clamp's supply, in both modes.
-- No testbench holds en low with the stress check (design review finding 28).
-- CI meets the project's target of 20 minutes only narrowly (1141 s on commit df987e5, and
-  1311 s on commit 3cbc988, over it), because the regulated variant repeats every locked row,
+- The regulated mode misses its ripple (49.6 mV) and its own efficiency row (23.4 %), which
+  stand on `signoff/pending` with their attempts. Its clamp takes 12 nA at typical below its
+  knee, because the sharp clamp was withdrawn, and cp_skip's stack lags vpump's fall by
+  several cycles (design notes).
+- The load testbench does not print the clamp's current, because a deck cannot name the
+  extracted core's devices. The model bench prints it from its own transistor runs, with an
+  ammeter in the clamp's supply, in both modes.
+- No row measures junctions after a pause of en, when the first sample pulse can leave the
+  switch's gate above Dout's well as at start-up (design review finding 39).
+- CI meets the project's target of 20 minutes only narrowly or not at all (1242 s for
+  `make test` on commit b105b68), because the regulated variant repeats every locked row,
   its ten mismatch samples included, and the three configurations already share the cores.
 
 ## Layout
@@ -132,13 +141,14 @@ packages that a registry serves before it calls `make test`.
 ![cp_core layout](doc/cp_core_layout.png)
 
 `layout/cp_core.tcl` draws cp_core in Magic from the kit's device generators, and
-`make layout` writes `build/layout/cp_core.gds`. The cell is 211 um by 183 um
+`make layout` writes `build/layout/cp_core.gds`. The cell is 209.7 um by 183.3 um
 (38,445 um², from `signoff run signoff/cp_core.toml`). Every pump, Cp and Chold capacitor is
 the same 20 um unit, in one 7 by 6 array with one orientation and a ring of dummy units on
 vss. C1 to C5 fill the row nearest the transistors, five Cp units the next, two Cp and three
 Chold units the row below, and three Chold units and two dummies the last. D3 and D4 each have
 their own n-well with their two well switches, and Dout's n-well holds Dout with the sampling
-switch and its three small devices. The two 8 um series MIMs sit side by side above Dout, and
+switch, its three small devices and the two diodes that hold the well near vpump when the pump
+stops. The two 8 um series MIMs sit side by side above Dout, and
 the 14 um well MIM beside them. The five clamp diodes stand in the transistor row, each in its
 own well, with the leaker and the shunt at the end of the chain, and every well has a
 substrate tap ring. Rf is 21 high_po bars of 119.05 um east of the
@@ -161,9 +171,10 @@ cp_skip. The plot above is made by `make plot`.
 
 `cells/cp_flop_input.spice` is the input stage of the sky130hd flip-flop that reads skip in
 cp_ctrl, drawn as transistors in the testbenches so that its supply current counts. cp_skip
-senses vpump through six narrow 5 V PMOS diodes (W = 0.5, L = 20) over a weak native leaker,
-which hold their drop nearly flat from the cold slow corner to typical, so that its trip point
-stands under the clamp's knee at every corner. A strobed latch decides at each rising edge of
+senses vpump through six 5 V PMOS diodes (W = 0.5, L = 4) over a weak native leaker, whose
+drops spread little over the corners, so that its trip point stands under the clamp's knee at
+every corner. The diodes are short because each sits in its own n-well, whose capacitance the
+leaker alone must move when vpump falls. A strobed latch decides at each rising edge of
 clk whether the sense node has passed its threshold, and a set-reset latch holds skip, full
 swing, until the next rising edge.
 
@@ -173,8 +184,10 @@ cp_ctrl passes the microcontroller's enable to the clock generator, gates it wit
 decision in the regulated mode, and tells the microcontroller when the rail is ready. en and
 reg are each synchronised to clk by two flops. A registered run signal follows the
 synchronised en on the falling edge of clk. pump_en is a flop on the falling edge too, set to
-run and not skip, where skip counts only in the regulated mode, so pump_en changes only while
-clk is low and the clock generator never cuts a phase short. rdy rises at the 256th rising
+run and not skip, where skip counts only in the regulated mode and for at most two falling
+edges in a row (MAX_SKIPS), so pump_en changes only while clk is low and the clock generator
+never cuts a phase short. The limit keeps the rail from falling more than two cycles' droop
+between two samples of Dout's well. rdy rises at the 256th rising
 edge of clk after run rises, and only run and rst_n clear the count and rdy, so a skipped
 cycle never clears rdy. rst_n clears every flop at once. The mode input is called regulate
 inside the SystemVerilog, because reg is a keyword there, and the net reg of cenboost drives
@@ -195,7 +208,8 @@ it.
 | en rises or falls | run follows at the falling edge after the second rising edge, 1.5 to 2.5 periods (6 to 10 us), and pump_en with it unless a skip holds it low |
 | run rises | rdy rises 255.5 periods later (1.022 ms), whatever skip does |
 | run falls | pump_en falls with it, and rdy falls at the next rising edge (2 us) |
-| skip latched high at a rising edge, regulated mode | pump_en falls at the next falling edge (2 us later) and stays low one period for each skipped cycle, and rdy does not change |
+| skip latched high at a rising edge, regulated mode | pump_en falls at the next falling edge (2 us later) and stays low one period for each skipped cycle, two at most, and rdy does not change |
+| skip latched high at three rising edges in a row | pump_en rises at the third falling edge for one period whatever skip says, so a skip held high pumps one cycle in three |
 | skip latched low again | pump_en rises at the next falling edge (2 us) |
 | reg rises or falls | the mode changes at the falling edge after the second rising edge, 1.5 to 2.5 periods, and rdy does not change |
 | rst_n falls | pump_en and rdy fall at once |
@@ -205,12 +219,12 @@ stretches a phi1-high half cycle, and pumping resumes with the usual phi1 fall a
 
 A slow transistor run shows that a count of 256 cycles is long enough. The `reenable`
 testbench drops en for 1 ms at slow (ss, 1.62 V, 0 C) with the 50 nA load, which takes the
-rail down to 0.72 V, and raises it again. The rail then reaches 4.0 V 666 us after en rises
-and stands at 4.25 V when rdy rises 1030 us after en (the sign-off run on commit 7e6833a,
+rail down to 0.86 V, and raises it again. The rail then reaches 4.0 V 644 us after en rises
+and stands at 4.25 V when rdy rises 1030 us after en (the sign-off run on commit b105b68,
 extracted core). With slow transistors and low capacitors, the weakest crossing, the rail
-reaches 4.0 V only in 1125 us and stands at 3.973 V when rdy rises (`signoff sim
+reaches 4.0 V only in 1106 us and stands at 3.979 V when rdy rises (`signoff sim
 benches/crossings.toml reenable --corner slow_passives_low` on the same commit), so rdy comes
-95 us early there. The larger Cp and Chold cost that margin, and the case stands on the
+76 us early there. The larger Cp and Chold cost that margin, and the case stands on the
 pending list. The row `rdy_after_reenable` of `signoff/cenboost.toml` holds the rail at rdy to
 4.0 V or more at slow, and the regulated mode adds the same row at typical.
 
@@ -253,12 +267,12 @@ difference in output as `err_pct`, which the row `model_agreement` holds to 5 % 
 | Ripple over one cycle, model and transistors | 1.52 and 1.66 mV | 0.64 and 1.10 mV | 4.45 and 4.59 mV |
 | Efficiency, model and transistors | 21.12 and 20.89 % | 27.37 and 26.17 % | 11.24 and 11.14 % |
 | Clamp current, model and transistors | 28.4 and 26.7 nA | 0.75 and 0.63 nA | 97.0 and 95.4 nA |
-| Regulated mode: output, model and transistors | 4.682 and 4.682 V | 4.332 and 3.341 V | 4.530 and 4.516 V |
-| Regulated mode: efficiency, model and transistors | 25.98 and 24.40 % | 26.95 and 16.39 % | 14.49 and 15.29 % |
-| Regulated mode: clamp current, model and transistors | 12.1 and 12.1 nA | 0.75 and 0.05 nA | 58.1 and 55.5 nA |
+| Regulated mode: output, model and transistors | 4.646 and 4.652 V | 4.332 and 4.286 V | 4.415 and 4.426 V |
+| Regulated mode: efficiency, model and transistors | 25.92 and 24.28 % | 26.95 and 25.95 % | 16.15 and 14.88 % |
+| Regulated mode: clamp current, model and transistors | 11.9 and 11.9 nA | 0.74 and 0.63 nA | 43.6 and 45.0 nA |
 
 The figures come from `signoff sim signoff/cenboost.toml model --corner typical,slow,fast`
-on commit 7e6833a, with `-D mode=regulated` for the regulated lines, with cp_core extracted
+on commit b105b68, with `-D mode=regulated` for the regulated lines, with cp_core extracted
 and cp_clkgen and cp_skip as schematics. The bench's own transistor runs tie cp_clkgen's
 enable high (clamp mode) or drive it from cp_ctrl with reg held high (regulated mode), so its
 transistor figures differ slightly from the sign-off rows (5.035 V against the sign-off run's
