@@ -29,7 +29,7 @@ C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=vpump}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=k1}
 C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=k1}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=vpump}
-T {short, so that each n-well stays near 4 fF and the stack follows vpump within a few cycles} 40 -255 0 0 0.2 0.2 {}
+T {short, to keep each n-well near its estimated 5 fF} 40 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=MS2
 W=0.5
 L=4
@@ -144,7 +144,7 @@ C {lab_pin.sym} 120 70 0 1 {name=l25 lab=sense}
 C {lab_pin.sym} 80 100 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 120 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l28 lab=vss}
-T {gate on its source, 18 pA at ss and 0 C and 1.9 nA at ff and 70 C, which sets the trip under the clamp's knee} 40 145 0 0 0.2 0.2 {}
+T {gate on its source, 0.04 nA at ss and 0 C and 1.8 nA at ff and 70 C at the trip, which sets the trip under the clamp's knee} 40 145 0 0 0.2 0.2 {}
 T {integrator: a is precharged once the latch has decided and discharged through MNI until it decides again} 1340 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -300 0 0 {name=MNI
 W=0.42

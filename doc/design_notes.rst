@@ -513,6 +513,13 @@ Dout's own well, were built instead. They stay off while the well stands about 1
 in normal pumping and hold it within two of their drops of vpump once the pump stops, without
 a clock or a control signal.
 
+The same testbench, read by the junction check (``benches/devices.py junction`` over the last
+1.6 ms of its runs in the clean-clone CI on commit 42ca263), shows a forward bias that no row
+judges. The load empties vpump faster than the clamp's leaker empties the clamp's diode stack,
+so k1 stands above vpump, and the top diode's drain junction to its well (on vpump) conducts by
+531, 611 and 394 mV at typical, slow and fast. Only the stack's own node charge flows through
+it. It stands on the pending list, with no attempt yet.
+
 Dout's well after a run of skips
 --------------------------------
 

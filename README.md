@@ -132,6 +132,9 @@ packages that a registry serves before it calls `make test`.
   ammeter in the clamp's supply, in both modes.
 - No row measures junctions after a pause of en, when the first sample pulse can leave the
   switch's gate above Dout's well as at start-up (design review finding 39).
+- With en low and the rail emptied, the top clamp diode's drain junction conducts by up to
+  611 mV (the `disabled` testbench, read by the junction check), which no row judges and
+  which stands on the pending list.
 - CI meets the project's target of 20 minutes only narrowly or not at all (1242 s for
   `make test` on commit b105b68), because the regulated variant repeats every locked row,
   its ten mismatch samples included, and the three configurations already share the cores.
