@@ -12,9 +12,9 @@ MODE ?= clamp
 
 TABLES := $(wildcard cells/tables/*.json)
 
-.PHONY: all netlist layout rtl plot schematics sim test cellsim crossings curves clean
+.PHONY: all netlist layout rtl ctrl plot schematics sim test cellsim crossings curves clean
 
-all: netlist layout rtl
+all: netlist layout rtl ctrl
 
 netlist: $(NETLISTS)
 
@@ -31,6 +31,26 @@ rtl: build/rtl/cp_ctrl.vvp
 build/rtl/cp_ctrl.vvp: cells/cp_ctrl_cosim.sv rtl/cp_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s cp_ctrl_cosim -o $@ $^
+
+# cp_ctrl as built: the stock flow's layout, its pins drawn on their metal so that the
+# extraction finds them, and its gates typed out as the schematic that the layout is matched to
+ctrl: build/ctrl/cp_ctrl.gds build/ctrl/cp_ctrl.spice
+
+CTRL_RESULTS := build/ctrl/flow/results/sky130hd/cp_ctrl/base
+
+$(CTRL_RESULTS)/6_final.gds: rtl/cp_ctrl.sv flow/config.mk flow/cp_ctrl.sdc flow/run.sh
+	@mkdir -p build/ctrl
+	SIGNOFF_DIR=$(abspath build/ctrl/flow) bash flow/run.sh >build/ctrl/flow.log 2>&1 \
+	  || { tail -n 20 build/ctrl/flow.log; exit 1; }
+	@test -f $@
+
+$(CTRL_RESULTS)/6_final.v: $(CTRL_RESULTS)/6_final.gds
+
+build/ctrl/cp_ctrl.gds: $(CTRL_RESULTS)/6_final.gds scripts/ctrlpins.py
+	$(PYTHON_EXE) scripts/ctrlpins.py $< $@
+
+build/ctrl/cp_ctrl.spice: $(CTRL_RESULTS)/6_final.v scripts/ctrlnet.py
+	python3 scripts/ctrlnet.py $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
 layout: build/layout/cp_core.gds
 
@@ -49,25 +69,25 @@ plot: build/layout/cp_core.gds
 schematics:
 	for table in $(TABLES); do scripts/typesch.py $$table cells/$$(basename $$table .json).sch; done
 
-sim: netlist layout rtl
+sim: netlist layout rtl ctrl
 	signoff sim signoff/cenboost.toml $(BENCH) --corner $(CORNER) --samples 0 -D mode=$(MODE)
 
 cellsim: netlist
 	scripts/cellsim $(BENCH) $(CORNER)
 
 # outside CI: every leaf testbench and the whole circuit at the crossings of the ranges
-crossings: netlist layout rtl
+crossings: netlist layout rtl ctrl
 	scripts/crossings.py run
 
 # outside CI: the datasheet's curves of the whole circuit, tabled and plotted into doc/
-curves: netlist layout rtl
+curves: netlist layout rtl ctrl
 	scripts/curves.py run
 
 # every configuration, and cenboost in both modes, at once, since each run leaves cores idle
 # between its rounds
 RUNS := $(filter-out signoff/cenboost.toml %.limits.toml,$(CONFIGS)) signoff/cenboost.toml:clamp signoff/cenboost.toml:regulated
 
-test: netlist layout rtl
+test: netlist layout rtl ctrl
 	python3 -m pytest -q tests
 	for run in $(RUNS); do \
 	  config=$${run%%:*}; mode=$${run#*:}; name=$$(basename $$config .toml); \

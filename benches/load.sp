@@ -32,7 +32,7 @@ bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
 .save v(xdut.xcore.xclamp_k1) v(xdut.xcore.xclamp_k2) v(xdut.xcore.xclamp_k3) v(xdut.xcore.xclamp_k4)
 .save v(xdut.xcore.xclamp_k5) v(xdut.xcore.xclamp_g)
 .save v(xdut.xcore.xout.gs) v(xdut.xcore.xout.mid) v(xdut.xcore.xout.stack) v(xdut.xcore.xout_gs) v(xdut.xcore.xout_mid) v(xdut.xcore.xout_stack)
-.save v(xdut.phi1) v(xdut.phi2) v(xdut.sample_n) v(xdut.pump_en) v(rdy)
+.save v(xdut.phi1) v(xdut.phi2) v(xdut.sample_n) v(xdut.pump_en) v(rdy) v(xdut.skip)
 
 .control
 * every node starts at 0 V with the supply; the middle of cp_outdiode's series pair has no dc path
@@ -48,9 +48,9 @@ let p_in = -v(vdd)*i(vsup) - v(clk_source)*i(vclk)
 let p_load = v(rail)*i(vsense)
 meas tran pin avg p_in from=1.12m to=1.2m
 meas tran pload avg p_load from=1.12m to=1.2m
-let pin_uw = 1e6*pin
-let eff_pct = 100*pload/pin
-print pin_uw eff_pct
+* cp_ctrl's bridges draw nothing: benches/load.py adds the logic as built to pin_cosim_uw
+let pin_cosim_uw = 1e6*pin
+print pin_cosim_uw
 
 let target = 0.9*vout
 meas tran t90 when v(rail)=$&target cross=1

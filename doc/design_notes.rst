@@ -558,3 +558,32 @@ needs a clamp that takes nothing at the trip point and a trip closer to 5 V, and
 clamp that did that settled too slowly at slow (note above). Lowering the trip from 4.88 to
 4.81 V with the leaker of L = 5 raised the efficiency from 24.4 to 25.0 % in scratch runs, and
 the limit of two skips in a row took it to 23.4 % in the sign-off run.
+
+The control logic's own supply
+------------------------------
+
+The whole-circuit testbenches ran cp_ctrl through d_cosim, whose bridges draw nothing, so the
+efficiency row left the logic out. cp_ctrl as the stock flow built it had all 18 flip-flops on
+clk and three clkbuf_8 in its clock tree. Simulated alone from the flow's layout, extracted,
+it drew 365 nW at typical, and the load testbench counting it gave 15.9 % and 1.584 uW in the
+clamp mode (``signoff sim`` with the load testbench as it now stands and cp_ctrl as it was on
+commit b0e7a24). The same cells from the kit's SPICE library without the layout drew 158 nW,
+so the cells' own wiring and junctions weigh more than half. A first full-length run of the
+extracted logic took 12 minutes and, at ngspice's default tolerances, let a flip-flop of the
+ready count flip at 1.62 V within one long step, which tight tolerances mend at ten times the
+cost. The testbench therefore starts the logic in its settled state from initial conditions on
+each flip-flop and measures eight periods.
+
+Clock gating is the fix, in three steps, all at typical in the clamp mode on the extracted
+logic (``signoff sim`` of the load testbench, and its logic run repeated by hand):
+
+- a gate on every flop but the two first synchroniser stages, with the flow's default clock
+  tree, which balanced latency with five delay buffers and three more on the ungated clock:
+  not measured, since the ungated tree alone switched eight buffers at every edge;
+- the same with the tree built of clkbuf_1 without delay buffers or dummy loads: 33.7 nW,
+  20.1 %, too thin a margin;
+- the first synchroniser stages behind the gate as well, which leaves its latch the only cell
+  on clk, with the synchronisers and the ready count on gates of their own behind it:
+  10.6 nW and 20.47 % in the clamp mode. In the regulated mode, where the first gate opens
+  at every period for pump_en and the skip count, the logic draws 134 nW and the efficiency is
+  20.6 %; with the synchronisers and the count still on the first gate it drew 193 nW, 19.6 %.

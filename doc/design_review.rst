@@ -486,3 +486,69 @@ runs, worked the logic's sequences by hand and simulated nothing.
        the clamp mode's (0.444 against 1.177 uW at 10 nA and typical, ``make curves`` on
        commit b105b68).
      - ``efficiency_regulated``; the curves of the regulated mode.
+
+Review of the gated clock of cp_ctrl
+------------------------------------
+
+Counted by the load testbench, cp_ctrl as first built drew 365 nW and took the clamp mode to
+15.9 %. The change put every flop behind clock gates and cut the settled logic to 10.6 nW.
+One reviewer who had no part in it read the specification, the plan and a description of the
+change that left out the first synchroniser stages, and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Finding
+     - Severity
+     - Answer
+     - Covered by
+   * - 44
+     - With only the gate's latch ahead of them, a change of en as it closes could give gclk a
+       short pulse whose falling edge moves run and pump_en in mid phase.
+     - blocks the change as reviewed
+     - The first synchroniser stages stay, behind the gate. A short pulse then finds every
+       other flop at its next value.
+     - ``logic_bench``, which checks that ahead of every rising edge.
+   * - 45
+     - In the regulated mode the gate opens at every period, so every flop still switches.
+     - blocks the regulated efficiency
+     - The synchronisers and run, and the ready count, have gates of their own behind it.
+     - ``efficiency`` in the regulated variant.
+   * - 46
+     - The clamp mode's margin of about 27 nW is small beside the drawn clock generator's
+       wiring to come.
+     - risk
+     - None yet. The margin is reported again once cp_clkgen is drawn.
+     - ``efficiency``.
+   * - 47
+     - An idle state stands in for the settled one in the power run.
+     - should fix
+     - The power run starts every flop at its settled value instead, and fails if rdy falls.
+     - The load testbench.
+   * - 48
+     - The drive of pump_en and rdy is counted in neither run.
+     - should fix
+     - The power run loads them with the receivers' gate capacitance.
+     - The load testbench.
+   * - 49
+     - A flop with a synchronous reset could start in a state that keeps the gate shut.
+     - note
+     - Every flop has the asynchronous reset.
+     - ``logic_bench``'s reset test.
+   * - 50
+     - The skip count could keep the gate open for good after the regulated mode ends.
+     - note
+     - It clears at the first edge without a hold-off, and the gate shuts.
+     - ``logic_bench``, which checks the gate shut when idle and when ready.
+   * - 51
+     - The paths from en and reg into the gate need their timing exceptions.
+     - note
+     - The 10 ns bounds from the ports cover them.
+     - ``flow_setup_slack``.
+   * - 52
+     - Running the power run at every corner and sample costs CI time.
+     - note
+     - About 40 s a run. Kept, so that every run prints the same figures.
+     - CI.

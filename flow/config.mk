@@ -25,3 +25,12 @@ export CORE_AREA = 5 5 45 45
 
 export NUM_CORES = 2
 export OR_SEED   = 7
+
+# The clock runs at 250 kHz into about twenty sinks, and every buffer on its ungated part
+# switches at every edge: the smallest clock buffer serves as root and tree, no delay
+# buffers balance the latency through the clock gate (hold repair on the few paths from
+# ungated flops into gated ones costs data buffers, which switch only when en or regulate
+# does), and no dummy load trims the skew
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
+  -no_insertion_delay -dont_use_dummy_load

@@ -177,6 +177,84 @@ module cp_ctrl_tb;
     end
   end
 
+  // clock gate
+  // A period without a gclk pulse must be one in which no flop had a new
+  // value to take. Ahead of each rising edge, with the gate's enable low
+  // but for en and regulate, every flop other than en_meta and
+  // regulate_meta must already hold its next value, so that a short pulse
+  // from an undecided gate latch moves nothing else.
+
+  int unsigned gclk_pulses = 0;
+  bit gclk_seen = 1'b0;
+  bit sync_gclk_seen = 1'b0;
+  bit count_gclk_seen = 1'b0;
+  always @(posedge dut.gclk) begin
+    gclk_pulses++;
+    gclk_seen = 1'b1;
+  end
+  always @(posedge dut.sync_gclk) sync_gclk_seen = 1'b1;
+  always @(posedge dut.count_gclk) count_gclk_seen = 1'b1;
+
+  function automatic bit held(input bit synchronisers, input bit counter, input bit run, input bit skip_path);
+    bit held_off;
+    logic [$bits(dut.count)-1:0] next_count;
+    logic next_rdy;
+    held_off = dut.regulate_sync && skip && dut.skipped < max_skips;
+    next_count = !dut.run ? '0 : !dut.rdy ? dut.count + 1'b1 : dut.count;
+    next_rdy = !dut.run ? 1'b0 : !dut.rdy ? dut.count == ready_cycles - 1 : dut.rdy;
+    held = 1'b1;
+    if (synchronisers) held &= dut.en_sync === dut.en_meta && dut.regulate_sync === dut.regulate_meta;
+    if (counter) held &= dut.count === next_count && dut.rdy === next_rdy;
+    if (run) held &= dut.run === dut.en_sync;
+    if (skip_path)
+      held &= dut.pump_en === (dut.en_sync && !held_off) &&
+              dut.skipped === (dut.en_sync && held_off ? dut.skipped + 1'b1 : '0);
+  endfunction
+
+  always @(negedge clk) begin
+    #1990;
+    if (reset_seen && rst_n === 1'b1) begin
+      if (!(dut.en_meta != dut.en_sync || dut.regulate_meta != dut.regulate_sync ||
+            dut.run != dut.en_sync || (dut.regulate_sync && dut.en_sync) || dut.skipped != '0 ||
+            (dut.run && !dut.rdy) || (!dut.run && (dut.rdy || dut.count != '0))))
+        check(held(1'b1, 1'b1, 1'b1, 1'b1),
+              "a flop other than the first synchroniser stages has a new value while the gate would shut");
+      if (!(dut.en_meta != dut.en_sync || dut.regulate_meta != dut.regulate_sync || dut.run != dut.en_sync))
+        check(held(1'b1, 1'b0, 1'b1, 1'b0),
+              "a synchroniser flop other than the first stages has a new value while its gate would shut");
+    end
+  end
+
+  always @(posedge clk) begin
+    gclk_seen = 1'b0;
+    sync_gclk_seen = 1'b0;
+    count_gclk_seen = 1'b0;
+    #1;
+    if (reset_seen && rst_n === 1'b1) begin
+      if (!sync_gclk_seen)
+        check(dut.en_meta === en && dut.regulate_meta === regulate && held(1'b1, 1'b0, 1'b0, 1'b0),
+              "a rising edge without a sync_gclk pulse left a synchroniser behind");
+      if (!count_gclk_seen)
+        check(held(1'b0, 1'b1, 1'b0, 1'b0), "a rising edge without a count_gclk pulse left the count behind");
+    end
+  end
+
+  always @(negedge clk) begin
+    if (reset_seen && rst_n === 1'b1) begin
+      if (!sync_gclk_seen) check(held(1'b0, 1'b0, 1'b1, 1'b0), "a falling edge without a sync_gclk pulse left run behind");
+      if (!gclk_seen) check(held(1'b0, 1'b0, 1'b0, 1'b1), "a falling edge without a gclk pulse left the skip path behind");
+    end
+  end
+
+  // the gate stays shut for n periods, while idle or ready in the clamp mode
+  task automatic expect_gate_shut(input int n, input string when);
+    int unsigned pulses_before;
+    pulses_before = gclk_pulses;
+    repeat (n) @(posedge clk);
+    #1;
+    check(gclk_pulses == pulses_before, $sformatf("%0d gclk pulses %s", gclk_pulses - pulses_before, when));
+  endtask
+
   // sampler: from the first reset on, no output may be X or Z, and both
   // must match the model (except while the model is off, in the short
   // pulse tests, where the specification allows two behaviours).
@@ -388,9 +466,11 @@ module cp_ctrl_tb;
     expect_pump_en_follows(1'b1, 1'b0, "en");
     expect_full_count();
     expect_steady(1'b1, 1'b1, 8, "while enabled and ready");
+    expect_gate_shut(8, "while enabled and ready in the clamp mode");
     @(negedge clk) #1300 en = 1'b0;
     expect_disable_from_ready();
     expect_steady(1'b0, 1'b0, 3, "after disable");
+    expect_gate_shut(8, "while idle");
 
     // enable during the low phase: a re-enable counts in full again
     $display("test: re-enable after ready");
@@ -688,6 +768,7 @@ module cp_ctrl_tb;
     regulate = 1'b0;
     repeat (3) @(posedge clk);
     expect_steady(1'b0, 1'b0, 4, "after the random skip test");
+    expect_gate_shut(4, "while idle after the random skip test");
     check(rdy_rises - rises_before >= 6,
           $sformatf("rdy rose only %0d times in the random skip test", rdy_rises - rises_before));
     check(skipped_counting - skipped_counting_before >= 50,

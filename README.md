@@ -39,7 +39,8 @@ Every figure below comes from `signoff run signoff/cenboost.toml` (the clamp mod
 `make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
 wiring capacitance, cp_clkgen and cp_skip as their xschem schematics with estimated wire
 loads (and, for cp_skip's sense diodes, estimated n-wells), and cp_ctrl as its SystemVerilog
-in Icarus. No figure is from a model except the
+in Icarus, its own supply from the stock flow's layout, extracted, in a run of its own. No
+figure is from a model except the
 model's own in `model_agreement`. The load testbench runs 1.2 ms at 50 nA, and settled
 figures are taken over the last 20 cycles. Corners are typical (tt, 1.8 V, 27 C), slow (ss,
 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). The datasheet, `doc/datasheet.rst`, gives every
@@ -185,7 +186,20 @@ swing, until the next rising edge.
 
 cp_ctrl passes the microcontroller's enable to the clock generator, gates it with cp_skip's
 decision in the regulated mode, and tells the microcontroller when the rail is ready. en and
-reg are each synchronised to clk by two flops. A registered run signal follows the
+reg are each synchronised to clk by two flops.
+
+Every flop runs on a gated clock, so that the settled logic draws almost nothing. The first
+gate, the kit's latch-based `sky130_fd_sc_hd__dlclkp_1`, is the only cell on clk. It passes a
+high phase of clk when the low phase before it ended with work to do: en or reg differs from
+its first synchroniser flop, a synchroniser or run has yet to follow, the regulator may hold the
+pump off, the skip count is not zero, or the ready count runs or is to be cleared. Behind it,
+the synchronisers with run, and the ready count with rdy, have gates of their own, so that the
+regulated mode, which opens the first gate at every period, clocks only pump_en and the skip
+count and two gate latches. en and reg reach the first gate's latch with no flop between, so a
+change as it closes can leave a short clock pulse. The gate's enable is then low from every
+other source, and every flop but the first synchroniser stages already holds its next value,
+which the logic bench checks ahead of every rising edge. The clock trees are built of clkbuf_1
+without latency balancing. A registered run signal follows the
 synchronised en on the falling edge of clk. pump_en is a flop on the falling edge too, set to
 run and not skip, where skip counts only in the regulated mode and for at most two falling
 edges in a row (MAX_SKIPS), so pump_en changes only while clk is low and the clock generator
@@ -236,10 +250,18 @@ ngspice's d_cosim with one input and one output vector (`cells/cp_ctrl_cosim.sv`
 stand for sky130hd cells: one input threshold at half the supply, 2 fF on each input pin, and
 outputs with 30 ps edges through 7 kohm, the output resistance of `sky130_fd_sc_hd__dfrtp_1`
 (the slope of its delay against load in the typical Liberty). `make rtl` compiles it into
-`build/rtl/cp_ctrl.vvp`. The self-checking testbench `benches/logic/cp_ctrl_tb.sv` runs as
-the `logic` bench and counts every unknown output after reset as a failure. `flow/run.sh`
-takes cp_ctrl through the stock OpenROAD flow on sky130hd with the slow and fast corners and
-times the routed result at both with a 5 % derate, as the `flow` bench.
+`build/rtl/cp_ctrl.vvp`. The bridges draw no current, so the load testbench (`benches/load.py`)
+adds a second run: cp_ctrl as built, alone, on the same clock source and with skip replayed from
+the first run, started from initial conditions that put every flop at its settled value, and
+measured over eight periods. Its power, `ctrl_nw`, is added to the input power and the
+efficiency. `make ctrl` takes cp_ctrl through the stock flow into `build/ctrl/`, draws its pin
+shapes on their metal (`scripts/ctrlpins.py`) so that the extraction finds the ports, and types
+the flow's gates out as the SPICE netlist that the layout is matched to (`scripts/ctrlnet.py`).
+signoff extracts that layout with the other cells. The self-checking testbench
+`benches/logic/cp_ctrl_tb.sv` runs as the `logic` bench and counts every unknown output after
+reset as a failure. `flow/run.sh` takes cp_ctrl through the stock OpenROAD flow on sky130hd
+with the slow and fast corners and times the routed result at both with a 5 % derate, as the
+`flow` bench.
 
 ## Model
 
@@ -298,6 +320,7 @@ give 6.5 V, and six stages from 1.2 V to 7.36 V with alpha = 0.1, which give 55 
     make sim        # the load testbench at typical; CORNER=slow or fast, BENCH=noload, MODE=regulated
     make layout     # cp_core drawn by Magic into build/layout
     make rtl        # cp_ctrl compiled by Icarus for the whole-circuit testbenches
+    make ctrl       # cp_ctrl as built by the stock flow, for the load testbench's power run
     make plot       # doc/cp_core_layout.png from that layout, through KLayout's Python module
     make crossings  # every leaf testbench and the whole circuit at the crossings, outside CI
     make curves     # the datasheet's sweeps into doc/curves.csv, doc/curves.rst and its plots, outside CI
