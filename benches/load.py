@@ -16,7 +16,8 @@ count flip within one long step at 1.62 V. The short run is held to whole/ inste
 high in it and over whole/'s settled window, and the share of periods pumped must agree within
 one period in eight.
 
-pin_uw = pin_cosim_uw + ctrl_nw and eff_pct = pload / pin_uw are printed on top.
+pin_uw = pin_cosim_uw + ctrl_nw and eff_pct = pload / pin_uw are printed on top. With --rail
+it also writes the rail to rail.txt for the curves' start-up plot.
 """
 
 import os
@@ -120,6 +121,9 @@ def whole_run(folder, header, netlist):
         elif re.match(r"\.param\s+vdd\s*=", line):
             # the header sets the corner's supply
             continue
+        elif re.match(r"\.param\s+iload\s*=", line) and os.environ.get("SIGNOFF_ILOAD"):
+            # a sweep's load
+            line = f".param iload={os.environ['SIGNOFF_ILOAD']}"
         lines.append(line)
     return run(folder, title, lines), rest
 
@@ -197,7 +201,14 @@ def ctrl_run(folder, header, netlist, deck_lines, time, nodes, state, vdd):
     return figures(run(folder, title, lines))
 
 
+def write_rail(path, time, nodes):
+    """The rail as ngspice's wrdata writes it, for the curves' start-up plot."""
+    rows = [" time v(rail)"] + [f" {t:.9e} {v:.9e}" for t, v in zip(time, nodes["rail"])]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def main():
+    rail = "--rail" in sys.argv[1:]
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     folder = Path(setting("SIGNOFF_DIR")).resolve()
@@ -223,6 +234,8 @@ def main():
             raise SimulationError(f"whole/ saved no v({net})")
     if time[-1] < SETTLED[1] * (1 - 1e-6):
         raise SimulationError(f"whole/ ends at {1e6 * time[-1]:.1f} us, before the settled window")
+    if rail:
+        write_rail(folder / "rail.txt", time, nodes)
     mode_regulated = regulated(header)
     state = settled_state(mode_regulated, time, nodes, found["vsupply"])
     logic = ctrl_run(folder / "ctrl", header, netlist, deck_lines, time, nodes, state, found["vsupply"])

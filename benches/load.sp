@@ -3,6 +3,7 @@ cenboost with a 50 nA load
 .include ../cells/cenboost.spice
 .include ../cells/cp_flop_input.spice
 .param vdd=1.8
+.param iload=50n
 
 * supply, clock, reset, enable and mode
 vsup vdd 0 pwl(0 0 10u {vdd})
@@ -19,7 +20,7 @@ xdut vdd 0 clk en rst_n rail rdy reg cenboost
 
 * 50 nA sink that fades out below 0.1 V
 vsense rail load 0
-bload load 0 i=50n*min(max(v(load), 0)/0.1, 1)
+bload load 0 i={iload}*min(max(v(load), 0)/0.1, 1)
 
 .save v(rail) v(vdd) v(clk_source) i(vsup) i(vclk) i(vsense)
 .save v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.n4) v(xdut.xcore.n5) v(xdut.vpump)
