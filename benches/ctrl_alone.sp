@@ -16,6 +16,9 @@ crdy rdy 0 2f
 
 .save v(vdd) v(clk_source) i(vsup) i(vclk) v(rdy) v(pump_en)
 
+* at ngspice's default tolerance a flop of this extracted logic can flip within one long step
+.option reltol=1e-4
+
 .control
 * eight periods measured, after the first skips have settled
 tran 2n 60u 0 1u

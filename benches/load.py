@@ -12,9 +12,9 @@ ctrl/   benches/ctrl_alone.sp, cp_ctrl as built (the stock flow's layout, extrac
 
 The extracted logic inside whole/ ran at a fourteenth of the usual pace (a scratch run), and over
 1.2 ms alone it took 12 minutes and, with ngspice's default tolerances, let a flop of the ready
-count flip within one long step at 1.62 V. The short run is held to whole/ instead: rdy must stay
-high in it and over whole/'s settled window, and the share of periods pumped must agree within
-one period in eight.
+count flip within one long step at 1.62 V. The short run keeps reltol at 1e-4 for that reason,
+and is held to whole/: rdy must stay high in it and over whole/'s settled window, and the share
+of periods pumped must agree within one period in eight.
 
 pin_uw = pin_cosim_uw + ctrl_nw and eff_pct = pload / pin_uw are printed on top. With --rail
 it also writes the rail to rail.txt for the curves' start-up plot.

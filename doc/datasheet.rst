@@ -125,7 +125,7 @@ Modes
      - low
      - The pump runs every cycle, and the clamp on vpump sinks the surplus.
      - 5.035 V
-     - 20.6 %
+     - 20.5 %
      - every row met
    * - Regulated
      - high
@@ -133,19 +133,23 @@ Modes
        skips the next cycle while vpump stands above it, two cycles at most in a row, so the
        clamp takes only its current below the knee.
      - 4.648 V
-     - 23.4 %
+     - 20.6 %
      - ripple and the mode's own efficiency row missed
 
-Use the clamp mode. The regulated mode lowers the input power at typical from 1.219 to
-0.995 uW and meets every other row, but its ripple at 50 nA is 49.6 mV at typical and 44.5 mV
-at fast against 30 mV, and its own efficiency row of 30 % is missed (23.4 %). Both rows stand
+Use the clamp mode. The regulated mode lowers the input power at typical from 1.230 to
+1.128 uW and meets every other row, but its ripple at 50 nA is 49.6 mV at typical and 44.5 mV
+at fast against 30 mV, and its own efficiency row of 30 % is missed (20.6 %). Most of the
+saving goes to cp_ctrl, whose gated clock opens at every period in this mode (134 nW against
+10.6 nW). Both rows stand
 on the project's pending list. Below about 35 nA at typical one cycle in three is still
 pumped and the clamp takes the surplus, so the rail rises toward the clamp mode's level,
 while the input power falls to about a third of the clamp mode's. reg may be changed
 at any time, since it is synchronised like en and never clears rdy.
 
 The regulated mode's figures come from ``signoff run signoff/cenboost.toml -D
-mode=regulated`` on commit b105b68, with the same views as the table below.
+mode=regulated`` on commit b105b68, with the same views as the table below, except the input
+power, the efficiency and cp_ctrl's own power, which come from the same run in the clean-clone
+CI run on commit 3f44460.
 
 .. list-table::
    :header-rows: 1
@@ -187,18 +191,24 @@ mode=regulated`` on commit b105b68, with the same views as the table below.
      - 13.8 mV
      - at most 30 mV
      - met
-   * - Input power at 50 nA, clock generator included
-     - 0.995 uW
-     - 0.826 uW
-     - 1.388 uW
+   * - Input power at 50 nA, clock generator and control logic included
+     - 1.128 uW
+     - 0.918 uW
+     - 1.649 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 23.4 %
-     - 25.9 %
-     - 15.9 %
+     - 20.6 %
+     - 23.3 %
+     - 13.4 %
      - at least 20 % at typical (own row 30 %)
      - met (own row missed)
+   * - cp_ctrl's own power, settled
+     - 134 nW
+     - 92 nW
+     - 260 nW
+     -
+     -
    * - Cycles pumped at 50 nA
      - 70 %
      - 100 %
@@ -285,10 +295,14 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``signoff run signoff/cenboost.toml`` on
-commit b105b68, the run that ``make test`` starts in CI, in the clamp mode (reg low). In that
+commit b105b68, the run that ``make test`` starts in CI, in the clamp mode (reg low), except the
+input power, the efficiency and cp_ctrl's own power, which come from the same run in the
+clean-clone CI run on commit 3f44460. In that
 run cp_core is the netlist that Magic extracts from its layout, with wiring capacitance,
 cp_clkgen and cp_skip are their xschem schematics with estimated wire loads, and cp_ctrl is
-its SystemVerilog, co-simulated by Icarus. No figure here is from the model. The corners are
+its SystemVerilog, co-simulated by Icarus. cp_ctrl's own power comes from a second run of it
+as built (the stock flow's layout, extracted), alone, started with every flop at its settled
+value and measured over eight periods, and the input power and efficiency include it. No figure here is from the model. The corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C). Settled figures
 are taken over the last 20 cycles of a 1.2 ms run. The limits are the specification's. The
 regulated mode has its own table under "Modes".
@@ -333,17 +347,23 @@ regulated mode has its own table under "Modes".
      - 4.2 mV
      - at most 30 mV
      - met
-   * - Input power at 50 nA, clock generator included
-     - 1.219 uW
-     - 0.826 uW
-     - 2.161 uW
+   * - Input power at 50 nA, clock generator and control logic included
+     - 1.230 uW
+     - 0.833 uW
+     - 2.202 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 20.6 %
-     - 25.9 %
-     - 11.1 %
+     - 20.5 %
+     - 25.7 %
+     - 10.9 %
      - at least 20 % at typical
+     - met
+   * - cp_ctrl's own power, settled
+     - 10.6 nW
+     - 7.2 nW
+     - 40.8 nW
+     - at most 20 nW at typical (the project's own row)
      - met
    * - Cycles pumped at 50 nA
      - 100 %
@@ -422,8 +442,8 @@ supply and the clock input. The device ratings and their sources are in
 ``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
 window, since Cp and Chold hold thirteen units. The largest forward bias over the whole run,
 start-up included, is 383, 429 and 349 mV at typical, slow and fast, in the first cycles
-after the pump starts, and no row holds it. The input power at fast (2.161 uW) and the
-efficiency at fast (11.1 %) lie outside the limits of the input power and efficiency rows,
+after the pump starts, and no row holds it. The input power at fast (2.202 uW) and the
+efficiency at fast (10.9 %) lie outside the limits of the input power and efficiency rows,
 which the specification sets at typical alone.
 
 The same testbench without load at 1.62 V (``signoff sim signoff/cenboost.toml noload
@@ -569,7 +589,9 @@ the clamp's conductance, Rf and Chold. The input power is the current from vdd i
 diode, the charge that each phase draws from its supply while it is up, and the clock
 generator's own power. For ideal diodes and bottom plates of alpha C this reduces to the
 efficiency formula eta = M / (N + 1 + alpha N^2 / (N + 1 - M)), with M = Vout / Vdd, which
-the bench prints beside the model's own figure.
+the bench prints beside the model's own figure. The model and the model bench's own transistor runs leave
+cp_ctrl out, so their efficiency stands above the load testbench's by cp_ctrl's share, 0.18
+points at typical in the clamp mode.
 
 The ``model`` bench takes every parameter from block simulations at the same corner: the MIM
 unit and Rf, the drop of each transfer device (cp_stage_n, cp_stage_p, and Dout's own device
@@ -703,10 +725,15 @@ output with slow transistors and low capacitors falls under 4.0 V, so
 Control logic
 -------------
 
-cp_ctrl is 68 sky130hd cells on a core of 1506 um². It runs through the kit's stock
+cp_ctrl is 89 sky130hd cells on a core of 1506 um². It runs through the kit's stock
 OpenROAD flow (``flow/run.sh``), which is timed after routing at the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate. The figures come from the same
-sign-off run as the electrical characteristics. skip comes from cp_skip's latch, which holds
+and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate. The figures come from the clean-clone
+CI run on commit 3f44460. Every flop runs behind the kit's latch-based clock gate
+(``sky130_fd_sc_hd__dlclkp_1``), whose latch is the only cell on clk, and the synchronisers
+with run and the ready count with rdy have gates of their own behind it. The clock trees are
+built of clkbuf_1 without latency balancing. The settled logic thus draws 10.6 nW at typical in
+the clamp mode, where every gate stays shut once rdy has risen, and 134 nW in the regulated
+mode, where the first gate opens at every period for pump_en and the skip count. skip comes from cp_skip's latch, which holds
 it from a rising edge to the next, so cp_ctrl reads it on the falling edge without a
 synchroniser, and the flow times it as an input valid 1.6 us after the rising edge. A
 counter grants at most two skipped cycles in a row (MAX_SKIPS), so a skip held high pumps one
@@ -726,11 +753,11 @@ Dout's well.
    * - Routing, DRC and antenna violations
      - 0
      - 0
-   * - Worst setup slack, the 10 ns path from en and reg to their first synchroniser flops, slow
-     - 9.365 ns
+   * - Worst setup slack, slow
+     - 7.409 ns
      - at least 0
    * - Worst hold slack, fast
-     - 0.159 ns
+     - 0.186 ns
      - at least 0
 
 Layout
@@ -813,7 +840,7 @@ mode, in the first cycles after the pump starts, while the gate of the sampling 
 the well are charged. The specification's limit applies to the settled cycle, and that
 figure is printed without a row.
 
-The stretch goal of 35 % efficiency is missed, at 20.6 % in the clamp mode and 23.4 % in
+The stretch goal of 35 % efficiency is missed, at 20.5 % in the clamp mode and 20.6 % in
 the regulated mode.
 
 The regulated mode misses the rows listed under "Modes", and stands on the pending list.

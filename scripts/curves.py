@@ -51,6 +51,9 @@ RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 FAILED_TEXT = re.compile(r"^(.*); see (\S+)$")
 FIGURE_ITEM = re.compile(r"(\w+)=(\S+)")
 VIEW_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*); runs in ")
+# signoff shortens a long run line, and a command bench's run folder keeps all it printed
+MORE = re.compile(r"^(.*) and \d+ more$")
+PRINTED = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
 
 class CurveError(Exception):
@@ -129,6 +132,21 @@ def folder_name(corner, at_text):
     return "_".join([corner, *(part.replace("=", "_") for part in at_text.split())])
 
 
+def printed(path):
+    """Every 'name = number' line of a command bench's log."""
+    if not path.is_file():
+        raise CurveError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise CurveError(f"{path}: {match[1]} is not a number ({match[2]})") from None
+    return figures
+
+
 def runs(path, bench=BENCH):
     """{(corner, ((name, value), ...)): (figures or None, failure, folder)} from the run lines of a signoff sim log."""
     found = {}
@@ -152,6 +170,10 @@ def runs(path, bench=BENCH):
             found[key] = (None, f"{failed[1]} (see {failed[2]})", folder)
             continue
         figures = {}
+        shortened = MORE.match(text)
+        if shortened:
+            text = shortened[1]
+            figures.update(printed(path.with_suffix("") / "spec" / bench / folder / "command.log"))
         for item in text.split(", "):
             pair = FIGURE_ITEM.fullmatch(item)
             if not pair:
@@ -175,7 +197,8 @@ def view(path):
             schematic = [cell.strip() for cell in match[1].split(",")]
             if "cp_core" in schematic:
                 raise CurveError(f"{path}: cp_core ran as a schematic, not extracted")
-            return f"cp_core extracted, {', '.join(schematic)} schematic"
+            extracted = "cp_core" if "cp_ctrl" in schematic else "cp_core and cp_ctrl"
+            return f"{extracted} extracted, {', '.join(schematic)} schematic"
     raise CurveError(f"{path}: signoff named no view")
 
 

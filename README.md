@@ -35,8 +35,8 @@ above a trip point under the clamp's knee. That mode goes beyond the specificati
 misses its ripple and its own efficiency row.
 
 Every figure below comes from `signoff run signoff/cenboost.toml` (the clamp mode) and
-`signoff run signoff/cenboost.toml -D mode=regulated` on commit b105b68, the two runs that
-`make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
+`signoff run signoff/cenboost.toml -D mode=regulated` in the clean-clone CI run on commit
+3f44460, the two runs that `make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
 wiring capacitance, cp_clkgen and cp_skip as their xschem schematics with estimated wire
 loads (and, for cp_skip's sense diodes, estimated n-wells), and cp_ctrl as its SystemVerilog
 in Icarus, its own supply from the stock flow's layout, extracted, in a run of its own. No
@@ -53,8 +53,8 @@ figure at every corner.
 | vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.29 V | slow | 4.29 V | slow, met |
 | vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.48 V | typical, 1.62 V, sample 9 | 4.48 V | typical, 1.62 V, sample 9, met |
 | vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | 5.28 V | slow, met |
-| efficiency | at least 20 % | 20.6 % | typical | 23.4 % | typical, met |
-| input_power | at most 2 uW | 1.22 uW | typical | 0.99 uW | typical, met |
+| efficiency | at least 20 % | 20.5 % | typical | 20.6 % | typical, met |
+| input_power | at most 2 uW | 1.23 uW | typical | 1.13 uW | typical, met |
 | ripple | at most 30 mV | 14.2 mV | slow | 49.6 mV (44.5 mV at fast) | typical, missed |
 | startup, t90 | at most 1000 us | 537 us | slow | 537 us | slow, met |
 | junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.1 mV | typical, D4's well, met |
@@ -63,13 +63,14 @@ figure at every corner.
 | model_agreement | at most 5 % | 0.16 % | typical | 0.16 % | typical, met |
 | logic_bench, failures | 0 | 0 | | 0 | met |
 | flow_violations | 0 | 0 | | 0 | met |
-| flow_setup_slack | at least 0 ns | 9.365 ns | slow | 9.365 ns | slow, met |
-| flow_hold_slack | at least 0 ns | 0.159 ns | fast | 0.159 ns | fast, met |
+| flow_setup_slack | at least 0 ns | 7.409 ns | slow | 7.409 ns | slow, met |
+| flow_hold_slack | at least 0 ns | 0.186 ns | fast | 0.186 ns | fast, met |
 | rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.25 V | slow | 4.25 V | slow, met |
 | sample_after_peak, the project's own row | at least 0 ns | 16 ns | fast | 15 ns | fast, met |
 | stress_while_disabled, the clamp mode's own | at least 0 V | 0.413 V | typical | | |
-| efficiency_stretch | at least 35 % | 20.6 % | typical | 23.4 % | typical, missed (stretch) |
-| efficiency_regulated, the regulated mode's own | at least 30 % | | | 23.4 % | typical, missed |
+| logic_power, the clamp mode's own, cp_ctrl settled | at most 20 nW | 10.6 nW | typical | | |
+| efficiency_stretch | at least 35 % | 20.5 % | typical | 20.6 % | typical, missed (stretch) |
+| efficiency_regulated, the regulated mode's own | at least 30 % | | | 20.6 % | typical, missed |
 | rdy_after_reenable_typical, the regulated mode's own | at least 4.0 V | | | 4.66 V | typical, met |
 | loadstep_floor, 50 to 5 nA and back | at least 4.0 V | | | 4.40 V | fast, met |
 | loadstep_ceiling | at most 5.5 V | | | 5.07 V | typical, met |
@@ -79,7 +80,10 @@ figure at every corner.
 
 The clamp mode meets every row of the specification except the stretch row, and
 `signoff run` ends `SIGNOFF PASS` there. The regulated mode misses the rows marked so, which
-stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. The
+stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. The input power
+and efficiency count cp_ctrl as built: it draws 10.6, 7.2 and 40.8 nW at typical, slow and
+fast in the clamp mode, where its clock gates stay shut once rdy has risen, and 134, 92 and
+260 nW in the regulated mode, where the first gate opens at every period. The
 `disabled` testbench holds en low from 600 us to 2.2 ms with the 50 nA load and judges every
 device's voltage against its rating (0.413, 1.133 and 0.513 V of margin at typical, slow and
 fast).
@@ -114,8 +118,9 @@ supply, temperature and passive ranges were run once with `make crossings`, and
 simulation and prints its figures and the rows that it holds, in about two minutes on 8
 cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
 `signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
-ending with its verdict line, in about 21 minutes on 8 cores (1242 s for `make test` on
-commit b105b68, 1141 s in the CI run on commit df987e5 and 1311 s on commit 3cbc988). `.ci/run` installs the
+ending with its verdict line, in about 26 minutes on 8 cores (1565 s in the clean-clone CI
+run on commit 3f44460, where the flow now also builds cp_ctrl for the load testbench's power
+run). `.ci/run` installs the
 packages that a registry serves before it calls `make test`.
 
 ### Not done yet
@@ -124,10 +129,14 @@ packages that a registry serves before it calls `make test`.
   cenboost. Both blocks are simulated as schematics with estimated wire loads, and cp_skip
   with an estimated 5 fF n-well on each node of its sense stack.
 - cp_core's DRC runs without the antenna and density rules, as the sign-off run notes.
-- The regulated mode misses its ripple (49.6 mV) and its own efficiency row (23.4 %), which
+- The regulated mode misses its ripple (49.6 mV) and its own efficiency row (20.6 %), which
   stand on `signoff/pending` with their attempts. Its clamp takes 12 nA at typical below its
   knee, because the sharp clamp was withdrawn, and cp_skip's stack lags vpump's fall by
   several cycles (design notes).
+- cp_ctrl's own power comes from a run of eight periods started in the settled state, not
+  from the whole run, because the extracted logic inside the whole circuit ran at a fourteenth
+  of the usual pace, and alone over 1.2 ms it took 12 minutes and needed tighter tolerances
+  than ngspice's defaults to count correctly at 1.62 V.
 - The load testbench does not print the clamp's current, because a deck cannot name the
   extracted core's devices. The model bench prints it from its own transistor runs, with an
   ammeter in the clamp's supply, in both modes.
