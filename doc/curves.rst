@@ -6,7 +6,7 @@ and Rf. The curves below give the settled output, ripple, input power and effici
 whole circuit against load current and supply, and the rail during start-up. Every figure
 comes from the whole circuit in ngspice, with cp_ctrl co-simulated in Icarus and its own
 supply from a second run of cp_ctrl as built alone in its settled state, and with these
-views: cp_core and cp_ctrl extracted, cp_clkgen schematic; cp_core and cp_ctrl extracted, cp_clkgen, cp_skip schematic, except the columns and dashed lines marked model.
+views: cp_core extracted, cp_clkgen schematic; cp_core extracted, cp_clkgen, cp_skip schematic, except the columns and dashed lines marked model.
 Those come from the Python model, which takes its parameters from its own block runs at the
 same corner, supply and load, as the model bench does (bench ``model_sweep``).
 

@@ -544,11 +544,16 @@ stands on the project's pending list.
 Curves
 ------
 
-The curves come from one run of ``make curves`` on commit b105b68. Every point is the whole
-circuit in ngspice with cp_core extracted and cp_clkgen and cp_skip as schematics. Every
-dashed line is the model in the clamp mode, with its parameters taken from its own block runs
-at the same corner, supply and load, as the model bench takes them. ``doc/curves.rst``
-tables both.
+The curves come from one run of ``make curves`` on commit a410cdd. Every point is the whole
+circuit in ngspice with cp_core extracted and cp_clkgen and cp_skip as schematics, and with
+cp_ctrl's own power from its run as built, alone, in the settled state. Every dashed line is
+the model in the clamp mode, with its parameters taken from its own block runs at the same
+corner, supply and load, as the model bench takes them, and the model leaves cp_ctrl out.
+``doc/curves.rst`` tables both. In that run cp_ctrl's run kept ngspice's default tolerances,
+which reltol of 1e-4 has since replaced, and four points of the regulated sweep failed its
+check that rdy stays high (0 nA at typical, and 25, 100 and 200 nA at fast). At 50 nA the
+figures of that run match the sign-off run's within 0.02 points of efficiency in the clamp
+mode and 0.14 points in the regulated mode.
 
 .. image:: vout_vs_load.png
 
@@ -556,12 +561,13 @@ tables both.
 
 In the clamp mode the output stays at or above 4.286 V up to 50 nA at every corner. Beyond
 that the clamp lets go, and at typical the output falls to 4.287 V at 100 nA and 2.179 V at
-200 nA. Efficiency peaks near 100 nA at typical (28.2 %), because the clamp takes the surplus
+200 nA. Efficiency peaks near 100 nA at typical (28.0 %), because the clamp takes the surplus
 current at lighter loads. The regulated mode (squares) raises the efficiency at light loads,
-to 11.4 % at 10 nA, 22.0 % at 25 nA and 23.4 % at 50 nA at typical (4.4, 10.9 and 20.6 % in
-the clamp mode). At light loads one cycle in three is still pumped and the clamp takes what
-the load leaves, so the rail rises toward the clamp mode's level (5.08 V at 10 nA), but the
-input power falls to about a third (0.444 against 1.177 uW at 10 nA).
+to 8.4 % at 10 nA, 16.7 % at 25 nA and 20.6 % at 50 nA at typical (4.4, 10.8 and 20.5 % in
+the clamp mode), though less than before cp_ctrl was counted, since its gated clock opens at
+every period in that mode. At light loads one cycle in three is still pumped and the clamp
+takes what the load leaves, so the rail rises toward the clamp mode's level (5.08 V at 10 nA),
+but the input power falls by half (0.603 against 1.188 uW at 10 nA).
 
 .. image:: vout_vs_supply.png
 

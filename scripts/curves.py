@@ -197,8 +197,7 @@ def view(path):
             schematic = [cell.strip() for cell in match[1].split(",")]
             if "cp_core" in schematic:
                 raise CurveError(f"{path}: cp_core ran as a schematic, not extracted")
-            extracted = "cp_core" if "cp_ctrl" in schematic else "cp_core and cp_ctrl"
-            return f"{extracted} extracted, {', '.join(schematic)} schematic"
+            return f"cp_core extracted, {', '.join(schematic)} schematic"
     raise CurveError(f"{path}: signoff named no view")
 
 
