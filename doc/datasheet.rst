@@ -133,14 +133,14 @@ Modes
        skips the next cycle while vpump stands above it, two cycles at most in a row, so the
        clamp takes only its current below the knee.
      - 4.648 V
-     - 20.6 %
+     - 20.7 %
      - ripple and the mode's own efficiency row missed
 
 Use the clamp mode. The regulated mode lowers the input power at typical from 1.230 to
-1.128 uW and meets every other row, but its ripple at 50 nA is 49.6 mV at typical and 44.5 mV
-at fast against 30 mV, and its own efficiency row of 30 % is missed (20.6 %). Most of the
-saving goes to cp_ctrl, whose gated clock opens at every period in this mode (134 nW against
-10.6 nW). Both rows stand
+1.121 uW and meets every other row, but its ripple at 50 nA is 49.6 mV at typical and 44.5 mV
+at fast against 30 mV, and its own efficiency row of 30 % is missed (20.7 %). Most of the
+saving goes to cp_ctrl, whose gated clock opens at every period in this mode (127 nW against
+11.0 nW). Both rows stand
 on the project's pending list. Below about 35 nA at typical one cycle in three is still
 pumped and the clamp takes the surplus, so the rail rises toward the clamp mode's level,
 while the input power falls to about a third of the clamp mode's. reg may be changed
@@ -149,7 +149,7 @@ at any time, since it is synchronised like en and never clears rdy.
 The regulated mode's figures come from ``signoff run signoff/cenboost.toml -D
 mode=regulated`` on commit b105b68, with the same views as the table below, except the input
 power, the efficiency and cp_ctrl's own power, which come from the same run in the clean-clone
-CI run on commit 3f44460.
+CI run on commit 11dcadd.
 
 .. list-table::
    :header-rows: 1
@@ -192,21 +192,21 @@ CI run on commit 3f44460.
      - at most 30 mV
      - met
    * - Input power at 50 nA, clock generator and control logic included
-     - 1.128 uW
-     - 0.918 uW
-     - 1.649 uW
+     - 1.121 uW
+     - 0.909 uW
+     - 1.628 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
-     - 20.6 %
-     - 23.3 %
-     - 13.4 %
+     - 20.7 %
+     - 23.6 %
+     - 13.6 %
      - at least 20 % at typical (own row 30 %)
      - met (own row missed)
    * - cp_ctrl's own power, settled
-     - 134 nW
-     - 92 nW
-     - 260 nW
+     - 127 nW
+     - 83 nW
+     - 240 nW
      -
      -
    * - Cycles pumped at 50 nA
@@ -297,7 +297,7 @@ Electrical characteristics
 Every figure in this section comes from one run of ``signoff run signoff/cenboost.toml`` on
 commit b105b68, the run that ``make test`` starts in CI, in the clamp mode (reg low), except the
 input power, the efficiency and cp_ctrl's own power, which come from the same run in the
-clean-clone CI run on commit 3f44460. In that
+clean-clone CI run on commit 11dcadd. In that
 run cp_core is the netlist that Magic extracts from its layout, with wiring capacitance,
 cp_clkgen and cp_skip are their xschem schematics with estimated wire loads, and cp_ctrl is
 its SystemVerilog, co-simulated by Icarus. cp_ctrl's own power comes from a second run of it
@@ -350,7 +350,7 @@ regulated mode has its own table under "Modes".
    * - Input power at 50 nA, clock generator and control logic included
      - 1.230 uW
      - 0.833 uW
-     - 2.202 uW
+     - 2.201 uW
      - at most 2 uW at typical
      - met
    * - Efficiency at 50 nA
@@ -360,9 +360,9 @@ regulated mode has its own table under "Modes".
      - at least 20 % at typical
      - met
    * - cp_ctrl's own power, settled
-     - 10.6 nW
-     - 7.2 nW
-     - 40.8 nW
+     - 11.0 nW
+     - 6.6 nW
+     - 40.7 nW
      - at most 20 nW at typical (the project's own row)
      - met
    * - Cycles pumped at 50 nA
@@ -442,7 +442,7 @@ supply and the clock input. The device ratings and their sources are in
 ``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
 window, since Cp and Chold hold thirteen units. The largest forward bias over the whole run,
 start-up included, is 383, 429 and 349 mV at typical, slow and fast, in the first cycles
-after the pump starts, and no row holds it. The input power at fast (2.202 uW) and the
+after the pump starts, and no row holds it. The input power at fast (2.201 uW) and the
 efficiency at fast (10.9 %) lie outside the limits of the input power and efficiency rows,
 which the specification sets at typical alone.
 
@@ -552,8 +552,8 @@ corner, supply and load, as the model bench takes them, and the model leaves cp_
 ``doc/curves.rst`` tables both. In that run cp_ctrl's run kept ngspice's default tolerances,
 which reltol of 1e-4 has since replaced, and four points of the regulated sweep failed its
 check that rdy stays high (0 nA at typical, and 25, 100 and 200 nA at fast). At 50 nA the
-figures of that run match the sign-off run's within 0.02 points of efficiency in the clamp
-mode and 0.14 points in the regulated mode.
+figures of that run match the sign-off run's within 0.01 points of efficiency in the clamp
+mode and 0.13 points in the regulated mode.
 
 .. image:: vout_vs_load.png
 
@@ -734,11 +734,11 @@ Control logic
 cp_ctrl is 89 sky130hd cells on a core of 1506 um². It runs through the kit's stock
 OpenROAD flow (``flow/run.sh``), which is timed after routing at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate. The figures come from the clean-clone
-CI run on commit 3f44460. Every flop runs behind the kit's latch-based clock gate
+CI run on commit 11dcadd. Every flop runs behind the kit's latch-based clock gate
 (``sky130_fd_sc_hd__dlclkp_1``), whose latch is the only cell on clk, and the synchronisers
 with run and the ready count with rdy have gates of their own behind it. The clock trees are
-built of clkbuf_1 without latency balancing. The settled logic thus draws 10.6 nW at typical in
-the clamp mode, where every gate stays shut once rdy has risen, and 134 nW in the regulated
+built of clkbuf_1 without latency balancing. The settled logic thus draws 11.0 nW at typical in
+the clamp mode, where every gate stays shut once rdy has risen, and 127 nW in the regulated
 mode, where the first gate opens at every period for pump_en and the skip count. skip comes from cp_skip's latch, which holds
 it from a rising edge to the next, so cp_ctrl reads it on the falling edge without a
 synchroniser, and the flow times it as an input valid 1.6 us after the rising edge. A
@@ -846,7 +846,7 @@ mode, in the first cycles after the pump starts, while the gate of the sampling 
 the well are charged. The specification's limit applies to the settled cycle, and that
 figure is printed without a row.
 
-The stretch goal of 35 % efficiency is missed, at 20.5 % in the clamp mode and 20.6 % in
+The stretch goal of 35 % efficiency is missed, at 20.5 % in the clamp mode and 20.7 % in
 the regulated mode.
 
 The regulated mode misses the rows listed under "Modes", and stands on the pending list.

@@ -587,3 +587,9 @@ logic (``signoff sim`` of the load testbench, and its logic run repeated by hand
   10.6 nW and 20.47 % in the clamp mode. In the regulated mode, where the first gate opens
   at every period for pump_en and the skip count, the logic draws 134 nW and the efficiency is
   20.6 %; with the synchronisers and the count still on the first gate it drew 193 nW, 19.6 %.
+
+These runs kept ngspice's default tolerances. The curves' regulated sweep then showed a flop of
+the extracted logic flipping within one long step at fast, so the logic's run now keeps reltol
+at 1e-4, which costs about twice the time. The sign-off run in the clean-clone CI on commit
+11dcadd gives 11.0 nW and 20.5 % in the clamp mode, and 127 nW and 20.7 % in the regulated
+mode.

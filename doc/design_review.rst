@@ -491,7 +491,7 @@ Review of the gated clock of cp_ctrl
 ------------------------------------
 
 Counted by the load testbench, cp_ctrl as first built drew 365 nW and took the clamp mode to
-15.9 %. The change put every flop behind clock gates and cut the settled logic to 10.6 nW.
+15.9 %. The change put every flop behind clock gates and cut the settled logic to 11.0 nW.
 One reviewer who had no part in it read the specification, the plan and a description of the
 change that left out the first synchroniser stages, and simulated nothing.
 

@@ -36,7 +36,7 @@ misses its ripple and its own efficiency row.
 
 Every figure below comes from `signoff run signoff/cenboost.toml` (the clamp mode) and
 `signoff run signoff/cenboost.toml -D mode=regulated` in the clean-clone CI run on commit
-3f44460, the two runs that `make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
+11dcadd, the two runs that `make test` starts in CI. They simulate cp_core as extracted from its layout by Magic, with
 wiring capacitance, cp_clkgen and cp_skip as their xschem schematics with estimated wire
 loads (and, for cp_skip's sense diodes, estimated n-wells), and cp_ctrl as its SystemVerilog
 in Icarus, its own supply from the stock flow's layout, extracted, in a run of its own. No
@@ -53,8 +53,8 @@ figure at every corner.
 | vout_loaded, output at 50 nA and 1.62 V | at least 4.0 V | 4.29 V | slow | 4.29 V | slow, met |
 | vout_loaded_mismatch, 10 samples | at least 4.0 V | 4.48 V | typical, 1.62 V, sample 9 | 4.48 V | typical, 1.62 V, sample 9, met |
 | vout_unloaded at 1.98 V | at most 5.5 V | 5.34 V | slow | 5.28 V | slow, met |
-| efficiency | at least 20 % | 20.5 % | typical | 20.6 % | typical, met |
-| input_power | at most 2 uW | 1.23 uW | typical | 1.13 uW | typical, met |
+| efficiency | at least 20 % | 20.5 % | typical | 20.7 % | typical, met |
+| input_power | at most 2 uW | 1.23 uW | typical | 1.12 uW | typical, met |
 | ripple | at most 30 mV | 14.2 mV | slow | 49.6 mV (44.5 mV at fast) | typical, missed |
 | startup, t90 | at most 1000 us | 537 us | slow | 537 us | slow, met |
 | junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.1 mV | typical, D4's well, met |
@@ -68,9 +68,9 @@ figure at every corner.
 | rdy_after_reenable, rail when rdy rises | at least 4.0 V | 4.25 V | slow | 4.25 V | slow, met |
 | sample_after_peak, the project's own row | at least 0 ns | 16 ns | fast | 15 ns | fast, met |
 | stress_while_disabled, the clamp mode's own | at least 0 V | 0.413 V | typical | | |
-| logic_power, the clamp mode's own, cp_ctrl settled | at most 20 nW | 10.6 nW | typical | | |
-| efficiency_stretch | at least 35 % | 20.5 % | typical | 20.6 % | typical, missed (stretch) |
-| efficiency_regulated, the regulated mode's own | at least 30 % | | | 20.6 % | typical, missed |
+| logic_power, the clamp mode's own, cp_ctrl settled | at most 20 nW | 11.0 nW | typical | | |
+| efficiency_stretch | at least 35 % | 20.5 % | typical | 20.7 % | typical, missed (stretch) |
+| efficiency_regulated, the regulated mode's own | at least 30 % | | | 20.7 % | typical, missed |
 | rdy_after_reenable_typical, the regulated mode's own | at least 4.0 V | | | 4.66 V | typical, met |
 | loadstep_floor, 50 to 5 nA and back | at least 4.0 V | | | 4.40 V | fast, met |
 | loadstep_ceiling | at most 5.5 V | | | 5.07 V | typical, met |
@@ -81,9 +81,9 @@ figure at every corner.
 The clamp mode meets every row of the specification except the stretch row, and
 `signoff run` ends `SIGNOFF PASS` there. The regulated mode misses the rows marked so, which
 stand on the pending list with their attempts, and its run ends `SIGNOFF OPEN`. The input power
-and efficiency count cp_ctrl as built: it draws 10.6, 7.2 and 40.8 nW at typical, slow and
-fast in the clamp mode, where its clock gates stay shut once rdy has risen, and 134, 92 and
-260 nW in the regulated mode, where the first gate opens at every period. The
+and efficiency count cp_ctrl as built: it draws 11.0, 6.6 and 40.7 nW at typical, slow and
+fast in the clamp mode, where its clock gates stay shut once rdy has risen, and 127, 83 and
+240 nW in the regulated mode, where the first gate opens at every period. The
 `disabled` testbench holds en low from 600 us to 2.2 ms with the 50 nA load and judges every
 device's voltage against its rating (0.413, 1.133 and 0.513 V of margin at typical, slow and
 fast).
@@ -118,9 +118,9 @@ supply, temperature and passive ranges were run once with `make crossings`, and
 simulation and prints its figures and the rows that it holds, in about two minutes on 8
 cores. `make test` is what CI runs: it builds everything, runs the unit tests, and runs
 `signoff run` on `signoff/cenboost.toml` in both modes and on `signoff/cp_core.toml`, each
-ending with its verdict line, in about 26 minutes on 8 cores (1565 s in the clean-clone CI
-run on commit 3f44460, where the flow now also builds cp_ctrl for the load testbench's power
-run). `.ci/run` installs the
+ending with its verdict line, in about 39 minutes on 8 cores (2324 s in the clean-clone CI
+run on commit 11dcadd, where the flow also builds cp_ctrl and the load testbench's power run
+of cp_ctrl keeps reltol at 1e-4). `.ci/run` installs the
 packages that a registry serves before it calls `make test`.
 
 ### Not done yet
@@ -129,7 +129,7 @@ packages that a registry serves before it calls `make test`.
   cenboost. Both blocks are simulated as schematics with estimated wire loads, and cp_skip
   with an estimated 5 fF n-well on each node of its sense stack.
 - cp_core's DRC runs without the antenna and density rules, as the sign-off run notes.
-- The regulated mode misses its ripple (49.6 mV) and its own efficiency row (20.6 %), which
+- The regulated mode misses its ripple (49.6 mV) and its own efficiency row (20.7 %), which
   stand on `signoff/pending` with their attempts. Its clamp takes 12 nA at typical below its
   knee, because the sharp clamp was withdrawn, and cp_skip's stack lags vpump's fall by
   several cycles (design notes).
@@ -195,7 +195,16 @@ swing, until the next rising edge.
 
 cp_ctrl passes the microcontroller's enable to the clock generator, gates it with cp_skip's
 decision in the regulated mode, and tells the microcontroller when the rail is ready. en and
-reg are each synchronised to clk by two flops.
+reg are each synchronised to clk by two flops. A registered run signal follows the
+synchronised en on the falling edge of clk. pump_en is a flop on the falling edge too, set to
+run and not skip, where skip counts only in the regulated mode and for at most two falling
+edges in a row (MAX_SKIPS), so pump_en changes only while clk is low and the clock generator
+never cuts a phase short. The limit keeps the rail from falling more than two cycles' droop
+between two samples of Dout's well. rdy rises at the 256th rising
+edge of clk after run rises, and only run and rst_n clear the count and rdy, so a skipped
+cycle never clears rdy. rst_n clears every flop at once. The mode input is called regulate
+inside the SystemVerilog, because reg is a keyword there, and the net reg of cenboost drives
+it.
 
 Every flop runs on a gated clock, so that the settled logic draws almost nothing. The first
 gate, the kit's latch-based `sky130_fd_sc_hd__dlclkp_1`, is the only cell on clk. It passes a
@@ -208,16 +217,7 @@ count and two gate latches. en and reg reach the first gate's latch with no flop
 change as it closes can leave a short clock pulse. The gate's enable is then low from every
 other source, and every flop but the first synchroniser stages already holds its next value,
 which the logic bench checks ahead of every rising edge. The clock trees are built of clkbuf_1
-without latency balancing. A registered run signal follows the
-synchronised en on the falling edge of clk. pump_en is a flop on the falling edge too, set to
-run and not skip, where skip counts only in the regulated mode and for at most two falling
-edges in a row (MAX_SKIPS), so pump_en changes only while clk is low and the clock generator
-never cuts a phase short. The limit keeps the rail from falling more than two cycles' droop
-between two samples of Dout's well. rdy rises at the 256th rising
-edge of clk after run rises, and only run and rst_n clear the count and rdy, so a skipped
-cycle never clears rdy. rst_n clears every flop at once. The mode input is called regulate
-inside the SystemVerilog, because reg is a keyword there, and the net reg of cenboost drives
-it.
+without latency balancing.
 
 | Port | Direction | Function |
 |---|---|---|
