@@ -74,7 +74,7 @@ crossings`` on commit b105b68, with the script of that commit, copied here uncha
 is in the clamp mode, with cp_skip's sense diodes of L = 4 and their estimated wells, and the
 two diodes that hold Dout's well near vpump when the pump stops. Leaf figures have no limit of
 their own and are recorded. Every row of the specification is met at every crossing. The
-largest settled forward bias of the whole circuit is 77.4 mV, at slow_cold_1v98, and the
+largest settled forward bias of cp_core's junctions is 77.4 mV, at slow_cold_1v98, and the
 least stress margin 0.142 V at the same crossing. The loaded output with slow transistors and
 low capacitors is 4.023 V (4.026 V in the row ``core_loaded_caps_low`` of
 ``signoff/cp_core.toml``). The clamp's knee at 10 nA falls to 4.03 V at fast_hot_1v62, yet

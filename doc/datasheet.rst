@@ -4,7 +4,8 @@ cenboost datasheet
 cenboost is a Dickson charge pump for the standby rail of a SKY130 microcontroller. It runs
 from the 1.8 V core supply and one 250 kHz clock and makes a rail of at least 4.0 V at 50 nA
 for the gates of 5 V analog switches and the bias of the nonvolatile memory. A diode-stack
-clamp keeps the rail under 5.5 V, the gate rating of those switches. The pump follows the
+clamp keeps the rail under 5.5 V, the gate rating of those switches, at the typical, slow and
+fast corners. The pump follows the
 single-clock Dickson pump of "Design Analysis of Dickson Charge Pump in 90nm Technology"
 (Singh, Kumar, Kaur), carried to SKY130 with the changes listed under "Changes for this
 kit".
@@ -59,7 +60,7 @@ Pins
      - mode, high for the regulated mode and low for the clamp mode, asynchronous to clk
    * - vout
      - output
-     - boosted rail, 4.0 to 5.5 V at loads up to 50 nA
+     - boosted rail, 4.0 to 5.5 V at loads up to 50 nA at the typical, slow and fast corners
    * - rdy
      - output
      - rail ready, rises 256 clock cycles after the pump starts and falls 2 to 3 cycles after
@@ -227,7 +228,8 @@ CI run on commit 11dcadd.
      - 0.763 V
      - at least 0 V
      - met
-   * - Largest settled forward bias of a well or body junction
+   * - Largest settled forward bias of a junction of the transfer devices, the output diode
+       and the clamp in cp_core
      - 72.1 mV
      - 53.0 mV
      - 60.8 mV
@@ -383,7 +385,8 @@ regulated mode has its own table under "Modes".
      - 0.254 V
      - at least 0 V
      - met
-   * - Largest settled forward bias of a well or body junction
+   * - Largest settled forward bias of a junction of the transfer devices, the output diode
+       and the clamp in cp_core
      - 72.9 mV
      - 53.0 mV
      - 42.6 mV
@@ -432,19 +435,19 @@ regulated mode has its own table under "Modes".
      - above 0 ns (the project's own row)
      - met
 
-Each junction figure is the worst of one well. In the wells of D3 and D4 it is a junction
-on the terminal that has just risen, at a phase's rising edge, and in Dout's well it is Dout's
-source junction near n5's peak. The pulse figures are read to the nearest
+Each junction figure is the worst of one well of cp_core. In the wells of D3 and D4 it is a
+junction on the terminal that has just risen, at a phase's rising edge, and in Dout's well it
+is Dout's source junction near n5's peak. The pulse figures are read to the nearest
 nanosecond. Ten fixed-seed mismatch samples at typical and 1.62 V give an output at 50 nA of
 4.477 to 4.511 V against the limit of at least 4.0 V, and a largest settled forward bias of
-at most 64.9 mV. The efficiency is the power into the load over the power drawn from the
-supply and the clock input. The device ratings and their sources are in
-``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
-window, since Cp and Chold hold thirteen units. The largest forward bias over the whole run,
-start-up included, is 383, 429 and 349 mV at typical, slow and fast, in the first cycles
-after the pump starts, and no row holds it. The input power at fast (2.201 uW) and the
-efficiency at fast (10.9 %) lie outside the limits of the input power and efficiency rows,
-which the specification sets at typical alone.
+at most 64.9 mV in those junctions of cp_core. The efficiency is the power into the load over
+the power drawn from the supply and the clock input. The device ratings and their sources are
+in ``doc/ratings.rst``. The ripple at slow is mostly the rail still rising over the settled
+window, since Cp and Chold hold thirteen units. The largest forward bias of cp_core's
+junctions over the whole run, start-up included, is 383, 429 and 349 mV at typical, slow and
+fast, in the first cycles after the pump starts, and no row holds it. The input power at fast
+(2.201 uW) and the efficiency at fast (10.9 %) lie outside the limits of the input power and
+efficiency rows, which the specification sets at typical alone.
 
 The same testbench without load at 1.62 V (``signoff sim signoff/cenboost.toml noload
 --corner typical,slow,fast --at vdd=1.62`` on the same commit) gives a least stress margin of
@@ -834,16 +837,16 @@ Voltage stress
    Returning Cp and Chold to vdd keeps every MIM within its 5.0 V rating, and vout follows
    the supply ramp so that no node is pulled below ground at start-up. The well MIM of Dout
    is returned to vdd too and sees at most 4.6 V. Every device terminal pair is checked
-   against its rating over the whole unloaded run at 1.98 V, at every corner, and the least
-   margin is 0.142 V at slow. The same check over 1.6 ms with en low and the 50 nA load
-   leaves at least 0.413 V.
+   against its rating over the whole unloaded run at 1.98 V, at the typical, slow and fast
+   corners, and the least margin is 0.142 V at slow. The same check over 1.6 ms with en low
+   and the 50 nA load leaves at least 0.413 V.
 
 Limitations
 -----------
 
-During start-up the largest forward bias of a well junction is 349 to 429 mV in the clamp
-mode, in the first cycles after the pump starts, while the gate of the sampling switch and
-the well are charged. The specification's limit applies to the settled cycle, and that
+During start-up the largest forward bias of a junction of cp_core is 349 to 429 mV in the
+clamp mode, in the first cycles after the pump starts, while the gate of the sampling switch
+and the well are charged. The specification's limit applies to the settled cycle, and that
 figure is printed without a row.
 
 The stretch goal of 35 % efficiency is missed, at 20.5 % in the clamp mode and 20.7 % in
@@ -852,9 +855,29 @@ the regulated mode.
 The regulated mode misses the rows listed under "Modes", and stands on the pending list.
 cp_clkgen and cp_skip are not drawn, so the whole circuit has no top-level layout and no LVS,
 and cp_core's DRC runs without the antenna and density rules. cp_skip's sense stack carries
-an estimated n-well of 5 fF on each node, which its drawing must confirm. After a pause of en
-the first sample pulse can leave the gate of Dout's sampling switch above the well, as at
-start-up, and no row measures it (design review finding 39).
+an estimated n-well of 5 fF on each node, which its drawing must confirm.
+
+After a pause of en the first sample pulses leave the gate of Dout's sampling switch above the
+well, as at start-up. With en low for 1 ms under the 50 nA load and raised again, the source
+junction of the long PMOS between that gate and Dout's well (M3 of cp_outdiode) is
+forward-biased by 680 mV at slow and 420 mV at fast, 12 us after en rises (a copy of the
+``reenable`` testbench that also saves cp_core's nets, read by ``python3 benches/devices.py
+junction --settled-us 1200``, on commit 1e32e06, extracted core). No row judges it (design
+review finding 39).
+
+The junction figures of this datasheet are those of the transfer devices, the output diode
+and the clamp in cp_core. The internal nodes of cp_clkgen's dead-time stages and sample-pulse
+timer pass the rails at each edge, forward-biasing their own junctions, and no row judges
+them: the drains of MN1S and MN2S fall up to 600 mV below ground and the drain of MPSR rises
+up to 330 mV above vdd, and the drain of MP2C rises up to 286 mV above vdd as en falls (the
+``noload`` runs at 1.98 V and the ``disabled`` runs of the clean-clone CI on commit 1e32e06,
+read by ``python3 benches/devices.py junction --under xdut.xclkgen.``).
+
+The clamp keeps the rail under 5.5 V at the typical, slow and fast corners, which the
+specification binds. At the skewed sf corner (slow NMOS, fast PMOS), 1.98 V and no load, the
+unloaded rail was seen to exceed 5.5 V: 5.887 V at 0 C and 5.543 V at 70 C (``signoff sim
+benches/skewed.toml noload --corner sf_cold_1v98,sf_hot_1v98`` on commit 77b3b72, extracted
+core), 0.400 and 0.068 V over the 5.5 V source-body rating of the clamp's shunt NMOS.
 
 The standard cells of cp_ctrl, and the input stage of its flip-flop that the testbenches draw
 as transistors, are rated 1.95 V and run from the same supply of up to 1.98 V. This is an

@@ -455,9 +455,10 @@ runs, worked the logic's sequences by hand and simulated nothing.
      - A pause of en is a skip that the limit never sees. After seven or more cycles with en
        low, the first pulse lets the well fall as after a long skip, and gs lands above it.
      - risks the forward-bias rule in the re-enable transient
-     - None in the circuit. No row measures junctions outside the settled window, as at
-       start-up, where the load testbench prints 333 to 428 mV through the first cycles.
-     - Not covered.
+     - None in the circuit. It happens at slow and fast: M3 of cp_outdiode, from gs to the
+       well, is 680 and 420 mV forward 12 us after en rises. No row judges junctions outside
+       the settled window, as at start-up.
+     - No row. Seen in a copy of ``reenable`` that saves cp_core's nets, on commit 1e32e06.
    * - 40
      - With skip held high, the pattern skip, skip, pump alone passes 24 to 29 mV of its
        sawtooth to vout at fast through the present filter.

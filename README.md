@@ -3,7 +3,8 @@
 cenboost is an on-chip Dickson charge pump for the standby rail of a SKY130 microcontroller.
 From the 1.8 V core supply (1.62 to 1.98 V, 0 to 70 C) and one 250 kHz clock it makes a rail
 of at least 4.0 V at 50 nA for the gates of 5 V analog switches and the nonvolatile-memory
-bias, and a diode-stack clamp keeps that rail under 5.5 V. It carries the single-clock Dickson
+bias, and a diode-stack clamp keeps that rail under 5.5 V at the typical, slow and fast
+corners. It carries the single-clock Dickson
 pump of "Design Analysis of Dickson Charge Pump in 90nm Technology" (Singh, Kumar, Kaur) to
 SKY130.
 
@@ -57,7 +58,7 @@ figure at every corner.
 | input_power | at most 2 uW | 1.23 uW | typical | 1.12 uW | typical, met |
 | ripple | at most 30 mV | 14.2 mV | slow | 49.6 mV (44.5 mV at fast) | typical, missed |
 | startup, t90 | at most 1000 us | 537 us | slow | 537 us | slow, met |
-| junction_forward | at most 100 mV | 72.9 mV | typical, D4's well | 72.1 mV | typical, D4's well, met |
+| junction_forward, transfer devices, output diode and clamp in cp_core | at most 100 mV | 72.9 mV | typical, D4's well | 72.1 mV | typical, D4's well, met |
 | device_stress, least margin | at least 0 V | 0.142 V | slow, 1.98 V | 0.162 V | slow, 1.98 V, met |
 | clamp_settled, unloaded ripple | at most 30 mV | 4.2 mV | fast, 1.98 V | 13.8 mV | fast, 1.98 V, met |
 | model_agreement | at most 5 % | 0.16 % | typical | 0.16 % | typical, met |
@@ -88,7 +89,7 @@ fast in the clamp mode, where its clock gates stay shut once rdy has risen, and 
 device's voltage against its rating (0.413, 1.133 and 0.513 V of margin at typical, slow and
 fast).
 
-The load testbench prints the settled forward bias of each well beside the worst.
+The load testbench prints the settled forward bias of each well of cp_core beside the worst.
 
 | Well | Typical | Slow | Fast |
 |---|---|---|---|
@@ -100,8 +101,8 @@ Those are the clamp mode's. The start-up time counts from the start of the suppl
 Reset is released at 12 us in the testbenches, and the pump starts at 20 us, when cp_ctrl has
 passed en through. The phases are 13 ns apart at the core's inputs at typical, 22 ns at slow
 and 8 ns at fast. The sample pulse falls 2, 4 and 2 ns after phi1's mid-swing and lasts 38, 64
-and 26 ns. The largest forward bias over the whole run, start-up included, is 349 to 429 mV,
-in the first cycles after the pump starts.
+and 26 ns. The largest forward bias of those junctions over the whole run, start-up included,
+is 349 to 429 mV, in the first cycles after the pump starts.
 
 The drawn core alone, driven by the schematic of cp_clkgen, is judged by `signoff run
 signoff/cp_core.toml`: 5.035 V at typical and 4.027 V with slow transistors
@@ -140,8 +141,24 @@ packages that a registry serves before it calls `make test`.
 - The load testbench does not print the clamp's current, because a deck cannot name the
   extracted core's devices. The model bench prints it from its own transistor runs, with an
   ammeter in the clamp's supply, in both modes.
-- No row measures junctions after a pause of en, when the first sample pulse can leave the
-  switch's gate above Dout's well as at start-up (design review finding 39).
+- After a pause of en the first sample pulses leave the switch's gate above Dout's well, as at
+  start-up: with en low for 1 ms under the 50 nA load and raised again, the source junction of
+  the long PMOS between that gate and the well (M3 of cp_outdiode) is forward-biased by 680 mV
+  at slow and 420 mV at fast, 12 us after en rises (a copy of the `reenable` testbench that
+  also saves cp_core's nets, read by `python3 benches/devices.py junction --settled-us 1200`,
+  on commit 1e32e06, extracted core). No row judges it (design review finding 39).
+- The junction figures are those of the transfer devices, the output diode and the clamp in
+  cp_core. The internal nodes of cp_clkgen's dead-time stages and sample-pulse timer pass the
+  rails at each edge, forward-biasing their own junctions, and no row judges them: the drains
+  of MN1S and MN2S fall up to 600 mV below ground and the drain of MPSR rises up to 330 mV
+  above vdd, and the drain of MP2C rises up to 286 mV above vdd as en falls (the `noload`
+  runs at 1.98 V and the `disabled` runs of the clean-clone CI on commit 1e32e06, read by
+  `python3 benches/devices.py junction --under xdut.xclkgen.`).
+- At the skewed sf corner (slow NMOS, fast PMOS), 1.98 V and no load, the unloaded rail was
+  seen to exceed 5.5 V: 5.887 V at 0 C and 5.543 V at 70 C (`signoff sim benches/skewed.toml
+  noload --corner sf_cold_1v98,sf_hot_1v98` on commit 77b3b72, extracted core), 0.400 and
+  0.068 V over the 5.5 V source-body rating of the clamp's shunt NMOS. The specification
+  binds the typical, slow and fast corners, where the rail holds.
 - With en low and the rail emptied, the top clamp diode's drain junction conducts by up to
   611 mV (the `disabled` testbench, read by the junction check), which no row judges and
   which stands on the pending list.
