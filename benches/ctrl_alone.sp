@@ -22,11 +22,15 @@ crdy rdy 0 2f
 .control
 * eight periods measured, after the first skips have settled
 tran 2n 60u 0 1u
+* the window, printed for benches/load.py, which compares the whole run's last periods of that length
+let alone_from = 28u
+let alone_to = time[length(time)-1]
+print alone_from alone_to
 let p_ctrl = -v(vdd)*i(vsup) - v(clk_source)*i(vclk)
-meas tran pctrl avg p_ctrl from=28u to=60u
+meas tran pctrl avg p_ctrl from=$&alone_from to=$&alone_to
 let ctrl_nw = 1e9*pctrl
 print ctrl_nw
 * the outputs, against the whole run's
-meas tran pump_en_avg avg v(pump_en) from=28u to=60u
-meas tran rdy_low min v(rdy) from=0 to=60u
+meas tran pump_en_avg avg v(pump_en) from=$&alone_from to=$&alone_to
+meas tran rdy_low min v(rdy) from=0 to=$&alone_to
 .endc

@@ -32,8 +32,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import devices  # noqa: E402
-from model.bench import regulated  # noqa: E402
+from model.bench import regulated, setting  # noqa: E402
 from model.spice import SimulationError, check_log, start  # noqa: E402
+from model.spice import figures as named  # noqa: E402
 
 DECK = ROOT / "benches" / "load.sp"
 ALONE = ROOT / "benches" / "ctrl_alone.sp"
@@ -45,19 +46,11 @@ SETTLED = (1.12e-3, 1.2e-3)
 # ctrl/ runs 60 us and measures its last eight periods; whole/'s skip from REPLAY_FROM on is
 # replayed from 0 (a whole number of periods earlier, so that the clock's phase is the same)
 REPLAY_FROM = 1.14e-3
-ALONE_WINDOW = (28e-6, 60e-6)
 # the kit's own ngspice settings, which signoff gives a deck too, and one thread
 INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I | re.M)
 # the highest difference in the share of periods pumped, in points: one period in eight
 PUMPED_TOLERANCE = 12.5
-
-
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
 
 
 def run(folder, title, lines):
@@ -81,7 +74,7 @@ def run(folder, title, lines):
 
 
 def figures(log):
-    """The last value printed under each name."""
+    """The last number printed under each name, every name that the log prints."""
     return {name.lower(): float(value) for name, value in FIGURE.findall(log)}
 
 
@@ -198,7 +191,7 @@ def ctrl_run(folder, header, netlist, deck_lines, time, nodes, state, vdd):
     title, rest = body(ALONE)
     lines = [f".include {header}", f".include {netlist}", *(sources[name] for name in SOURCES),
              f"vskip skip 0 pwl({skip})", *initial_conditions(netlist, state, vdd), *rest]
-    return figures(run(folder, title, lines))
+    return named(run(folder, title, lines), ("ctrl_nw", "rdy_low", "pump_en_avg", "alone_from", "alone_to"))
 
 
 def write_rail(path, time, nodes):
@@ -218,9 +211,7 @@ def main():
     whole = folder / "whole"
     log, deck_lines = whole_run(whole, header, netlist)
     found = figures(log)
-    for name in ("pin_cosim_uw", "pload", "pumped_pct", "vsupply"):
-        if name not in found:
-            raise SimulationError(f"{whole / 'run.log'} gives no {name}")
+    found.update(named(log, ("pin_cosim_uw", "pload", "pumped_pct", "vsupply")))
     for name, value in found.items():
         print(f"{name} = {value:.8g}")
     sys.stdout.flush()
@@ -239,9 +230,6 @@ def main():
     mode_regulated = regulated(header)
     state = settled_state(mode_regulated, time, nodes, found["vsupply"])
     logic = ctrl_run(folder / "ctrl", header, netlist, deck_lines, time, nodes, state, found["vsupply"])
-    for name in ("ctrl_nw", "rdy_low", "pump_en_avg"):
-        if name not in logic:
-            raise SimulationError(f"{folder / 'ctrl' / 'run.log'} gives no {name}")
 
     # the logic alone must do what the co-simulated logic did
     half = found["vsupply"] / 2
@@ -250,7 +238,7 @@ def main():
         raise SimulationError("rdy is not high throughout whole/'s settled window")
     if logic["rdy_low"] < half:
         raise SimulationError("rdy fell in ctrl/, which left the settled state")
-    late = time >= SETTLED[1] - (ALONE_WINDOW[1] - ALONE_WINDOW[0])
+    late = time >= SETTLED[1] - (logic["alone_to"] - logic["alone_from"])
     high = (nodes["xdut.pump_en"][late] > half).astype(float)
     pumped_whole = 100 * float(np.trapezoid(high, time[late]) / np.ptp(time[late]))
     pumped_alone = 100 * logic["pump_en_avg"] / found["vsupply"]

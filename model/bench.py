@@ -52,7 +52,7 @@ WELL_OFFSETS = (0.0, 0.25, 0.5, 1.0, 1.5)
 def setting(name):
     value = os.environ.get(name, "").strip()
     if not value:
-        raise RuntimeError(f"{name} is not set")
+        raise SimulationError(f"{name} is not set")
     return value
 
 
