@@ -877,7 +877,8 @@ The clamp keeps the rail under 5.5 V at the typical, slow and fast corners, whic
 specification binds. At the skewed sf corner (slow NMOS, fast PMOS), 1.98 V and no load, the
 unloaded rail was seen to exceed 5.5 V: 5.887 V at 0 C and 5.543 V at 70 C (``signoff sim
 benches/skewed.toml noload --corner sf_cold_1v98,sf_hot_1v98`` on commit 77b3b72, extracted
-core), 0.400 and 0.068 V over the 5.5 V source-body rating of the clamp's shunt NMOS.
+core), 0.400 and 0.068 V over the 5.5 V source-body rating of the clamp's shunt NMOS. The
+clamp's knee follows its NMOS devices (design notes, the clamp at the skewed sf corner).
 
 The standard cells of cp_ctrl, and the input stage of its flip-flop that the testbenches draw
 as transistors, are rated 1.95 V and run from the same supply of up to 1.98 V. This is an

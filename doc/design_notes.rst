@@ -593,3 +593,18 @@ the extracted logic flipping within one long step at fast, so the logic's run no
 at 1e-4, which costs about twice the time. The sign-off run in the clean-clone CI on commit
 11dcadd gives 11.0 nW and 20.5 % in the clamp mode, and 127 nW and 20.7 % in the regulated
 mode.
+
+The clamp at the skewed sf corner
+---------------------------------
+
+With slow NMOS and fast PMOS (the sf corner), 1.98 V and no load, the unloaded rail settles
+at 5.887 V at 0 C and 5.543 V at 70 C, over 5.5 V (``signoff sim benches/skewed.toml noload
+--corner sf_cold_1v98,sf_hot_1v98`` on commit 77b3b72, extracted core). The cause is that the
+clamp's knee follows its NMOS devices, the shunt and the native leaker, more than its PMOS
+diode stack. Its cell testbench (``scripts/cellsim clamp typical --process sf --vdd 1.98
+--temp 0``, schematic) takes 10 nA at 5.28 V and stays under 30 nA up to 5.8 V, against
+4.67 V and 5.18 V at typical. At 70 C it takes 10 nA at 4.62 V and 100 nA at 5.48 V. At the
+opposite skew, fs at 1.98 V and 0 C, 10 nA flows already at 4.50 V. No fix was made. The
+specification binds the typical, slow and fast corners, where the rail holds, and the
+datasheet's Limitations state the sf figures. ``scripts/cellsim`` now accepts the sf and fs
+processes for this.
