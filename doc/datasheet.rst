@@ -871,7 +871,8 @@ timer pass the rails at each edge, forward-biasing their own junctions, and no r
 them: the drains of MN1S and MN2S fall up to 600 mV below ground and the drain of MPSR rises
 up to 330 mV above vdd, and the drain of MP2C rises up to 286 mV above vdd as en falls (the
 ``noload`` runs at 1.98 V and the ``disabled`` runs of the clean-clone CI on commit 1e32e06,
-read by ``python3 benches/devices.py junction --under xdut.xclkgen.``).
+read by ``python3 benches/devices.py junction --under xdut.xclkgen.``; cp_clkgen as its
+schematic).
 
 The clamp keeps the rail under 5.5 V at the typical, slow and fast corners, which the
 specification binds. At the skewed sf corner (slow NMOS, fast PMOS), 1.98 V and no load, the

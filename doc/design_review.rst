@@ -458,7 +458,8 @@ runs, worked the logic's sequences by hand and simulated nothing.
      - None in the circuit. It happens at slow and fast: M3 of cp_outdiode, from gs to the
        well, is 680 and 420 mV forward 12 us after en rises. No row judges junctions outside
        the settled window, as at start-up.
-     - No row. Seen in a copy of ``reenable`` that saves cp_core's nets, on commit 1e32e06.
+     - No row. Seen in a copy of ``reenable`` that saves cp_core's nets, on commit 1e32e06,
+       extracted core.
    * - 40
      - With skip held high, the pattern skip, skip, pump alone passes 24 to 29 mV of its
        sawtooth to vout at fast through the present filter.

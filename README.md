@@ -153,7 +153,7 @@ packages that a registry serves before it calls `make test`.
   of MN1S and MN2S fall up to 600 mV below ground and the drain of MPSR rises up to 330 mV
   above vdd, and the drain of MP2C rises up to 286 mV above vdd as en falls (the `noload`
   runs at 1.98 V and the `disabled` runs of the clean-clone CI on commit 1e32e06, read by
-  `python3 benches/devices.py junction --under xdut.xclkgen.`).
+  `python3 benches/devices.py junction --under xdut.xclkgen.`; cp_clkgen as its schematic).
 - At the skewed sf corner (slow NMOS, fast PMOS), 1.98 V and no load, the unloaded rail was
   seen to exceed 5.5 V: 5.887 V at 0 C and 5.543 V at 70 C (`signoff sim benches/skewed.toml
   noload --corner sf_cold_1v98,sf_hot_1v98` on commit 77b3b72, extracted core), 0.400 and
